@@ -1,0 +1,1 @@
+"""Measurements and estimates for the boctune VCO benches."""

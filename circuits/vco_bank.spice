@@ -1,0 +1,71 @@
+* Binary-weighted switched MIM band bank for the VCO tank
+.subckt vco_bank tank_p tank_n band0 band1 band2 vdd vss
+
+* bit 0, weight 1
+* Unit MIM of 51 fF per side gives a 14 fF differential step once the
+* off switch parasitics (about 40 fF per side per unit) are in series.
+XCP0_0 tank_p sw0_p cap_cmim w=5.8u l=5.8u
+XCN0_0 tank_n sw0_n cap_cmim w=5.8u l=5.8u
+* 60 um per unit keeps the on-state Q near 56, so the bank Q_eff at code 7
+* stays above 90. Fingers are 2.5 um wide to limit the gate resistance.
+XSW0_0 sw0_p band0 sw0_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+* Pull-downs only set the DC level of an on bit, so they stay minimum size
+* to add little off-state capacitance.
+XPDP0 sw0_p band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDN0 sw0_n band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+* 50 kohm feeds keep the off-state loss negligible and draw about 10 uA each
+* from the mid node when the bit is on.
+XRBP0 mid sw0_p vss rppd w=0.5u l=96u b=0
+XRBN0 mid sw0_n vss rppd w=0.5u l=96u b=0
+
+* bit 1, weight 2
+* unit MIM per side, repeated
+XCP1_0 tank_p sw1_p cap_cmim w=5.8u l=5.8u
+XCP1_1 tank_p sw1_p cap_cmim w=5.8u l=5.8u
+XCN1_0 tank_n sw1_n cap_cmim w=5.8u l=5.8u
+XCN1_1 tank_n sw1_n cap_cmim w=5.8u l=5.8u
+* unit switch, repeated
+XSW1_0 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+XSW1_1 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+* pull-downs
+XPDP1 sw1_p band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDN1 sw1_n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+* bias feeds, 50 kohm
+XRBP1 mid sw1_p vss rppd w=0.5u l=96u b=0
+XRBN1 mid sw1_n vss rppd w=0.5u l=96u b=0
+
+* bit 2, weight 4
+* unit MIM per side, repeated
+XCP2_0 tank_p sw2_p cap_cmim w=5.8u l=5.8u
+XCP2_1 tank_p sw2_p cap_cmim w=5.8u l=5.8u
+XCP2_2 tank_p sw2_p cap_cmim w=5.8u l=5.8u
+XCP2_3 tank_p sw2_p cap_cmim w=5.8u l=5.8u
+XCN2_0 tank_n sw2_n cap_cmim w=5.8u l=5.8u
+XCN2_1 tank_n sw2_n cap_cmim w=5.8u l=5.8u
+XCN2_2 tank_n sw2_n cap_cmim w=5.8u l=5.8u
+XCN2_3 tank_n sw2_n cap_cmim w=5.8u l=5.8u
+* unit switch, repeated
+XSW2_0 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+XSW2_1 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+XSW2_2 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+XSW2_3 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
+* pull-downs
+XPDP2 sw2_p band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDN2 sw2_n band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+* bias feeds, 50 kohm
+XRBP2 mid sw2_p vss rppd w=0.5u l=96u b=0
+XRBN2 mid sw2_n vss rppd w=0.5u l=96u b=0
+
+* Off switch nodes sit at vdd/2 rather than vdd, because a node at vdd plus
+* the coupled tank swing would exceed 1.6 V on the off switch. 6.5 kohm per
+* leg keeps the divider below 0.2 mA with every bit on.
+XRDT vdd mid vss rppd w=1u l=25u b=0
+XRDB mid vss vss rppd w=1u l=25u b=0
+
+* Fixed tank capacitance, about 100 fF differential, to be trimmed
+* It is placed across the tank rather than per side to vss, which needs a quarter
+* of the MIM area and adds no common-mode load. The two 50 fF halves have opposite
+* plate orientation so the bottom-plate parasitic splits evenly between the sides.
+XCFP tank_p tank_n cap_cmim w=5.75u l=5.75u
+XCFN tank_n tank_p cap_cmim w=5.75u l=5.75u
+.ends vco_bank

@@ -1,0 +1,57 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boctune import leeson
+from boctune.waveform import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+KT_27 = leeson.BOLTZMANN * 300.15
+
+TANK = dict(f0=10e9, noise_factor=2.0, amplitude=1.0, rp=500.0, inductance=0.5e-9,
+            rbias=0.0, kvco_hz_per_v=500e6, temp_c=27.0)
+
+
+def test_resistor_tank_noise_factor_is_one():
+    data = read_wrdata(CASES / "tank_noise.txt", ["onoise_spectrum"])
+    rp = 1000.0
+    v_squared = np.max(data["onoise_spectrum"]) ** 2
+    assert v_squared == pytest.approx(4 * KT_27 * rp, rel=0.02)
+    referred = v_squared / rp ** 2 / (4 * KT_27 / rp)
+    assert referred == pytest.approx(1.0, rel=0.02)
+    assert leeson.noise_factor(0.0, 0.0, rp, 27.0) == (1.0, 0.0, 0.0)
+
+
+def test_noise_factor_terms():
+    tank = 4 * KT_27 / 500.0
+    total, pair, tail = leeson.noise_factor(tank, tank, 500.0, 27.0)
+    assert pair == pytest.approx(1.0)
+    assert tail == pytest.approx(4 / math.pi ** 2)
+    assert total == pytest.approx(2.0 + 4 / math.pi ** 2)
+
+
+def test_tank_term_falls_6db_per_octave():
+    near = leeson.phase_noise(df=1e6, **TANK)
+    far = leeson.phase_noise(df=2e6, **TANK)
+    assert near["tank_dbc"] - far["tank_dbc"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert near["total_dbc"] == near["tank_dbc"]
+    assert near["q_loaded"] == pytest.approx(500.0 / (2 * math.pi * 10e9 * 0.5e-9))
+    assert near["psig_w"] == pytest.approx(1e-3)
+
+
+def test_tank_term_hand_value():
+    # Q = 15.915, 2FkT/Psig = 1.6573e-17, (f0 / (2 Q df))^2 = 9.8696e4 at 1 MHz
+    result = leeson.phase_noise(df=1e6, **TANK)
+    assert result["tank_dbc"] == pytest.approx(10 * math.log10(1.6573e-17 * 9.8696e4), abs=0.01)
+
+
+def test_fm_term_scales_with_rbias():
+    one = leeson.phase_noise(df=1e6, **{**TANK, "rbias": 1e3})
+    ten = leeson.phase_noise(df=1e6, **{**TANK, "rbias": 10e3})
+    assert ten["fm_dbc"] - one["fm_dbc"] == pytest.approx(10.0, abs=1e-9)
+    # 4kT * 1k * (2 pi 500M)^2 / (4 (2 pi 1M)^2) = kT * 1k * 2.5e5
+    assert one["fm_dbc"] == pytest.approx(10 * math.log10(KT_27 * 1e3 * 2.5e5), abs=1e-9)
+    total = 10 ** (one["tank_dbc"] / 10) + 10 ** (one["fm_dbc"] / 10)
+    assert one["total_dbc"] == pytest.approx(10 * math.log10(total), abs=1e-9)

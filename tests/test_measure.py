@@ -1,0 +1,95 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boctune import measure
+from boctune.waveform import MeasurementError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+F0 = 10e9
+
+
+def sine(cycles=40, points=200, amplitude=0.3, offset=0.0, phase=0.3):
+    t = np.arange(int(cycles * points) + 1) / (F0 * points)
+    return t, offset + amplitude * np.sin(2 * math.pi * F0 * t + phase)
+
+
+def test_frequency_of_lc_ringing():
+    data = read_wrdata(CASES / "tank_ring.txt", ["v(top)"])
+    f_lc = 1 / (2 * math.pi * math.sqrt(1e-9 * 253.302959e-15))
+    f = measure.frequency(data["time"], data["v(top)"], 0.1e-9)
+    assert f == pytest.approx(f_lc, rel=1e-3)
+
+
+def test_frequency_of_sine():
+    t, v = sine(points=37)
+    assert measure.frequency(t, v, 1e-10) == pytest.approx(F0, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, v, 3e-9)
+
+
+def test_peak_and_half_pp_with_offset():
+    t, v = sine(amplitude=0.3, offset=0.6, points=25)
+    assert measure.peak(t, v, 0.5e-9) == pytest.approx(0.9, rel=1e-4)
+    assert measure.half_pp(t, v, 0.5e-9) == pytest.approx(0.3, rel=1e-4)
+
+
+def test_settle_time():
+    t, v = sine(cycles=200)
+    tau = 2e-9
+    envelope = np.where(t < 5e-9, 1 - 0.5 * np.exp(-t / tau), 1.0)
+    # the 1 % band is entered at tau ln 50 = 7.82 ns, cut short by the step at 5 ns
+    assert measure.settle_time(t, v * envelope) == pytest.approx(5e-9, abs=0.11e-9)
+    growing = np.where(t < 5e-9, 1.0, 1 + 0.5 * (t - 5e-9) / 15e-9)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, v * growing)
+
+
+def test_t90_of_exponential_envelope():
+    t, v = sine(cycles=300)
+    tau, t0 = 3e-9, 2e-9
+    grow = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
+    assert measure.t90(t, v * grow, t0) == pytest.approx(tau * math.log(10), rel=5e-3)
+
+
+def test_t90_level_of_exponential():
+    t = np.linspace(0, 100e-9, 20001)
+    tau, t0 = 5e-9, 10e-9
+    v = 0.4 + 0.25 * np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
+    assert measure.t90_level(t, v, t0) == pytest.approx(tau * math.log(10), rel=1e-3)
+    assert measure.t90_level(t, 1.0 - v, t0) == pytest.approx(tau * math.log(10), rel=1e-3)
+
+
+def test_worst_in_both_orders():
+    low_first = {"tt": 0.52, "ss_hot": 0.41, "ff_cold": 0.66}
+    low_last = dict(reversed(list(low_first.items())))
+    for values in (low_first, low_last):
+        assert measure.worst(values, "min") == ("ss_hot", 0.41)
+        assert measure.worst(values, "max") == ("ff_cold", 0.66)
+    with pytest.raises(MeasurementError):
+        measure.worst(low_first, "mean")
+
+
+def test_band_overlaps():
+    bands = {0: (10.4e9, 11.0e9), 1: (10.0e9, 10.5e9), 2: (9.7e9, 9.95e9)}
+    expected = {"0/1": 0.1e9, "1/2": -0.05e9}
+    for given in (bands, dict(reversed(list(bands.items())))):
+        result = measure.band_overlaps(given)
+        assert result.keys() == expected.keys()
+        for key in expected:
+            assert result[key] == pytest.approx(expected[key])
+    with pytest.raises(MeasurementError):
+        measure.band_overlaps({0: (10.4e9, 11.0e9), 1: (10.5e9, 10.0e9)})
+    with pytest.raises(MeasurementError):
+        measure.band_overlaps({0: (9.7e9, 9.95e9), 1: (10.0e9, 10.5e9)})
+
+
+def test_mean_over_window():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    x = np.array([0.0, 2.0, 2.0, 6.0])
+    assert measure.mean_over_window(t, x, 0.0, 4.0) == pytest.approx(9.0 / 4.0)
+    assert measure.mean_over_window(t, x, 0.5, 3.5) == pytest.approx((0.75 + 4.0 + 1.5) / 3.0)
+    with pytest.raises(MeasurementError):
+        measure.mean_over_window(t, x, 1.0, 5.0)
