@@ -22,7 +22,7 @@ COLUMNS = (
 )
 
 DEVICE = "n.xm.nsg13_lv_nmos"
-CHECK_FREQUENCY = 1e6
+AC_FREQUENCY = 1e6
 
 
 def gm_over_id(vgs, drain_current):
@@ -59,8 +59,8 @@ wrdata sweep.dat id_dc {columns}
 * gate capacitance from the gate current at each bias
 foreach vgs_point {points}
 alter vg dc = $vgs_point
-ac lin 1 {CHECK_FREQUENCY} {CHECK_FREQUENCY}
-let cgg_ac = -imag(i(vg)) / (2 * pi * {CHECK_FREQUENCY})
+ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
+let cgg_ac = -imag(i(vg)) / (2 * pi * {AC_FREQUENCY})
 let cgg_model = real({probe['cgg']} + {probe['cgsol']} + {probe['cgdol']})
 echo cgg_point $vgs_point $&cgg_ac $&cgg_model
 destroy
@@ -70,7 +70,7 @@ end
 alter vg dc = {vgs_check}
 alter @vg[acmag] = 0
 alter @vd[acmag] = 1
-ac lin 1 {CHECK_FREQUENCY} {CHECK_FREQUENCY}
+ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
 let gds_ac = -real(i(vd))
 let gds_op = real({probe['gds']})
 echo gds_check $&gds_ac $&gds_op
@@ -148,12 +148,13 @@ def sweep(header, l_um, vds=0.6, width_um=10, fingers=5, workdir=None, rfmode=0,
             raise spice.SimulationError(f"cgg + cgsol + cgdol differs from the .ac gate load by {worst:.1%}")
 
     # device gm against the numeric derivative
-    numeric = np.gradient(drain_current, vgs, edge_order=2)
-    useful = (gm / drain_current > 3) & (gm / drain_current < 20)
+    device = gm / drain_current
+    numeric = gm_over_id(vgs, drain_current)
+    useful = (device > 3) & (device < 20)
     useful[[0, -1]] = False
     if not useful.any():
         raise spice.SimulationError("no point of the sweep has gm/ID between 3 and 20")
-    worst = np.max(np.abs(numeric[useful] / gm[useful] - 1))
+    worst = np.max(np.abs(numeric[useful] / device[useful] - 1))
     if worst > 0.02:
         raise spice.SimulationError(f"device gm differs from dID/dVGS by {worst:.1%}")
 
@@ -166,7 +167,7 @@ def sweep(header, l_um, vds=0.6, width_um=10, fingers=5, workdir=None, rfmode=0,
         "vgs": vgs,
         "vth": vth,
         "vov": vgs - vth,
-        "gm_id": gm / drain_current,
+        "gm_id": device,
         "id_w": drain_current / width_um,
         "gm_w": gm / width_um,
         "gds_w": gds / width_um,
