@@ -25,8 +25,8 @@ renable enable_drive enable 50
 iref_source 0 iref 1m
 riref_source iref 0 1meg
 
-* 20 mV kick across the tank, which starts the coil with about 5 mA
-.ic v(xvco.tank_p)={vdd+0.01} v(xvco.tank_n)={vdd-0.01}
+* 0.1 V kick across the tank, which starts the coil near a tenth of its final current
+.ic v(xvco.tank_p)={vdd+0.05} v(xvco.tank_n)={vdd-0.05}
 
 .control
 save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n)
@@ -35,7 +35,7 @@ set wr_vecnames
 let high = @vsupply[dc]
 
 * code 0
-tran 0.5p 4n 0 0.5p
+tran 0.5p 3n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code0.txt tank out
@@ -43,7 +43,7 @@ destroy all
 
 * code 4
 alter vband2 dc = high
-tran 0.5p 4n 0 0.5p
+tran 0.5p 3n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
@@ -52,7 +52,7 @@ destroy all
 * code 7
 alter vband0 dc = high
 alter vband1 dc = high
-tran 0.5p 4n 0 0.5p
+tran 0.5p 3n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code7.txt tank out

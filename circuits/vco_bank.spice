@@ -11,8 +11,8 @@ XCN0_0 tank_n sw0_n cap_cmim w=5.8u l=5.8u
 XSW0_0 sw0_p band0 sw0_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
 * Pull-downs only set the DC level of an on bit, so they stay minimum size
 * to add little off-state capacitance.
-XPDP0 sw0_p band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
-XPDN0 sw0_n band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDP0 sw0_p band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
+XPDN0 sw0_n band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
 * 50 kohm feeds keep the off-state loss negligible and draw about 10 uA each
 * from the mid node when the bit is on.
 XRBP0 mid sw0_p vss rppd w=0.5u l=96u b=0
@@ -28,8 +28,8 @@ XCN1_1 tank_n sw1_n cap_cmim w=5.8u l=5.8u
 XSW1_0 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
 XSW1_1 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
 * pull-downs
-XPDP1 sw1_p band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
-XPDN1 sw1_n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDP1 sw1_p band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
+XPDN1 sw1_n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
 * bias feeds, 50 kohm
 XRBP1 mid sw1_p vss rppd w=0.5u l=96u b=0
 XRBN1 mid sw1_n vss rppd w=0.5u l=96u b=0
@@ -50,8 +50,8 @@ XSW2_1 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p
 XSW2_2 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
 XSW2_3 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u rfmode=1
 * pull-downs
-XPDP2 sw2_p band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
-XPDN2 sw2_n band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+XPDP2 sw2_p band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
+XPDN2 sw2_n band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=0
 * bias feeds, 50 kohm
 XRBP2 mid sw2_p vss rppd w=0.5u l=96u b=0
 XRBN2 mid sw2_n vss rppd w=0.5u l=96u b=0
@@ -62,10 +62,10 @@ XRBN2 mid sw2_n vss rppd w=0.5u l=96u b=0
 XRDT vdd mid vss rppd w=1u l=25u b=0
 XRDB mid vss vss rppd w=1u l=25u b=0
 
-* Fixed tank capacitance, about 100 fF differential, to be trimmed
-* It is placed across the tank rather than per side to vss, which needs a quarter
-* of the MIM area and adds no common-mode load. The two 50 fF halves have opposite
-* plate orientation so the bottom-plate parasitic splits evenly between the sides.
-XCFP tank_p tank_n cap_cmim w=5.75u l=5.75u
-XCFN tank_n tank_p cap_cmim w=5.75u l=5.75u
+* fixed tank capacitance, 16 fF differential
+* Trimmed so code 4 sits near 9.9 GHz at Vtune 0.55 V on the schematic. It is placed
+* across the tank, and the two 8 fF halves face opposite ways so the bottom-plate
+* parasitic splits evenly between the sides.
+XCFP tank_p tank_n cap_cmim w=2.2u l=2.2u
+XCFN tank_n tank_p cap_cmim w=2.2u l=2.2u
 .ends vco_bank
