@@ -67,8 +67,9 @@ def preamble(title):
     """Title, models, the cells and the coil, for a deck run outside a signoff deck."""
     header = spice.header_for_run(corner_name())
     cells = spice.netlist_for_run([ROOT / "circuits" / f"{cell}.spice" for cell in CIRCUITS])
-    return (f"{title}\n{header}\n.options method=gear reltol=1e-4\n{cells}"
-            f".include {COIL}\n.include {TOP}\n")
+    # signoff's header already includes the coil
+    coil = "" if os.environ.get("SIGNOFF_HEADER") else f".include {COIL}\n"
+    return f"{title}\n{header}\n.options method=gear reltol=1e-4\n{cells}{coil}.include {TOP}\n"
 
 
 def code_lines(code, high):
@@ -184,3 +185,23 @@ def oscillation(data, tank="tank"):
     time, signal = data["time"], data[tank]
     start = measure.settle_time(time, signal)
     return start, measure.frequency(time, signal, start), measure.peak(time, signal, start)
+
+
+def settled_runs(folder, code, vtunes, vdd, tag):
+    """Settled frequency and amplitude at each Vtune for one code, one transient each."""
+    lines = [preamble(f"{tag} transients"), FIXTURE,
+             ".ic v(xvco.tank_p)={vdd+0.05} v(xvco.tank_n)={vdd-0.05}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(xvco.tank_p) v(xvco.tank_n)", f"let high = {vdd}", *code_lines(code, "high")]
+    for vtune in vtunes:
+        lines += [f"alter vtune_source dc = {vtune}", "tran 0.5p 3n 0 0.5p",
+                  "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
+                  f"wrdata {tag}_{code}_{vtune}.txt tank", "destroy all"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines), folder, f"{tag}_{code}.sp")
+    result = {}
+    for vtune in vtunes:
+        data = waveform.read_wrdata(folder / f"{tag}_{code}_{vtune}.txt", ["tank"])
+        _, frequency, amplitude = oscillation(data)
+        result[vtune] = (frequency, amplitude)
+    return result

@@ -2,14 +2,14 @@
 .subckt vco_buffer tank_p tank_n out_p out_n buffer_tail vdd vss
 
 * loads
-* 150 ohm with the 4 mA tail gives the 0.6 V full switch; 150 ohm times about 60 fF of
-* load, drain and Cgd stays under 10 ps
+* 150 ohm with the 4 mA tail gives a 0.6 V full switch, and with about 60 fF of
+* load, drain and Cgd the output pole stays under 10 ps
 xload_p vdd out_p vss rppd w=4u l=2.2u b=0
 xload_n vdd out_n vss rppd w=4u l=2.2u b=0
 
 * input pair, gates DC-coupled to the tank at vdd
-* 12 fingers of 2 um a side run 2 mA at about 80 uA/um, so buffer_tail sits near 0.4 V
-* at ss_cold while the tank sees under 20 fF differential. The drain on out_n takes tank_p
+* 12 fingers of 2 um a side run 2 mA at about 80 uA/um. buffer_tail sits at 0.38 V
+* at typical and the tank sees about 24 fF differential. The drain on out_n takes tank_p
 * so out_p follows tank_p.
 xin_p01 out_n tank_p buffer_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xin_p02 out_n tank_p buffer_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

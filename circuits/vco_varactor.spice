@@ -47,8 +47,9 @@ XVN15 vss gate_n vss vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68
 XVN16 vss gate_n vss vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u rfmode=1
 XVN17 vss gate_n vss vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u rfmode=1
 
-* 20 kohm gate feeds cost under a tenth of the Q budget, 2 kohm would cost
-* about half of it.
-XRGP vtune gate_p vss rppd w=0.5u l=38u b=0
-XRGN vtune gate_n vss rppd w=0.5u l=38u b=0
+* 1.5 kohm gate feeds sit at the minimum of the Leeson estimate from the
+* Rg,bias sweep of the pn bench. Larger values raise the varactor Q but their
+* FM noise dominates above about 5 kohm.
+XRGP vtune gate_p vss rppd w=0.5u l=2.9u b=0
+XRGN vtune gate_n vss rppd w=0.5u l=2.9u b=0
 .ends vco_varactor

@@ -1,0 +1,27 @@
+"""Large-signal KVCO at Vtune 0.55 V for every band code."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from boctune import bench, measure
+
+STEP = 0.05
+MID_VTUNE = 0.55
+
+
+def main():
+    folder = bench.work_folder("kvco")
+    vdd = bench.supply()
+    slopes = {}
+    for code in range(8):
+        low, high = round(MID_VTUNE - STEP, 2), round(MID_VTUNE + STEP, 2)
+        runs = bench.settled_runs(folder, code, [low, high], vdd, "kvco")
+        slopes[code] = abs(runs[high][0] - runs[low][0]) / (high - low)
+        print(f"kvco_c{code}_mhz_per_v = {slopes[code] / 1e6:.1f}")
+    largest = measure.worst(slopes, "max")[1]
+    least = measure.worst(slopes, "min")[1]
+    print(f"ratio = {largest / least:.3f}")
+
+
+if __name__ == "__main__":
+    main()
