@@ -35,7 +35,7 @@ set wr_vecnames
 let high = @vsupply[dc]
 
 * code 0
-tran 0.5p 3n 0 0.5p
+tran 0.5p 3.4n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code0.txt tank out
@@ -43,7 +43,7 @@ destroy all
 
 * code 4
 alter vband2 dc = high
-tran 0.5p 3n 0 0.5p
+tran 0.5p 3.4n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
@@ -52,7 +52,7 @@ destroy all
 * code 7
 alter vband0 dc = high
 alter vband1 dc = high
-tran 0.5p 3n 0 0.5p
+tran 0.5p 3.4n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code7.txt tank out

@@ -32,7 +32,7 @@ riref_source iref 0 1meg
 save v(xvco.tank_p) v(xvco.tank_n) i(vsupply)
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 3n 0 0.5p
+tran 0.5p 3.4n 0 0.5p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let current = -i(vsupply)
 let supply = @vsupply[dc]

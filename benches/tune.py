@@ -7,7 +7,7 @@ from boctune import bench, measure, spice, waveform
 
 VTUNE_ENDS = (0.15, 0.95)
 CODES = range(8)
-TRAN = "tran 0.5p 3n 0 0.5p"
+TRAN = "tran 0.5p 3.4n 0 0.5p"
 
 
 def lossiest_vtune(folder, vdd):

@@ -194,7 +194,7 @@ def settled_runs(folder, code, vtunes, vdd, tag):
              ".control", "set wr_singlescale", "set wr_vecnames",
              "save v(xvco.tank_p) v(xvco.tank_n)", f"let high = {vdd}", *code_lines(code, "high")]
     for vtune in vtunes:
-        lines += [f"alter vtune_source dc = {vtune}", "tran 0.5p 3n 0 0.5p",
+        lines += [f"alter vtune_source dc = {vtune}", "tran 0.5p 3.4n 0 0.5p",
                   "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
                   f"wrdata {tag}_{code}_{vtune}.txt tank", "destroy all"]
     lines += [".endc", ".end"]
