@@ -69,7 +69,7 @@ def preamble(title):
     cells = spice.netlist_for_run([ROOT / "circuits" / f"{cell}.spice" for cell in CIRCUITS])
     # signoff's header already includes the coil
     coil = "" if os.environ.get("SIGNOFF_HEADER") else f".include {COIL}\n"
-    return f"{title}\n{header}\n.options method=gear reltol=1e-4\n{cells}{coil}.include {TOP}\n"
+    return f"{title}\n{header}\n.options method=gear\n{cells}{coil}.include {TOP}\n"
 
 
 def code_lines(code, high):
