@@ -67,8 +67,9 @@ def main():
         table = budget.core_sweep(folder, code, [MID_VTUNE], [DESIGN_IREF], vdd, f"centre_{code}")
         centre[code] = budget.resonance_point(table[MID_VTUNE, DESIGN_IREF])[0] / (2 * math.pi)
     # The large-signal frequency sits a few percent above the small-signal one, so
-    # the two nearest candidates are settled by transients.
-    candidates = sorted(centre, key=lambda c: abs(centre[c] - TARGET))[:2]
+    # the nearest code and the next slower one are settled by transients.
+    nearest = min(centre, key=lambda c: abs(centre[c] - TARGET))
+    candidates = sorted({nearest, min(nearest + 1, 7)})
     settled = {c: bench.settled_runs(folder, c, [MID_VTUNE], vdd, "centre")[MID_VTUNE][0] for c in candidates}
     code = min(settled, key=lambda c: abs(settled[c] - TARGET))
 

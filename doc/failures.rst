@@ -62,3 +62,14 @@ A single varactor device of several fingers gave half the capacitance range
 for the same loss as small cells, because the kit's RF model scales its bulk
 resistance with the finger count over the width. The varactor is therefore 18
 one-finger cells of 3 um by 0.2 um a side.
+
+Tiny time steps at the cold corners
+-----------------------------------
+
+With ``reltol=1e-4`` the integrator took steps of about 0.03 ps at ss_cold
+and ff_cold, so one 3.4 ns transient ran for over eight minutes. The local
+truncation error of some fast internal node of the rfmode=1 model, not the
+0.5 ps maximum step, set the step. With the default ``reltol=1e-3`` the same
+transient returns to the 0.5 ps grid. At typical the code 4 frequency moved
+by 75 ppm and the amplitude by under 0.01 %, so every bench now runs at the
+default tolerance.

@@ -1,0 +1,111 @@
+# boctune
+
+boctune is a 9.5 to 10.5 GHz LC VCO hard IP for the local oscillator of a
+microwave transceiver on IHP SG13G2. A cross-coupled NMOS pair sits on a
+centre-tapped coil whose tap is the supply. A 3-bit binary MIM bank sets the
+band, and two inversion-mode MOS varactors tune inside it from Vtune. The
+pair's tail comes from an NMOS mirror with enable, fed by a 1 mA reference
+from the transceiver, and a differential common-source buffer drives the
+divider that follows (40 fF a side). The IP runs from one 1.08 to 1.32 V
+supply over -40 to 85 C.
+
+```
+                 vdd (centre tap, 10 pF decoupling)
+                  |
+          +---- coil ----+          lumped, 0.7 nH, Q 12 at 10 GHz
+          |              |
+       tank_p         tank_n ---------------------------------+
+          |  \        /  |                                     |
+          |   pair (x)   |   bank (band2..0)   varactor (vtune) buffer --> out_p, out_n
+          |      |       |                                     |
+          |     tail <-- tail mirror (iref, enable, band2..1) --> buffer_tail
+```
+
+Every figure below is from the schematic (kit transistors, estimated wire
+loads), run by `signoff run signoff/boctune.toml` at the commit that holds
+this README, at the corner named. Nothing here is drawn or extracted yet.
+
+RESULTS_TABLE
+
+The design is built around the tank's parallel-resistance budget,
+Rp = Rcoil || Rbank || Rvar || RnMOS || Rbuf. Each term is 1/Re(Y) of its block
+from an .ac run at the resonance w0 of the whole core, and the sum is checked
+against 2/gm of the pair at the critical tail current, where Re(Y) of the
+whole core crosses zero. The `rp` bench prints every term and the check.
+
+## Running it
+
+The project needs the `signoff` command (the sign-off tool installed on the
+machine), ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under
+`$PDK_ROOT`, GNU make and Python 3.11 with numpy. Only a final line of
+SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that every
+failed item is on the pending list (`signoff/pending`).
+
+On a fresh machine:
+
+```
+make          # typical tuning curves (tune) and the Rp budget (rp, BAND=5)
+make check    # what CI runs: pytest, then signoff run on signoff/boctune.toml
+```
+
+Other targets take `CORNER` (a corner name, or `ss` and `ff` for ss_hot and
+ff_cold): `make gmid CORNER=tt` writes gm/ID tables to `build/gmid`,
+`make osc`, `make startup` and `make power` run one deck through
+`signoff sim`, and `make tune`, `make kvco`, `make rp CORNER=ss BAND=5` and
+`make pn SWEEP=rbias` run the command benches directly. `.ci/run` installs a
+venv with pytest, numpy, matplotlib and gdstk and runs `make check`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| out_p, out_n | output | buffered differential output, 40 fF a side |
+| vtune | input | tuning voltage, 0.15 to 0.95 V |
+| band2, band1, band0 | input | static band code, code 0 (all low) is the fastest |
+| enable | input | high to run; low steers the reference to vss |
+| iref | input | 1 mA reference current sunk by the IP |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| `vco_pair` | 2 x 24 one-finger rfmode=1 NMOS of 2 um / 0.13 um |
+| `vco_tail` | 1 mA reference diode, 3.5 mA core leg, band1 (0.5 mA) and band2 (1 mA) legs, 4 mA buffer leg, all L 0.5 um; enable inverter and the reference steering device |
+| `vco_bank` | binary MIM bank, 14.5 fF LSB, off-state switch nodes at vdd/2, 16 fF fixed MIM |
+| `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.5 kohm rppd bias |
+| `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads |
+| `vco_coil` | lumped coil, 2 x 0.35 nH, series R for Q 12 with 3.9e-3 /K, 15 fF |
+| `vco` | top level, 10 pF decoupling, estimated wire loads |
+
+## Benches
+
+Every bench feeds the supply through 0.2 ohm and 0.5 nH, Vtune through
+1 kohm, the digital pins through 50 ohm, and the reference as a current source
+with 1 Mohm in parallel, and loads the buffer with 40 fF of MIM a side.
+Oscillating transients start from a 0.1 V differential kick, run 3.4 ns with
+a 0.5 ps maximum step, and are measured once the envelope holds within 1 %
+over ten cycles, over at least 20 cycles. The start-up bench instead starts
+from the enable edge, with a seeded noise current across the tank sized from
+the tank's own `.noise` density, and uses a 1 ps step because it times only
+the envelope.
+
+CPU_TABLE
+
+The measurements and the estimator live in `boctune/` and are tested by
+`pytest` with known answers (`tests/`).
+
+## Band selection
+
+The band-select logic is not built yet. Its search must not end on a code
+whose Vtune range misses the target: a search at Vtune 0.55 V can stop one
+code short, leaving the PLL to cover almost a whole bank step with Vtune. The
+search will run at the Vtune that halves each code's range and keep the nearer
+of the last two codes, and its bench will check at every corner that the
+target lies inside the chosen code's range.
+
+## Open items
+
+`signoff/pending` lists every row not met yet, with its figure, and every
+part of the specification not built yet. `doc/design_review.rst` keeps the
+review of the plan and `doc/failures.rst` the failures met on the way.
