@@ -2,9 +2,10 @@
 .subckt vco_pair tank_p tank_n tail vss
 
 * left half, drain on tank_p
-* 24 fingers of 2 um a side put the critical current near 1.1 mA (gm/ID about 13 there), so
-* the 3.5 mA tail of code 0 keeps a ratio of 3. One rfmode=1 instance a finger is what
-* extraction will see, so the gate resistance is counted the same way on both.
+* 24 fingers of 2 um a side put the critical tail current near 0.8 mA at typical (gm/ID
+* about 13 there), so the tail keeps a ratio above 4 at typical and 2.8 at ss_hot. One
+* rfmode=1 instance a finger is what extraction will see, so the gate resistance is
+* counted the same way on both.
 xleft01 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xleft02 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xleft03 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

@@ -2,8 +2,8 @@
 .subckt vco_tail iref enable band1 band2 tail buffer_tail vdd vss
 
 * reference diode
-* 10 fingers of 4 um at L 0.5 um carry 1 mA at gm/ID 7, which keeps the shared gate near
-* 2 pF with every leg on it and leaves 0.15 V of overdrive for the tail node at ss_cold
+* 10 fingers of 4 um at L 0.5 um carry 1 mA at 25 uA/um (gm/ID about 6.5), which keeps
+* the shared gate near 2 pF with every leg on it
 xref iref iref vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 
 * core leg, 3.5 mA for code 0

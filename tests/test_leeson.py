@@ -14,8 +14,8 @@ TANK = dict(f0=10e9, noise_factor=2.0, amplitude=1.0, rp=500.0, inductance=0.5e-
             rbias=0.0, kvco_hz_per_v=500e6, temp_c=27.0)
 
 
-def test_resistor_tank_noise_factor_is_one():
-    data = read_wrdata(CASES / "tank_noise.txt", ["onoise_spectrum"])
+def test_resistor_tank_noise_factor_is_one(generated):
+    data = read_wrdata(generated / "tank_noise.txt", ["onoise_spectrum"])
     rp = 1000.0
     v_squared = np.max(data["onoise_spectrum"]) ** 2
     assert v_squared == pytest.approx(4 * KT_27 * rp, rel=0.02)

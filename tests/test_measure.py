@@ -16,8 +16,8 @@ def sine(cycles=40, points=200, amplitude=0.3, offset=0.0, phase=0.3):
     return t, offset + amplitude * np.sin(2 * math.pi * F0 * t + phase)
 
 
-def test_frequency_of_lc_ringing():
-    data = read_wrdata(CASES / "tank_ring.txt", ["v(top)"])
+def test_frequency_of_lc_ringing(generated):
+    data = read_wrdata(generated / "tank_ring.txt", ["v(top)"])
     f_lc = 1 / (2 * math.pi * math.sqrt(1e-9 * 253.302959e-15))
     f = measure.frequency(data["time"], data["v(top)"], 0.1e-9)
     assert f == pytest.approx(f_lc, rel=1e-3)

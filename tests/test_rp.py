@@ -48,8 +48,8 @@ def test_gate_term():
     assert rp.gate_term(10.0, 10e-15, 10, W0) == pytest.approx(50.662e3, rel=1e-4)
 
 
-def test_resonance_from_ac_run():
-    data = read_wrdata(CASES / "tank_ac.txt", ["v(top)"])
+def test_resonance_from_ac_run(generated):
+    data = read_wrdata(generated / "tank_ac.txt", ["v(top)"])
     y = 1 / data["v(top)"]
     w0 = rp.resonance(data["frequency"], y)
     assert w0 == pytest.approx(W0, rel=1e-3)

@@ -8,16 +8,16 @@ from boctune.waveform import MeasurementError, read_wrdata
 CASES = Path(__file__).parent / "cases"
 
 
-def test_transient_reads_real():
-    data = read_wrdata(CASES / "tank_ring.txt", ["v(top)"])
+def test_transient_reads_real(generated):
+    data = read_wrdata(generated / "tank_ring.txt", ["v(top)"])
     assert set(data) == {"time", "v(top)"}
     assert not np.iscomplexobj(data["v(top)"])
     assert data["time"].size == data["v(top)"].size > 5000
     assert data["v(top)"][0] == pytest.approx(0.1, rel=1e-5)
 
 
-def test_ac_reads_complex_beside_real():
-    data = read_wrdata(CASES / "tank_ac.txt", ["v(top)", "mag(v(top))"])
+def test_ac_reads_complex_beside_real(generated):
+    data = read_wrdata(generated / "tank_ac.txt", ["v(top)", "mag(v(top))"])
     z = data["v(top)"]
     assert np.iscomplexobj(z)
     assert not np.iscomplexobj(data["mag(v(top))"])
@@ -26,8 +26,8 @@ def test_ac_reads_complex_beside_real():
     assert data["frequency"][0] == 9e9
 
 
-def test_name_match_ignores_case():
-    data = read_wrdata(CASES / "tank_ring.txt", ["V(TOP)"])
+def test_name_match_ignores_case(generated):
+    data = read_wrdata(generated / "tank_ring.txt", ["V(TOP)"])
     assert data["V(TOP)"].size == data["time"].size
 
 
@@ -40,9 +40,9 @@ def test_bad_files_raise(name):
         read_wrdata(CASES / name, ["v(out)"])
 
 
-def test_missing_vector_raises():
+def test_missing_vector_raises(generated):
     with pytest.raises(MeasurementError, match="v\\(bottom\\)"):
-        read_wrdata(CASES / "tank_ac.txt", ["v(bottom)"])
+        read_wrdata(generated / "tank_ac.txt", ["v(bottom)"])
 
 
 def test_multiple_scales_raise(tmp_path):

@@ -25,7 +25,38 @@ Every figure below is from the schematic (kit transistors, estimated wire
 loads), run by `signoff run signoff/boctune.toml` at the commit that holds
 this README, at the corner named. Nothing here is drawn or extracted yet.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| oscillates_typical | osc.f_ghz (code 4) | 9.5 to 10.5 GHz | 9.844 | | | |
+| drives_load | osc.out_v | at least 0.4 V | 0.593 | 0.560 | 0.609 | 0.613 |
+| band_overlap | tune.overlap_min_mhz | at least 100 MHz | 146.3 | 171.0 | 130.2 | 135.8 |
+| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | 9.185 | 9.032 | 9.009 | 9.255 |
+| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | 11.123 | 11.140 | 11.038 | 11.009 |
+| amplitude_low | tune.amp_min_v | at least 0.6 V | 0.935 | 0.772 | 1.074 | 1.112 |
+| amplitude_high | tune.amp_max_v | at most 1.2 V | 1.104 | 0.889 | **1.235** | **1.353** |
+| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | 1.409 | 1.309 | 1.465 | 1.502 |
+| startup | startup.t90_ns | at most 15 ns | 2.84 | 3.88 | 2.90 | 2.38 |
+| tail_margin | rp.crit_ratio_min | at least 2.5 | 4.11 | 2.80 | 5.61 | 6.73 |
+| rp_agreement | rp.agree_max_pct | at most 15 % | 1.40 | | | |
+| power | power.p_mw | at most 24 mW | 12.09 | | | |
+| phase_noise (estimate) | pn.pn_1mhz_dbc | at most -104 dBc/Hz | PN_TT | | | |
+| kvco_spread (stretch) | kvco.ratio | at most 1.5 | **1.69** | **1.68** | **1.73** | **1.73** |
+| drives_load_mismatch | osc.out_v, 10 samples | at least 0.4 V | MISMATCH_OSC | | | |
+| band_overlap_mismatch | tune.overlap_min_mhz, 5 samples | at least 100 MHz | MISMATCH_TUNE | | | |
+| iref_disabled (own) | startup.iref_disabled_v | at most 0.2 V | 0.034 | 0.049 | 0.042 | 0.027 |
+| iref_stress (own) | startup.iref_peak_v | at most 1.6 V | 0.558 | 0.612 | 0.610 | 0.510 |
+
+Bold figures miss their limit. amplitude_high is on the pending list, because
+the tail legs are still sized for typical. The stretch rows gate nothing. The
+rows of the model (model_agreement) and of the band-select logic are not built
+yet and are pending. The pair's drains and gates peak at vdd + A/2 against
+the grounded bulk, 2.02 V at ff_cold (`tune.pair_drain_peak_v`), above the
+kit's 1.6 V drain-bulk and gate-bulk flags. That follows from a centre tap at
+vdd and is a known deviation of the design.
+
+![tuning curves](doc/plots/tune_tt.png)
+
+The plot is made by `doc/plot_tune.py` from the tune log at tt.
 
 The design is built around the tank's parallel-resistance budget,
 Rp = Rcoil || Rbank || Rvar || RnMOS || Rbuf. Each term is 1/Re(Y) of its block
@@ -90,7 +121,22 @@ from the enable edge, with a seeded noise current across the tank sized from
 the tank's own `.noise` density, and uses a 1 ps step because it times only
 the envelope.
 
-CPU_TABLE
+CPU time of one run at typical, single-threaded ngspice, measured as the wall
+time of each run while seven ran side by side on eight cores:
+
+| bench | kind | what it runs | time at tt |
+|---|---|---|---|
+| osc | deck | codes 0, 4 and 7 at Vtune 0.55 V | 3 min |
+| tune | command | 8 codes at Vtune 0.15 and 0.95 V and the lossiest Vtune | 20 min |
+| startup | deck | 8 codes from the enable edge, 7 ns each | 11 min |
+| power | deck | code 7 at 1.2 V | 1 min |
+| rp | command | core .op/.ac sweep of iref and Vtune for 8 codes, block terms | 12 min |
+| pn | command | code search, Rp terms, two .noise runs, four transients | 5 min |
+| kvco | command | 8 codes at Vtune 0.5 and 0.6 V | 13 min |
+
+The whole CI run takes about 80 minutes on eight cores, over its 30 minute aim.
+The one-finger rfmode=1 devices, which the Rp budget needs, make every 0.5 ps
+step cost about 10 ms (see the failure notes).
 
 The measurements and the estimator live in `boctune/` and are tested by
 `pytest` with known answers (`tests/`).
