@@ -22,8 +22,9 @@ supply over -40 to 85 C.
 ```
 
 Every figure below is from the schematic (kit transistors, estimated wire
-loads), run by `signoff run signoff/boctune.toml` at the commit that holds
-this README, at the corner named. Nothing here is drawn or extracted yet.
+loads), from one `make check` run (`signoff run signoff/boctune.toml`) on a
+fresh clone, in the bench and at the corner named. Nothing here is drawn or
+extracted yet, and the run ended SIGNOFF OPEN.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -39,10 +40,10 @@ this README, at the corner named. Nothing here is drawn or extracted yet.
 | tail_margin | rp.crit_ratio_min | at least 2.5 | 4.11 | 2.80 | 5.61 | 6.73 |
 | rp_agreement | rp.agree_max_pct | at most 15 % | 1.40 | | | |
 | power | power.p_mw | at most 24 mW | 12.09 | | | |
-| phase_noise (estimate) | pn.pn_1mhz_dbc | at most -104 dBc/Hz | PN_TT | | | |
+| phase_noise (estimate) | pn.pn_1mhz_dbc | at most -104 dBc/Hz | -107.73 | | | |
 | kvco_spread (stretch) | kvco.ratio | at most 1.5 | **1.69** | **1.68** | **1.73** | **1.73** |
-| drives_load_mismatch | osc.out_v, 10 samples | at least 0.4 V | MISMATCH_OSC | | | |
-| band_overlap_mismatch | tune.overlap_min_mhz, 5 samples | at least 100 MHz | MISMATCH_TUNE | | | |
+| drives_load_mismatch | osc.out_v, 10 samples | at least 0.4 V | 0.591 (least of 10) | | | |
+| band_overlap_mismatch | tune.overlap_min_mhz, 5 samples | at least 100 MHz | 144.3 (least of 5) | | | |
 | iref_disabled (own) | startup.iref_disabled_v | at most 0.2 V | 0.034 | 0.049 | 0.042 | 0.027 |
 | iref_stress (own) | startup.iref_peak_v | at most 1.6 V | 0.558 | 0.612 | 0.610 | 0.510 |
 
@@ -63,6 +64,30 @@ Rp = Rcoil || Rbank || Rvar || RnMOS || Rbuf. Each term is 1/Re(Y) of its block
 from an .ac run at the resonance w0 of the whole core, and the sum is checked
 against 2/gm of the pair at the critical tail current, where Re(Y) of the
 whole core crosses zero. The `rp` bench prints every term and the check.
+For code 4 at Vtune 0.55 V (`rp`, tt, schematic) it gives:
+
+| term | R at the critical point (ohm) | R at the design current (ohm) | Im(Y)/w0 (fF) |
+|---|---|---|---|
+| coil | 511 | 511 | 17.7 (own capacitance) |
+| bank | 8537 | 8537 | 152.5 |
+| varactor | 2548 | 2548 | 63.7 |
+| pair (loss only) | 2537 | 1587 | 93.4 |
+| buffer | 4346 | 2398 | 24.5 |
+| sum | 323 | 284 | 351.8 |
+
+The critical reference current is 0.211 mA, where 2/gm of the pair is
+319 ohm, 1.2 % from the sum. The blocks' capacitance falls 25 fF short of
+1/(w0^2 L), which is the estimated wiring. The pair's high-frequency loss from
+.ac is 5.96 kohm, while 1/(Rg (w0 C)^2) with the model's 95 ohm finger
+resistance gives 19 kohm, because the rfmode=1 model also loses power in its
+NQS channel and substrate network.
+
+The phase-noise figure is a Leeson estimate. At tt the `pn` bench picks code 3
+(10.08 GHz at Vtune 0.55 V), with Rp 289 ohm, loaded Q 6.5, a 0.98 V
+amplitude and F = 4.53 (F_pair 0.84, F_tail 2.69). The tank term is
+-108.7 dBc/Hz and the FM term of the 1.6 kohm varactor bias resistors
+-114.8 dBc/Hz. The bias resistors were chosen from `make pn SWEEP=rbias` at
+tt, whose estimate is flat within 0.1 dB between 1 and 2 kohm.
 
 ## Running it
 
@@ -104,7 +129,7 @@ venv with pytest, numpy, matplotlib and gdstk and runs `make check`.
 | `vco_pair` | 2 x 24 one-finger rfmode=1 NMOS of 2 um / 0.13 um |
 | `vco_tail` | 1 mA reference diode, 3.5 mA core leg, band1 (0.5 mA) and band2 (1 mA) legs, 4 mA buffer leg, all L 0.5 um; enable inverter and the reference steering device |
 | `vco_bank` | binary MIM bank, 14.5 fF LSB, off-state switch nodes at vdd/2, 16 fF fixed MIM |
-| `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.5 kohm rppd bias |
+| `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.6 kohm rppd bias |
 | `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads |
 | `vco_coil` | lumped coil, 2 x 0.35 nH, series R for Q 12 with 3.9e-3 /K, 15 fF |
 | `vco` | top level, 10 pF decoupling, estimated wire loads |
@@ -134,7 +159,8 @@ time of each run while seven ran side by side on eight cores:
 | pn | command | code search, Rp terms, two .noise runs, four transients | 5 min |
 | kvco | command | 8 codes at Vtune 0.5 and 0.6 V | 13 min |
 
-The whole CI run takes about 80 minutes on eight cores, over its 30 minute aim.
+The whole CI run took 60 minutes on eight cores (57 for the rows, 3 for the
+planted fault), over its 30 minute aim.
 The one-finger rfmode=1 devices, which the Rp budget needs, make every 0.5 ps
 step cost about 10 ms (see the failure notes).
 

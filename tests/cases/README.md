@@ -1,6 +1,6 @@
 # Test inputs
 
-The two ngspice decks here are run by the test session (`tests/conftest.py`)
+The two ngspice decks here are run by pytest (`tests/conftest.py`)
 into a temporary folder, so their outputs are never committed.
 
 | deck | writes | contents |
