@@ -2,13 +2,14 @@
 CORNER ?= tt
 BAND ?= 5
 JOBS ?= $(shell nproc)
+comma := ,
 PYTHON ?= python3
 
 # CORNER=ss and CORNER=ff pick the hot slow and the cold fast corner
 corner := $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER)))
 sim = signoff sim signoff/boctune.toml $(1) --corner $(corner) --samples 0
 
-.PHONY: all gmid osc tune startup power rp pn kvco test check
+.PHONY: all gmid osc tune startup power rp pn kvco layout kit-rules test check crossings
 
 all: tune rp
 
@@ -28,8 +29,27 @@ rp:
 pn:
 	CORNER=$(corner) SWEEP=$(SWEEP) $(PYTHON) benches/pn.py
 
+# The kit's PCells need the klayout module of PYTHON_EXE, with gdstk beside it in build/layout/site.
+PYTHON_EXE ?= python3
+
+layout:
+	PYTHONPATH=build/layout/site $(PYTHON_EXE) layout/vco_core.py
+	signoff extract signoff/vco_core.toml vco_core
+
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# outside CI: the shortest bench of each block beyond the locked corners
+crossing = signoff sim crossings/crossings.toml osc startup tune --samples 0 -j $(JOBS) --corner $(1) --out build/crossings/$(2)
+crossings:
+	$(call crossing,ss_cold_high$(comma)ff_hot_low$(comma)tt_hot_high$(comma)ff_hot_high$(comma)ss_fast_passives$(comma)ff_slow_passives,nominal)
+	$(call crossing,ff_cold$(comma)ss_cold_high,reference_high) --at iref_scale=1.1
+	$(call crossing,ss_hot,reference_low) --at iref_scale=0.9
+	$(PYTHON) doc/crossings_table.py build/crossings > doc/crossings.rst
+
+check: test kit-rules
+	signoff run -j $(JOBS) signoff/vco_core.toml
 	signoff run -j $(JOBS) signoff/boctune.toml

@@ -1,8 +1,5 @@
 """Large-signal KVCO at Vtune 0.55 V for every band code."""
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import project_path  # noqa: F401
 from boctune import bench, measure
 
 STEP = 0.05
@@ -15,7 +12,8 @@ def main():
     slopes = {}
     for code in range(8):
         low, high = round(MID_VTUNE - STEP, 2), round(MID_VTUNE + STEP, 2)
-        runs = bench.settled_runs(folder, code, [low, high], vdd, "kvco")
+        # Both ends read about 0.5 % low at 2 ps steps, so the slope moves by as much.
+        runs = bench.settled_runs(folder, code, [low, high], vdd, "kvco", bench.AMPLITUDE_STEP)
         slopes[code] = abs(runs[high][0] - runs[low][0]) / (high - low)
         print(f"kvco_c{code}_mhz_per_v = {slopes[code] / 1e6:.1f}")
     largest = measure.worst(slopes, "max")[1]

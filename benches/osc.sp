@@ -1,58 +1,43 @@
 boctune oscillation at band codes 0, 4 and 7, Vtune 0.55 V
 .include circuits/vco.spice
+.include circuits/vco_core.spice
+.include benches/harness.spice
 
-* device under test and its 40 fF divider load per side
-xvco out_p out_n vtune band0 band1 band2 enable iref vdd 0 vco
-xload_p out_p 0 cap_cmim w=5.1u l=5.1u
-xload_n out_n 0 cap_cmim w=5.1u l=5.1u
-
-* supply, 0.2 ohm and 0.5 nH of package
-vsupply supply 0 {vdd}
-rsupply supply supply_l 0.2
-lsupply supply_l vdd 0.5n
-
-* control pins through their source impedances
-vtune_source vtune_drive 0 0.55
-rtune vtune_drive vtune 1k
-vband0 band0_drive 0 0
-rband0 band0_drive band0 50
-vband1 band1_drive 0 0
-rband1 band1_drive band1 50
-vband2 band2_drive 0 0
-rband2 band2_drive band2 50
-venable enable_drive 0 {vdd}
-renable enable_drive enable 50
-iref_source 0 iref 1m
-riref_source iref 0 1meg
-
-* 0.1 V kick across the tank, which starts the coil near a tenth of its final current
-.ic v(xvco.tank_p)={vdd+0.05} v(xvco.tank_n)={vdd-0.05}
+* start near a 1 V amplitude
+* The operating point holds the tank at the .ic, so the coil's series resistance
+* carries kick / R, and that current stores the energy. 83 mV is 1 V over the
+* coil's Q at 10 GHz and 27 C. The cold and hot corners start within 25 %.
+.param kick=0.083
+.ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2}
+.save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n)
 
 .control
-save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n)
 set wr_singlescale
 set wr_vecnames
 let high = @vsupply[dc]
 
-* code 0
-tran 0.5p 3.4n 0 0.5p
+* 36 cycles at the lowest frequency each code reaches over the corners
+* 1 ps steps, chosen by the convergence run in the README
+
+* code 0, at least 10.2 GHz
+tran 1p 3.53n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code0.txt tank out
 destroy all
 
-* code 4
+* code 4, at least 9.5 GHz
 alter vband2 dc = high
-tran 0.5p 3.4n 0 0.5p
+tran 1p 3.79n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
 destroy all
 
-* code 7
+* code 7, at least 9.0 GHz
 alter vband0 dc = high
 alter vband1 dc = high
-tran 0.5p 3.4n 0 0.5p
+tran 1p 4n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code7.txt tank out

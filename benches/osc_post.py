@@ -1,13 +1,12 @@
 """Frequency and buffered swing from the osc transients."""
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import project_path  # noqa: F401
 from boctune import measure, waveform
 
 run = Path(os.environ["SIGNOFF_DIR"])
-swings = {}
+swings, tanks = {}, {}
 for code in (0, 4, 7):
     data = waveform.read_wrdata(run / f"osc_code{code}.txt", ["tank", "out"])
     time, tank, out = data["time"], data["tank"], data["out"]
@@ -17,10 +16,12 @@ for code in (0, 4, 7):
     frequency = measure.frequency(time, out, start)
     swings[code] = measure.half_pp(time, out, start)
     print(f"f_code{code}_ghz = {frequency / 1e9:.4f}")
-    print(f"tank_code{code}_v = {measure.peak(time, tank, start):.4f}")
+    tanks[code] = measure.peak(time, tank, start)
+    print(f"tank_code{code}_v = {tanks[code]:.4f}")
     print(f"out_code{code}_v = {swings[code]:.4f}")
     if code == 4:
         print(f"f_ghz = {frequency / 1e9:.4f}")
 
-code, least = measure.worst(swings, "min")
-print(f"out_v = {least:.4f}")
+print(f"out_v = {measure.worst(swings, 'min')[1]:.4f}")
+print(f"tank_min_v = {measure.worst(tanks, 'min')[1]:.4f}")
+print(f"tank_max_v = {measure.worst(tanks, 'max')[1]:.4f}")

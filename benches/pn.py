@@ -3,13 +3,11 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from boctune import bench, budget, leeson, measure, spice, waveform
+import project_path  # noqa: F401
+from boctune import bench, budget, leeson, spice, waveform
 
-MID_VTUNE = 0.55
-DESIGN_IREF = 1.0
+MID_VTUNE = budget.MID_VTUNE
 OFFSET = 1e6
 TARGET = 10e9
 RBIAS_SWEEP = [500, 1000, 2000, 5000, 10000, 20000, 40000, 80000]
@@ -17,7 +15,8 @@ RBIAS_SWEEP = [500, 1000, 2000, 5000, 10000, 20000, 40000, 80000]
 
 def sensed_noise(folder, name, body, frequency):
     """Noise current density (A^2/Hz) of a differential or single sense, read at one frequency."""
-    lines = [bench.preamble(f"{name} noise"), *body, "vinput input 0 dc 0 ac 1", "rinput input 0 1k",
+    lines = [bench.preamble(f"{name} noise"), *body,
+             "vinput input 0 dc 0 ac 1", "rinput input 0 1k",
              ".control", f"noise v(sense) vinput lin 1 {frequency} {frequency}",
              "let density = onoise_spectrum", "echo \"density $&density\"", ".endc", ".end"]
     log = spice.run("\n".join(lines), folder, f"{name}.sp")
@@ -29,7 +28,8 @@ def sensed_noise(folder, name, body, frequency):
 
 
 def bias_resistance(folder, vdd, cell="vco_varactor"):
-    lines = [bench.preamble("varactor bias resistance"), f"xvaractor tank_p tank_n vtune 0 {cell}",
+    lines = [bench.preamble("varactor bias resistance"),
+             f"xvaractor tank_p tank_n vtune 0 {cell}",
              f"vplus tank_p 0 {vdd}", f"vminus tank_n 0 {vdd}", f"vtune vtune 0 {MID_VTUNE}",
              f"vprobe xvaractor.gate_p 0 {MID_VTUNE - 0.05}",
              ".control", "op", "let r = 0.05 / i(vprobe)", "echo \"rbias $&r\"", ".endc", ".end"]
@@ -61,11 +61,12 @@ def main():
     vdd = bench.supply()
     temp = bench.temperature()
 
+    design = budget.design_level()
+
     # code nearest 10 GHz, small-signal at the design current
-    centre = {}
-    for code in range(8):
-        table = budget.core_sweep(folder, code, [MID_VTUNE], [DESIGN_IREF], vdd, f"centre_{code}")
-        centre[code] = budget.resonance_point(table[MID_VTUNE, DESIGN_IREF])[0] / (2 * math.pi)
+    points = budget.core_points(folder, [(code, MID_VTUNE, design, budget.FREQUENCIES) for code in range(8)],
+                                vdd, "centre")
+    centre = {code: point[0] / (2 * math.pi) for code, point in enumerate(points)}
     # The large-signal frequency sits a few percent above the small-signal one, so
     # the nearest code and the next slower one are settled by transients.
     nearest = min(centre, key=lambda c: abs(centre[c] - TARGET))
@@ -74,27 +75,27 @@ def main():
     code = min(settled, key=lambda c: abs(settled[c] - TARGET))
 
     # Rp at the design current and the critical point for F_pair
-    table = budget.core_sweep(folder, code, [MID_VTUNE], budget.IREF_STEPS, vdd, f"core_{code}")
-    iref_crit, w0_crit, tail_crit = budget.critical(table, MID_VTUNE, budget.IREF_STEPS)
-    w0, _, tail_design = budget.resonance_point(table[MID_VTUNE, DESIGN_IREF])
-    design = budget.terms(folder, code, MID_VTUNE, DESIGN_IREF, w0, vdd, tail_design)
+    critical = budget.critical_search(folder, [code], [MID_VTUNE], vdd, "core")[code, MID_VTUNE]
+    iref_crit, w0_crit = critical["level"], critical["w0"]
+    w0, _, tail_design = critical["design"]
+    at_design = budget.terms(folder, code, MID_VTUNE, design, w0, vdd, tail_design)
     finger = budget.finger(folder, tail_design, vdd)
-    gds = budget.PAIR_FINGERS * finger["gds"]
-    pair_loss = design["pair"][0].real - design["pair"][1].real + gds / 2
-    others = sum(design[name][0].real for name in ("coil", "bank", "buffer"))
-    rp_design = 1 / (others + design["varactor"][0].real + pair_loss)
+    fingers, _ = budget.pair_fingers()
+    gds = fingers * finger["gds"]
+    pair_loss = at_design["pair"][0].real - at_design["pair"][1].real + gds / 2
+    others = sum(at_design[name][0].real for name in ("coil", "bank", "buffer"))
+    rp_design = 1 / (others + at_design["varactor"][0].real + pair_loss)
 
     # pair noise at the critical current, as differential current into a held tank
-    bits = [vdd if code >> bit & 1 else 0 for bit in range(3)]
-    held = [f"vhold_p vdd tank_p 0", f"vhold_n vdd tank_n 0",
+    held = ["vhold_p vdd tank_p 0", "vhold_n vdd tank_n 0",
             "hsense_p half 0 vhold_p 0.5", "hsense_n sense half vhold_n -0.5"]
     s_pair = sensed_noise(folder, "pair", ["xpair tank_p tank_n tail 0 vco_pair",
                                            *budget.tail_bias(iref_crit, vdd, code),
                                            "vbuffer_hold buffer_tail 0 0.5", *held], w0_crit / (2 * math.pi))
 
     # tail noise at 2 w0, at the design bias
-    s_tail = sensed_noise(folder, "tail", [*budget.tail_bias(DESIGN_IREF, vdd, code),
-                                           f"vhold tail_source tail 0", f"vtail_bias tail_source 0 {tail_design}",
+    s_tail = sensed_noise(folder, "tail", [*budget.tail_bias(design, vdd, code),
+                                           "vhold tail_source tail 0", f"vtail_bias tail_source 0 {tail_design}",
                                            "vbuffer_hold buffer_tail 0 0.5", "hsense sense 0 vhold 1"],
                           2 * w0 / (2 * math.pi))
     factor, f_pair, f_tail = leeson.noise_factor(s_pair, s_tail, rp_design, temp)
@@ -110,7 +111,7 @@ def main():
         "Leeson estimate (not a simulation of phase noise)",
         f"code {code} (small-signal f0 by code: " + ", ".join(f"{c}:{f / 1e9:.2f}" for c, f in centre.items()) + " GHz)",
         f"f0 {f0 / 1e9:.3f} GHz, amplitude {amplitude:.3f} V, Rp {rp_design:.0f} ohm, loaded Q {result['q_loaded']:.2f}",
-        f"F {factor:.2f} = 1 + F_pair {f_pair:.2f} + F_tail {f_tail:.2f} (pair at {iref_crit:.3f} mA reference)",
+        f"F {factor:.2f} = 1 + F_pair {f_pair:.2f} + F_tail {f_tail:.2f} (pair at reference level {iref_crit:.3f})",
         f"KVCO {kvco / 1e6:.0f} MHz/V, Rg,bias {rbias:.0f} ohm",
         f"tank term {result['tank_dbc']:.1f} dBc/Hz, bias-resistor FM term {result['fm_dbc']:.1f} dBc/Hz"])
     print(f"code = {code}")

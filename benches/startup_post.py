@@ -1,9 +1,8 @@
 """Start-up times from the enable edge, and the reference pin while disabled."""
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import project_path  # noqa: F401
 from boctune import measure, waveform
 
 EDGE = 0.5e-9

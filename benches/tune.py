@@ -1,35 +1,20 @@
 """Tuning curves: every band code at both Vtune ends and at the varactor's lossiest Vtune."""
+import math
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from boctune import bench, measure, spice, waveform
+import project_path  # noqa: F401
+from boctune import bench, budget, measure, spice, waveform
 
 VTUNE_ENDS = (0.15, 0.95)
 CODES = range(8)
-TRAN = "tran 0.5p 3.4n 0 0.5p"
 
 
 def lossiest_vtune(folder, vdd):
-    steps = [round(0.15 + 0.1 * k, 2) for k in range(9)]
-    lines = [bench.preamble("varactor loss against vtune"),
-             "xvaractor tank_p tank_n vtune 0 vco_varactor",
-             f"vplus tank_p 0 dc {vdd} ac 0.5",
-             f"vminus tank_n 0 dc {vdd} ac 0.5 180",
-             "vtune_source vtune 0 0.15",
-             ".control"]
-    for step in steps:
-        lines += [f"alter vtune_source dc = {step}", "ac lin 1 10g 10g",
-                  "let g = real(-i(vplus))", f"echo \"loss {step} $&g\"", "destroy all"]
-    lines += [".endc", ".end"]
-    log = spice.run("\n".join(lines), folder, "varactor_loss.sp")
+    """Vtune of the varactor's largest loss at 10 GHz, from its own block .ac."""
     loss = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "loss":
-            loss[float(words[1])] = float(words[2])
-    if sorted(loss) != steps:
-        raise waveform.MeasurementError(f"varactor sweep gave {len(loss)} of {len(steps)} points")
+    for step in budget.VTUNE_STEPS:
+        body = ["xvaractor tank_p tank_n vtune 0 vco_varactor", f"vtune vtune 0 {step}"]
+        loss[step] = budget.block_admittance(folder, f"varactor_{step}", body, 2 * math.pi * 10e9, vdd)[0].real
     return max(loss, key=loss.get), loss
 
 
@@ -41,32 +26,27 @@ def main():
         print(f"varactor R = {1 / conductance:.0f} ohm at vtune {step}", file=sys.stderr)
     devices, nets = bench.stress_nets()
 
-    points = [(code, vtune) for code in CODES for vtune in (*VTUNE_ENDS, worst_vtune)]
-    lines = [bench.preamble("tuning curves"), bench.FIXTURE,
-             ".ic v(xvco.tank_p)={vdd+0.05} v(xvco.tank_n)={vdd-0.05}",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             *bench.save_lines(nets), f"let high = {vdd}"]
-    for code, vtune in points:
-        lines += bench.code_lines(code, "high")
-        lines += [f"alter vtune_source dc = {vtune}", TRAN,
-                  "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
-                  *bench.write_lines(f"tune_{code}_{vtune}.txt", nets, ["tank"]),
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    spice.run("\n".join(lines), folder, "tune.sp")
+    ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
+    points = [(f"tune_{code}_{vtune}.txt", code, vtune, bench.STEP, bench.CYCLES) for code, vtune in ends]
+    points += [(f"tune_{code}_{worst_vtune}.txt", code, worst_vtune, bench.AMPLITUDE_STEP, bench.AMPLITUDE_RUN_CYCLES)
+               for code in CODES]
+    spice.run(bench.oscillator_deck("tuning curves", points, vdd, nets), folder, "tune.sp")
 
     frequency, amplitude, stress, drain_peak = {}, {}, {}, {}
     names = ["tank", *(bench.vector_name(net) for net in nets)]
-    for code, vtune in points:
+    for code, vtune in ends:
         data = waveform.read_wrdata(folder / f"tune_{code}_{vtune}.txt", names)
         start, frequency[code, vtune], amplitude[code, vtune] = bench.oscillation(data)
         stress[code, vtune] = bench.largest_vgd(data, devices, start)
         drain_peak[code, vtune] = float(data[bench.vector_name("xvco.tank_p")][data["time"] >= start].max())
         print(f"f_c{code}_v{vtune}_ghz = {frequency[code, vtune] / 1e9:.4f}")
         print(f"amp_c{code}_v{vtune}_v = {amplitude[code, vtune]:.4f}")
+    for code in CODES:
+        data = waveform.read_wrdata(folder / f"tune_{code}_{worst_vtune}.txt", ["tank"])
+        amplitude[code, worst_vtune] = bench.settled_amplitude(data)
+        print(f"amp_c{code}_v{worst_vtune}_v = {amplitude[code, worst_vtune]:.4f}")
 
-    bands = {code: (min(frequency[code, v] for v in (*VTUNE_ENDS, worst_vtune)),
-                    max(frequency[code, v] for v in (*VTUNE_ENDS, worst_vtune))) for code in CODES}
+    bands = {code: (frequency[code, VTUNE_ENDS[1]], frequency[code, VTUNE_ENDS[0]]) for code in CODES}
     overlaps = measure.band_overlaps(bands)
     for pair, value in overlaps.items():
         print(f"overlap_{pair.replace('/', '_')}_mhz = {value / 1e6:.1f}")

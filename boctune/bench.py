@@ -1,5 +1,6 @@
 """Shared testbench pieces for the command benches (tune, kvco, startup sweeps)."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -9,33 +10,32 @@ import numpy as np
 from boctune import measure, spice, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
-CIRCUITS = ["vco_pair", "vco_tail", "vco_bank", "vco_varactor", "vco_buffer"]
+BLOCKS = ["vco_pair", "vco_tail", "vco_bank", "vco_varactor"]
+CIRCUITS = [*BLOCKS, "vco_buffer"]
 COIL = ROOT / "circuits" / "vco_coil.spice"
 TOP = ROOT / "circuits" / "vco.spice"
+CORE = ROOT / "circuits" / "vco_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "vco_core.spice"
 INDUCTANCE = 0.7e-9
 
-# Same source impedances and load as the osc deck. The band pins are driven by
-# sources named vband0..2 so that a run can alter them.
-FIXTURE = """
-xvco out_p out_n vtune band0 band1 band2 enable iref vdd 0 vco
-xload_p out_p 0 cap_cmim w=5.1u l=5.1u
-xload_n out_n 0 cap_cmim w=5.1u l=5.1u
-vsupply supply 0 {vdd}
-rsupply supply supply_l 0.2
-lsupply supply_l vdd 0.5n
-vtune_source vtune_drive 0 0.55
-rtune vtune_drive vtune 1k
-vband0 band0_drive 0 0
-rband0 band0_drive band0 50
-vband1 band1_drive 0 0
-rband1 band1_drive band1 50
-vband2 band2_drive 0 0
-rband2 band2_drive band2 50
-venable enable_drive 0 {vdd}
-renable enable_drive enable 50
-iref_source 0 iref 1m
-riref_source iref 0 1meg
-"""
+# Settled transients run at 1 ps, whose frequency reads 0.13 % low on an ideal
+# LC tank (0.03 % at 0.5 ps), for half the cost. Amplitude-only points run at 2 ps.
+STEP = "1p"
+AMPLITUDE_STEP = "2p"
+CYCLES = 32
+AMPLITUDE_CYCLES = 10
+AMPLITUDE_RUN_CYCLES = 18
+AMPLITUDE = 1.0
+EXPECTED = (11.1e9, 0.22e9, 0.6e9)
+FREQUENCY_MARGIN = 0.05
+
+HARNESS = ROOT / "benches" / "harness.spice"
+REFERENCE = ROOT / "benches" / "reference.spice"
+
+
+def harness():
+    """The decks' harness, so every bench drives the VCO the same way."""
+    return HARNESS.read_text()
 
 
 def work_folder(name):
@@ -66,10 +66,46 @@ def supply():
 def preamble(title):
     """Title, models, the cells and the coil, for a deck run outside a signoff deck."""
     header = spice.header_for_run(corner_name())
-    cells = spice.netlist_for_run([ROOT / "circuits" / f"{cell}.spice" for cell in CIRCUITS])
-    # signoff's header already includes the coil
-    coil = "" if os.environ.get("SIGNOFF_HEADER") else f".include {COIL}\n"
-    return f"{title}\n{header}\n.options method=gear\n{cells}{coil}.include {TOP}\n"
+    cells = "".join(f".include {path}\n" for path in cell_files())
+    # signoff's header already includes the coil and the nominal reference
+    own = "" if os.environ.get("SIGNOFF_HEADER") else f".include {COIL}\n.include {REFERENCE}\n"
+    # A crossing run sets the reference tolerance after the nominal value.
+    scale = os.environ.get("SIGNOFF_IREF_SCALE")
+    tolerance = f".param iref_scale={float(scale)}\n" if scale else ""
+    levels = "".join(f".include {path}\n" for path in [*block_files(), *upper_levels()])
+    return f"{title}\n{header}\n.options method=gear\n{cells}{own}{tolerance}{levels}"
+
+
+def cell_files():
+    """The listed cells: signoff's netlist, else the core that make layout extracted, else the schematics."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return [Path(netlist)]
+    if EXTRACTED.is_file():
+        return [EXTRACTED, ROOT / "circuits" / "vco_buffer.spice"]
+    return [ROOT / "circuits" / f"{cell}.spice" for cell in CIRCUITS]
+
+
+def _defines(cell):
+    pattern = re.compile(rf"^\s*\.subckt\s+{cell}\b", re.I | re.M)
+    return any(pattern.search(path.read_text()) for path in cell_files())
+
+
+def block_files():
+    """The core's blocks as schematics, where the cells hold them only inside a drawn core.
+
+    Block runs (the Rp terms, the varactor's loss) drive each block from its own file.
+    """
+    return [ROOT / "circuits" / f"{cell}.spice" for cell in BLOCKS if not _defines(cell)]
+
+
+def core_drawn():
+    return _defines("vco_core") and not _defines("vco_pair")
+
+
+def upper_levels():
+    """Cell files above the listed cells: the core unless a cell netlist holds it, then the top."""
+    return [TOP] if _defines("vco_core") else [CORE, TOP]
 
 
 def code_lines(code, high):
@@ -137,10 +173,7 @@ def node_vector(node):
 
 
 def netlist_text():
-    parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()] if os.environ.get("SIGNOFF_NETLIST") else [
-        (ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CIRCUITS]
-    parts.append(TOP.read_text())
-    return "\n".join(parts)
+    return "\n".join(path.read_text() for path in [*cell_files(), *upper_levels()])
 
 
 def stress_nets():
@@ -187,21 +220,67 @@ def oscillation(data, tank="tank"):
     return start, measure.frequency(time, signal, start), measure.peak(time, signal, start)
 
 
-def settled_runs(folder, code, vtunes, vdd, tag):
-    """Settled frequency and amplitude at each Vtune for one code, one transient each."""
-    lines = [preamble(f"{tag} transients"), FIXTURE,
-             ".ic v(xvco.tank_p)={vdd+0.05} v(xvco.tank_n)={vdd-0.05}",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             "save v(xvco.tank_p) v(xvco.tank_n)", f"let high = {vdd}", *code_lines(code, "high")]
-    for vtune in vtunes:
-        lines += [f"alter vtune_source dc = {vtune}", "tran 0.5p 3.4n 0 0.5p",
+def settled_amplitude(data, tank="tank"):
+    """Settled peak amplitude alone, for the short amplitude-only transients."""
+    time, signal = data["time"], data[tank]
+    start = measure.settle_time(time, signal, cycles=AMPLITUDE_CYCLES)
+    return measure.peak(time, signal, start)
+
+
+# oscillating transients
+
+def coil():
+    """Differential L, series R at 27 C and its temperature coefficient, read from the coil model."""
+    text = COIL.read_text()
+    inductance = [spice.value(word) for word in re.findall(r"^\s*l\S+\s+\S+\s+\S+\s+(\S+)", text, re.I | re.M)]
+    resistance = re.findall(r"^\s*r\S+\s+\S+\s+\S+\s+(\S+)\s+tc1=(\S+)", text, re.I | re.M)
+    if len(inductance) != 2 or len(resistance) != 2:
+        raise waveform.MeasurementError(f"{COIL}: expected two coil halves, each an L and an R with tc1")
+    return sum(inductance), sum(spice.value(r) for r, _ in resistance), spice.value(resistance[0][1])
+
+
+def expected_frequency(code, vtune):
+    """Lower estimate of a code's frequency, so that no corner runs short of cycles."""
+    fastest, step, tuning = EXPECTED
+    return (fastest - step * code - tuning * (vtune - 0.15)) * (1 - FREQUENCY_MARGIN)
+
+
+def kick(frequency, amplitude=AMPLITUDE):
+    """Differential .ic that starts the tank near the given peak amplitude.
+
+    The operating point holds the tank at the .ic, so the coil's series resistance
+    carries kick / R, and that current rather than the tank voltage stores the
+    energy. A kick of A R / (w L), which is A over the coil's Q, starts at A.
+    """
+    inductance, resistance, tc1 = coil()
+    resistance *= 1 + tc1 * (temperature() - 27)
+    return amplitude * resistance / (2 * math.pi * frequency * inductance)
+
+
+def oscillator_deck(title, points, vdd, nets=()):
+    """One deck of settled transients, a point being (file, code, vtune, step, cycles)."""
+    probes = " ".join(f"v({net})" for net in ("xvco.tank_p", "xvco.tank_n", *nets))
+    lines = [preamble(title), harness(), ".param kick=0.1",
+             ".ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2}", f".save {probes}",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, code, vtune, step, cycles in points:
+        frequency = expected_frequency(code, vtune)
+        lines += [f"alterparam kick={kick(frequency / (1 - FREQUENCY_MARGIN)):.5f}", "reset", *code_lines(code, vdd),
+                  f"alter vtune_source dc = {vtune}",
+                  f"tran {step} {cycles / frequency:.4e} 0 {step}",
                   "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
-                  f"wrdata {tag}_{code}_{vtune}.txt tank", "destroy all"]
+                  *write_lines(name, nets, ["tank"]), "destroy all"]
     lines += [".endc", ".end"]
-    spice.run("\n".join(lines), folder, f"{tag}_{code}.sp")
+    return "\n".join(lines)
+
+
+def settled_runs(folder, code, vtunes, vdd, tag, step=STEP):
+    """Settled frequency and amplitude at each Vtune for one code, one transient each."""
+    points = [(f"{tag}_{code}_{vtune}.txt", code, vtune, step, CYCLES) for vtune in vtunes]
+    spice.run(oscillator_deck(f"{tag} transients", points, vdd), folder, f"{tag}_{code}.sp")
     result = {}
-    for vtune in vtunes:
-        data = waveform.read_wrdata(folder / f"{tag}_{code}_{vtune}.txt", ["tank"])
+    for name, _, vtune, _, _ in points:
+        data = waveform.read_wrdata(folder / name, ["tank"])
         _, frequency, amplitude = oscillation(data)
         result[vtune] = (frequency, amplitude)
     return result

@@ -1,17 +1,31 @@
 """Small-signal runs behind the Rp budget: block admittances, the critical tail current and noise."""
 
+import itertools
 import math
+import os
 import sys
 
 import numpy as np
 
 from boctune import bench, rp, spice, waveform
 
-FREQUENCIES = "ac lin 46 7.5g 12g"
-IREF_STEPS = [round(0.05 * k, 2) for k in range(2, 15)] + [0.8, 0.9, 1.0]
+FREQUENCIES = (7.5e9, 12.5e9, 51)
 VTUNE_STEPS = [round(0.15 + 0.1 * k, 2) for k in range(9)]
-PAIR_FINGERS = 24
-BOLTZMANN = 1.380649e-23
+MID_VTUNE = 0.55
+
+# Reference levels scale the harness's 1 mA at 27 C. The search stops once the crossing
+# lies inside a bracket 0.5 % of the level wide, which holds a tail ratio to 3 digits.
+LOWEST_LEVEL = 0.05
+LEVEL_TOLERANCE = 0.005
+# Later rounds sweep only the bracket's own resonances, with 2 % either side, at the
+# full sweep's 1 % step.
+WINDOW_STEP = 0.01
+WINDOW_MARGIN = 0.02
+
+
+def design_level():
+    """Reference level of the design current, 1 unless a crossing run sets the tolerance."""
+    return float(os.environ.get("SIGNOFF_IREF_SCALE", 1.0))
 
 
 def _points(log, tag, width):
@@ -25,53 +39,110 @@ def _points(log, tag, width):
     return rows
 
 
-def core_sweep(folder, code, vtunes, irefs, vdd, name):
-    """Differential tank impedance of the whole VCO against frequency, for each Vtune and reference current."""
-    lines = [bench.preamble("core admittance sweep"), bench.FIXTURE,
+def core_points(folder, evaluations, vdd, name):
+    """Resonance of the whole VCO at each (code, vtune, level, window) in one ngspice run.
+
+    window is (f_start, f_stop, points) of the .ac sweep. Returns one (w0, Re Y at w0,
+    tail node voltage) per evaluation, in order.
+    """
+    lines = [bench.preamble("core admittance"), bench.harness(),
              "iprobe xvco.tank_p xvco.tank_n dc 0 ac 1",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             f"let high = {vdd}", *bench.code_lines(code, "high")]
-    files = {}
-    for vtune in vtunes:
-        lines.append(f"alter vtune_source dc = {vtune}")
-        for iref in irefs:
-            files[vtune, iref] = f"{name}_{vtune}_{iref}.txt"
-            lines += [f"alter iref_source dc = {iref}m", "op", "let tail = v(xvco.tail)",
-                      f"echo \"tail {vtune} {iref} $&tail\"", "destroy all", FREQUENCIES,
-                      "let z = v(xvco.tank_n) - v(xvco.tank_p)",
-                      f"wrdata {files[vtune, iref]} z", "destroy all"]
+             ".control", "set wr_singlescale", "set wr_vecnames", f"let high = {vdd}"]
+    code_now, vtune_now = None, None
+    for index, (code, vtune, level, window) in enumerate(evaluations):
+        if code != code_now:
+            lines += bench.code_lines(code, "high")
+            code_now = code
+        if vtune != vtune_now:
+            lines.append(f"alter vtune_source dc = {vtune}")
+            vtune_now = vtune
+        f_start, f_stop, count = window
+        (folder / f"{name}_{index}.txt").unlink(missing_ok=True)
+        lines += [f"alter vref_level dc = {level}", "op", "let tail = v(xvco.xcore.tail)",
+                  f"echo \"tail {index} $&tail\"", "destroy all", f"ac lin {count} {f_start} {f_stop}",
+                  "let z = v(xvco.tank_n) - v(xvco.tank_p)", f"wrdata {name}_{index}.txt z", "destroy all"]
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder, f"{name}.sp")
-    tails = {(row[0], row[1]): row[2] for row in _points(log, "tail", 3)}
-    table = {}
-    for key, filename in files.items():
-        if key not in tails:
-            raise waveform.MeasurementError(f"core sweep printed no tail voltage at {key}")
-        data = waveform.read_wrdata(folder / filename, ["z"])
-        table[key] = [(f, z, tails[key]) for f, z in zip(data["frequency"], data["z"])]
-    return table
+
+    tails = {int(row[0]): row[1] for row in _points(log, "tail", 2)}
+    result = []
+    for index, (code, vtune, level, _) in enumerate(evaluations):
+        where = f"code {code}, Vtune {vtune} V, reference level {level:.4f}"
+        if index not in tails:
+            raise waveform.MeasurementError(f"{where}: no tail voltage printed")
+        data = waveform.read_wrdata(folder / f"{name}_{index}.txt", ["z"])
+        y = 1.0 / data["z"]
+        try:
+            w0 = rp.resonance(data["frequency"], y)
+        except waveform.MeasurementError as error:
+            raise waveform.MeasurementError(f"{where}: {error}") from error
+        conductance = float(np.interp(w0 / (2 * math.pi), data["frequency"], y.real))
+        result.append((w0, conductance, tails[index]))
+    return result
 
 
-def resonance_point(points):
-    """w0 where Im(Y) of the core crosses zero, and the real part of Y there."""
-    freq = np.array([p[0] for p in points])
-    y = 1.0 / np.array([p[1] for p in points])
-    w0 = rp.resonance(freq, y)
-    f0 = w0 / (2 * math.pi)
-    return w0, complex(np.interp(f0, freq, y.real), 0.0).real, points[0][2]
+def _window(w_low, w_high):
+    """.ac window in Hz around the resonances (rad/s) at a bracket's two ends."""
+    f_start = (1 - WINDOW_MARGIN) * min(w_low, w_high) / (2 * math.pi)
+    f_stop = (1 + WINDOW_MARGIN) * max(w_low, w_high) / (2 * math.pi)
+    count = math.ceil(math.log(f_stop / f_start) / WINDOW_STEP) + 1
+    return f_start, f_stop, max(count, 3)
 
 
-def critical(table, vtune, irefs):
-    """Critical reference current (mA) for one Vtune, with w0 and the tail node there."""
-    conductance, omegas, tails = [], [], []
-    for iref in irefs:
-        w0, g, tail = resonance_point(table[vtune, iref])
-        conductance.append(g)
-        omegas.append(w0)
-        tails.append(tail)
-    iref_crit = rp.critical_current(irefs, conductance)
-    return (iref_crit, float(np.interp(iref_crit, irefs, omegas)),
-            float(np.interp(iref_crit, irefs, tails)))
+def _checked(key, step, *arguments):
+    try:
+        return step(*arguments)
+    except waveform.MeasurementError as error:
+        raise waveform.MeasurementError(f"code {key[0]}, Vtune {key[1]} V: {error}") from error
+
+
+def critical_search(folder, codes, vtunes, vdd, name):
+    """Critical reference level of every (code, vtune), where Re Y of the core at w0 crosses zero.
+
+    Every pair of code and Vtune runs its own bracketed secant search between LOWEST_LEVEL
+    and the design level. The searches go in lockstep, one ngspice run a round. Returns
+    {(code, vtune): {"level", "w0", "tail", "design": (w0, g, tail), "runs"}}.
+    """
+    design = design_level()
+    searches = {(code, vtune): rp.CrossingSearch(LOWEST_LEVEL, design, LEVEL_TOLERANCE)
+                for code in codes for vtune in vtunes}
+    seen = {key: {} for key in searches}
+    # Every search raises once it has used its own limit of runs, so the rounds end.
+    for round_number in itertools.count():
+        evaluations, owners = [], []
+        for key, search in searches.items():
+            for level in _checked(key, search.pending):
+                if seen[key]:
+                    low, high = search.bracket()
+                    window = _window(seen[key][low][0], seen[key][high][0])
+                else:
+                    window = FREQUENCIES
+                evaluations.append((*key, level, window))
+                owners.append(key)
+        if not evaluations:
+            break
+        points = core_points(folder, evaluations, vdd, f"{name}_{round_number}")
+        for key, (_, _, level, _), point in zip(owners, evaluations, points):
+            seen[key][level] = point
+            _checked(key, searches[key].add, level, point[1])
+
+    result = {}
+    for key, search in searches.items():
+        low, high = search.bracket()
+        level = _checked(key, search.crossing)
+        share = (level - low) / (high - low)
+
+        def between(field):
+            return seen[key][low][field] + share * (seen[key][high][field] - seen[key][low][field])
+
+        result[key] = {"level": level, "w0": between(0), "tail": between(2),
+                       "design": seen[key][design], "runs": len(seen[key])}
+    return result
+
+
+def block_files():
+    """Files of the core's blocks, which the block decks drive at the core's w0."""
+    return [bench.ROOT / "circuits" / f"{cell}.spice" for cell in bench.BLOCKS]
 
 
 def block_admittance(folder, name, body, w0, vdd, extra=()):
@@ -95,17 +166,17 @@ def block_admittance(folder, name, body, w0, vdd, extra=()):
     return values["y"], values["ylow"]
 
 
-def tail_bias(iref_ma, vdd, code):
-    high = vdd
-    bits = [high if code >> bit & 1 else 0 for bit in range(3)]
-    return [f"xtail iref enable band1 band2 tail buffer_tail vdd 0 vco_tail",
+def tail_bias(level, vdd, code):
+    """Tail mirror alone, fed by the harness's reference at the given level."""
+    bits = [vdd if code >> bit & 1 else 0 for bit in range(3)]
+    return ["xtail iref enable band0 band1 band2 tail buffer_tail vdd 0 vco_tail",
             f"vdd vdd 0 {vdd}", f"venable enable 0 {vdd}",
-            f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
-            f"iref_source 0 iref {iref_ma}m"]
+            f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
+            f"bref 0 iref i={level}m*(temper+273.15)/300.15", "riref_source iref 0 1meg"]
 
 
-def terms(folder, code, vtune, iref_ma, w0, vdd, tail_voltage):
-    """Every block's admittance at w0; pair and buffer at the given reference current."""
+def terms(folder, code, vtune, level, w0, vdd, tail_voltage):
+    """Every block's admittance at w0; pair and buffer at the given reference level."""
     bits = [vdd if code >> bit & 1 else 0 for bit in range(3)]
     result = {}
     result["coil"] = block_admittance(folder, f"coil_{code}", ["xcoil tank_p tank_n vdd vco_coil", f"vdd vdd 0 {vdd}"], w0, vdd)
@@ -114,20 +185,49 @@ def terms(folder, code, vtune, iref_ma, w0, vdd, tail_voltage):
         *(f"vband{bit} band{bit} 0 {bits[bit]}" for bit in range(3))], w0, vdd)
     result["varactor"] = block_admittance(folder, f"varactor_{code}_{vtune}", [
         "xvaractor tank_p tank_n vtune 0 vco_varactor", f"vtune vtune 0 {vtune}"], w0, vdd)
-    result["pair"] = block_admittance(folder, f"pair_{code}_{iref_ma:.4f}", [
-        "xpair tank_p tank_n tail 0 vco_pair", *tail_bias(iref_ma, vdd, code)], w0, vdd)
-    result["buffer"] = block_admittance(folder, f"buffer_{code}_{iref_ma:.4f}", [
+    result["pair"] = block_admittance(folder, f"pair_{code}_{level:.4f}", [
+        "xpair tank_p tank_n tail 0 vco_pair", *tail_bias(level, vdd, code)], w0, vdd)
+    result["buffer"] = block_admittance(folder, f"buffer_{code}_{level:.4f}", [
         "xbuffer tank_p tank_n out_p out_n buffer_tail vdd 0 vco_buffer",
         "xload_p out_p 0 cap_cmim w=5.1u l=5.1u", "xload_n out_n 0 cap_cmim w=5.1u l=5.1u",
-        *tail_bias(iref_ma, vdd, code), f"vhold tail 0 {tail_voltage}"], w0, vdd)
+        *tail_bias(level, vdd, code), f"vhold tail 0 {tail_voltage}"], w0, vdd)
     return result
 
 
+def pair_fingers(text=None):
+    """Fingers a side of the cross-coupled pair and the instance parameters of one finger.
+
+    A pair finger is any sg13_lv_nmos with drain, gate and source on tank_p, tank_n and
+    tail, or on tank_n, tank_p and tail. Both sides must hold the same count of one size.
+    A drawn core is counted from the pair's schematic, because extraction may swap a
+    finger's drain and source.
+    """
+    if text is None:
+        text = block_files()[0].read_text() if bench.core_drawn() else bench.netlist_text()
+    sides = {("tank_p", "tank_n", "tail"): [], ("tank_n", "tank_p", "tail"): []}
+    for line in text.splitlines():
+        words = line.split(";")[0].lower().split()
+        if "sg13_lv_nmos" not in words[1:]:
+            continue
+        model = words.index("sg13_lv_nmos")
+        nodes = tuple(words[1:4])
+        if nodes in sides and model == 5:
+            sides[nodes].append(" ".join(word for word in words[model + 1:] if "=" in word))
+    counts = {len(found) for found in sides.values()}
+    sizes = {size for found in sides.values() for size in found}
+    if len(counts) != 1 or 0 in counts or len(sizes) != 1:
+        raise waveform.MeasurementError(
+            f"pair fingers: {', '.join(f'{len(found)} with drain on {nodes[0]}' for nodes, found in sides.items())}, "
+            f"{len(sizes)} sizes")
+    return counts.pop(), sizes.pop()
+
+
 def finger(folder, tail_voltage, vdd):
-    """One 2 um pair finger with gate and drain at vdd and source at the tail node: gm, gds,
+    """One pair finger with gate and drain at vdd and source at the tail node: gm, gds,
     gate resistance and C = Cgs + 2 Cgd, from the kit model."""
+    _, size = pair_fingers()
     lines = [bench.preamble("pair finger operating point"),
-             "xm d g s 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1",
+             f"xm d g s 0 sg13_lv_nmos {size}",
              f"vg g 0 {vdd}", f"vd d 0 {vdd}", f"vs s 0 {tail_voltage}",
              ".control", "op"]
     for key in ("gm", "gds", "ids", "rg", "cgs", "cgd", "cgsol", "cgdol"):
@@ -142,10 +242,6 @@ def finger(folder, tail_voltage, vdd):
     if len(values) != 8:
         raise waveform.MeasurementError(f"finger operating point gave {sorted(values)}")
     return values
-
-
-def conductance_of(y):
-    return complex(y).real
 
 
 def report(lines, stream=sys.stderr):

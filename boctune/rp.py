@@ -109,6 +109,103 @@ def critical_current(currents, re_y):
     return float(i[k] - g[k] * (i[k + 1] - i[k]) / (g[k + 1] - g[k]))
 
 
+def _inverse_quadratic(points):
+    """Zero of the quadratic through three (level, value) points, fitted as level against value."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    if len({y0, y1, y2}) < 3:
+        return None
+    return (x0 * y1 * y2 / ((y0 - y1) * (y0 - y2)) + x1 * y0 * y2 / ((y1 - y0) * (y1 - y2))
+            + x2 * y0 * y1 / ((y2 - y0) * (y2 - y1)))
+
+
+class CrossingSearch:
+    """Bracketed secant search for the level where a simulated value changes sign.
+
+    Both ends are simulated first and must differ in sign. Every later level is the secant
+    estimate inside the tightest bracket, or the inverse quadratic through the last three
+    runs where that falls inside it. The search ends once the bracket is narrower than
+    tolerance times its lower level. A value of exactly zero counts as positive.
+    """
+
+    LIMIT = 16
+
+    def __init__(self, low, high, tolerance):
+        if not 0 < low < high:
+            raise MeasurementError(f"search range {low} to {high} is not positive and rising")
+        if not 0 < tolerance < 1:
+            raise MeasurementError(f"tolerance {tolerance} is not between 0 and 1")
+        self.ends = (float(low), float(high))
+        self.tolerance = tolerance
+        self.points = []
+        self.widths = []
+
+    def add(self, level, value):
+        level, value = float(level), float(value)
+        _finite(level, value)
+        if any(level == known for known, _ in self.points):
+            raise MeasurementError(f"level {level} was simulated twice")
+        self.points.append((level, value))
+        if len(self.points) > 2:
+            low, high = self.bracket()
+            self.widths.append(high - low)
+
+    def _neighbours(self):
+        ordered = sorted(self.points)
+        changes = [(a, b) for a, b in zip(ordered, ordered[1:]) if (a[1] >= 0) != (b[1] >= 0)]
+        if len(changes) != 1:
+            span = f"{ordered[0][0]:g} to {ordered[-1][0]:g}" if ordered else "no levels"
+            raise MeasurementError(f"value changes sign {len(changes)} times over {span}")
+        return changes[0]
+
+    def bracket(self):
+        """Levels of the two neighbouring points whose values differ in sign."""
+        (low, _), (high, _) = self._neighbours()
+        return low, high
+
+    def done(self):
+        if len(self.points) < 2:
+            return False
+        low, high = self.bracket()
+        return high - low <= self.tolerance * low
+
+    def pending(self):
+        """Levels to simulate next, none once the search has ended."""
+        if not self.points:
+            return list(self.ends)
+        if self.done():
+            return []
+        if len(self.points) >= self.LIMIT:
+            low, high = self.bracket()
+            raise MeasurementError(f"crossing still between {low:g} and {high:g} after {self.LIMIT} runs")
+        (low, g_low), (high, g_high) = self._neighbours()
+        width = high - low
+        level = low - g_low * width / (g_high - g_low)
+        if len(self.points) > 2:
+            curved = _inverse_quadratic(self.points[-3:])
+            if curved is not None and low < curved < high:
+                level = curved
+
+        # Secant steps that keep landing on one side leave the far end where it is,
+        # so the next level steps just across the estimate to close the bracket.
+        recent = [value >= 0 for _, value in self.points[2:][-2:]]
+        if len(recent) == 2 and recent[0] == recent[1]:
+            step = 0.45 * self.tolerance * level
+            level += step if recent[-1] == (g_low >= 0) else -step
+
+        # bisect where three runs have not halved the bracket
+        if len(self.widths) >= 4 and self.widths[-1] > 0.5 * self.widths[-4]:
+            level = 0.5 * (low + high)
+        margin = 0.01 * width
+        return [min(max(level, low + margin), high - margin)]
+
+    def crossing(self):
+        """Level of the crossing, interpolated inside the final bracket."""
+        if not self.done():
+            raise MeasurementError("the search has not bracketed the crossing within its tolerance")
+        (low, g_low), (high, g_high) = self._neighbours()
+        return critical_current([low, high], [g_low, g_high])
+
+
 def agreement_pct(a, b):
     """100 |a - b| / |b|."""
     if b == 0:

@@ -26,6 +26,19 @@ class SimulationError(RuntimeError):
     pass
 
 
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def value(text):
+    """A SPICE number with its scale suffix (0.35n, 1.833, 3.9e-3, 1meg)."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    number, suffix = match.groups()
+    return float(number) * (_SCALE[suffix.lower()] if suffix else 1.0)
+
+
 def _limits_path(limits):
     path = Path(limits)
     return path if path.is_absolute() else ROOT / path
@@ -72,13 +85,6 @@ def header_for_run(corner=None):
     if path:
         return Path(path).read_text()
     return corner_header(corner or "tt")
-
-
-def netlist_for_run(paths):
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return f".include {path}\n"
-    return "".join(f".include {Path(item).resolve()}\n" for item in paths)
 
 
 def _spiceinit_source():

@@ -74,3 +74,57 @@ truncation error of some fast internal node of the rfmode=1 model, not the
 transient returns to the 0.5 ps grid. In ``osc`` at tt the code 4 frequency moved
 by 75 ppm and the amplitude by under 0.01 %, so every bench now runs at the
 default tolerance.
+
+Band legs over-corrected when cold
+----------------------------------
+
+With the reference made proportional to absolute temperature and nothing else
+changed, ``tune`` at codes 0, 1, 6 and 7 (schematic, run through the
+crossings configuration) gave 0.89 to 1.01 V at ss_hot, 0.95 to 1.15 V at
+ff_cold, 0.89 to 1.05 V at ff, 85 C, 1.08 V and 0.98 to 1.15 V at ss, -40 C,
+1.32 V. The tail rose from 3.5 mA at codes 0 and 1 to 5.0 mA at codes 6 and 7,
+a step of 43 %, while the tank's loss grows by about 30 % over the band when
+cold, so codes 6 and 7 ran 15 % above codes 0 and 1 there. When slow and hot
+the loss grows by the full 43 %, so a single step can only split the two. The
+tail now steps by 0.15 mA a code through binary band0, band1 and band2 legs,
+from 3.5 mA at code 0 to 4.55 mA at code 7. ``tune`` then gives 0.96 to
+1.01 V at tt, 0.87 to 0.97 V at ss_hot, 0.97 to 1.06 V at ff_cold and 1.00 to
+1.05 V at ss, -40 C, 1.32 V (schematic).
+
+Start-up bench paced by its noise source
+----------------------------------------
+
+The seeded noise current of ``startup`` took a new value every 5 ps. Every
+new value is a breakpoint of the integrator, so a 2 ps maximum step saved only
+5 % of the 525 CPU seconds of the bench at tt. With a new value every 20 ps
+(still 25 GHz wide, with the sinc roll-off at 10 GHz taken into the gain), a
+2 ps step and a 6 ns window the bench takes 275 CPU seconds. The same noise
+sequence at 1 ps and 2 ps steps gave the same t90 within 1 % for every code
+(``startup``, tt, schematic).
+
+Extraction simulates every finger
+---------------------------------
+
+The extraction of the drawn core writes every finger of a multi-finger device
+as a device of its own. With the bank switches drawn as 24 fingers of 2.5 um
+and the mirror as 2 um fingers, the core would hold 168 switch fingers with
+the RF gate network and 191 mirror fingers. A 1 ns transient of the whole VCO
+written that way took 27.3 CPU seconds against 7.2 for the schematic (tt,
+code 4). The switch's gate sits at a virtual ground of the differential tank,
+so it carries no tank current, and the switches are now modelled with
+rfmode=0 (the bank's loss at code 7 moves by 0.2 % in a block .ac at tt) and
+drawn as six 10 um fingers. The mirror uses 10 um fingers, with 6 um fingers
+for the 0.15 mA band-leg unit.
+
+Tank voltage as the starting condition
+--------------------------------------
+
+An ``.ic`` holds its nodes through the operating point, and the coil is a
+short there, so a tank held at a differential V drives V / R through the
+coil's 3.7 ohm. That current, not the tank voltage, stores the starting
+energy. A 1 V ``.ic`` would start the tank at about 12 V. The oscillating
+benches therefore set the ``.ic`` to A R / (w L), which is the expected
+amplitude A over the coil's Q (83 mV for 1 V at 10 GHz and 27 C), and the
+command benches compute it at each point's temperature and expected
+frequency. Settling within 1 % then takes 5 to 10 cycles, set mostly by the
+supply package's 2.25 GHz resonance.

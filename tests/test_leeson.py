@@ -55,3 +55,45 @@ def test_fm_term_scales_with_rbias():
     assert one["fm_dbc"] == pytest.approx(10 * math.log10(KT_27 * 1e3 * 2.5e5), abs=1e-9)
     total = 10 ** (one["tank_dbc"] / 10) + 10 ** (one["fm_dbc"] / 10)
     assert one["total_dbc"] == pytest.approx(10 * math.log10(total), abs=1e-9)
+
+
+def test_tank_only_estimate_hand_value():
+    # F = 1 is 3.01 dB under the F = 2 hand value above
+    factor, _, _ = leeson.noise_factor(0.0, 0.0, 500.0, 27.0)
+    result = leeson.phase_noise(df=1e6, **{**TANK, "noise_factor": factor})
+    assert result["tank_dbc"] == pytest.approx(10 * math.log10(0.5 * 1.6573e-17 * 9.8696e4), abs=0.01)
+
+
+def test_pair_at_the_critical_current_gives_gamma():
+    # At the critical current gm/2 = 1/Rp, so a pair whose drain noise is 4kT gamma gm/2
+    # gives F_pair = gamma for any tank, and a wider pair only reaches it at less current.
+    for rp in (289.0, 578.0):
+        gm = 2 / rp
+        _, pair, _ = leeson.noise_factor(4 * KT_27 * (2 / 3) * gm / 2, 0.0, rp, 27.0)
+        assert pair == pytest.approx(2 / 3)
+
+
+def test_doubled_tail_noise_moves_the_estimate():
+    # F_pair 0.84 and F_tail 2.69 give F = 4.53. Twice the tail density gives F_tail 5.38,
+    # F = 7.22 and an estimate 10 log10(7.22 / 4.53) = 2.02 dB higher
+    rp = 289.0
+    tank = 4 * KT_27 / rp
+    s_pair = 0.84 * tank
+    s_tail = 2.69 * tank / (2 / math.pi) ** 2
+    factor, _, tail = leeson.noise_factor(s_pair, s_tail, rp, 27.0)
+    doubled, _, tail_doubled = leeson.noise_factor(s_pair, 2 * s_tail, rp, 27.0)
+    assert factor == pytest.approx(4.53)
+    assert tail_doubled == pytest.approx(2 * tail)
+    assert doubled == pytest.approx(7.22)
+    case = {**TANK, "rp": rp}
+    before = leeson.phase_noise(df=1e6, **{**case, "noise_factor": factor})
+    after = leeson.phase_noise(df=1e6, **{**case, "noise_factor": doubled})
+    assert after["total_dbc"] - before["total_dbc"] == pytest.approx(2.02, abs=0.01)
+    assert after["tank_dbc"] - before["tank_dbc"] == pytest.approx(10 * math.log10(7.22 / 4.53), abs=1e-9)
+
+    # the bias-resistor FM term does not move, so the total moves less once it is there
+    case["rbias"] = 1600.0
+    before = leeson.phase_noise(df=1e6, **{**case, "noise_factor": factor})
+    after = leeson.phase_noise(df=1e6, **{**case, "noise_factor": doubled})
+    assert after["fm_dbc"] == before["fm_dbc"]
+    assert 0 < after["total_dbc"] - before["total_dbc"] < 2.02

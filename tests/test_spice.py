@@ -63,14 +63,6 @@ def test_header_for_run_missing_file_raises(tmp_path, monkeypatch):
         spice.header_for_run("tt")
 
 
-def test_netlist_for_run(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    cell = tmp_path / "vco.sp"
-    assert spice.netlist_for_run([cell]) == f".include {cell}\n"
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/netlist.sp")
-    assert spice.netlist_for_run([cell]) == ".include /run/netlist.sp\n"
-
-
 def test_run_returns_log_and_writes_spiceinit(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     log = spice.run(GOOD_DECK, tmp_path)
@@ -115,3 +107,18 @@ def test_errors_ignores_clean_lines():
     assert spice.errors("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n") == []
     assert spice.errors("Error: unknown subckt: x1\n") == ["Error: unknown subckt: x1"]
     assert spice.errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") != []
+
+
+def test_value_reads_scale_suffixes():
+    assert spice.value("0.35n") == pytest.approx(0.35e-9)
+    assert spice.value("1meg") == pytest.approx(1e6)
+    assert spice.value("1m") == pytest.approx(1e-3)
+    assert spice.value("3.9e-3") == pytest.approx(3.9e-3)
+    assert spice.value("2.2u") == pytest.approx(2.2e-6)
+    assert spice.value("10") == 10.0
+
+
+@pytest.mark.parametrize("text", ["", "n5", "1..2", "abc", "1.2.3"])
+def test_value_refuses_garbled_numbers(text):
+    with pytest.raises(ValueError):
+        spice.value(text)

@@ -1,0 +1,22 @@
+boctune drawn core with the lumped coil, band code 4 at Vtune 0.55 V
+.include circuits/vco.spice
+.include circuits/vco_buffer.spice
+.include benches/harness.spice
+
+* start near a 1 V amplitude, as in the osc bench
+.param kick=0.083
+.ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2}
+.save v(xvco.tank_p) v(xvco.tank_n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+let high = @vsupply[dc]
+alter vband2 dc = high
+
+* 36 cycles at 9.5 GHz, 1 ps steps
+tran 1p 3.79n 0 1p
+let tank = v(xvco.tank_p) - v(xvco.tank_n)
+wrdata core_code4.txt tank
+.endc
+.end

@@ -1,0 +1,5 @@
+"""Puts the checkout on the import path, because the command benches run as scripts."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))

@@ -1,0 +1,654 @@
+"""Draws the boctune core (vco_core) from the kit's PCells into build/layout/vco_core.gds."""
+import os
+import re
+import sys
+
+import gdstk
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech")
+sys.path[:0] = [os.path.join(TECH, "klayout", "python"),
+                os.path.join(TECH, "klayout", "python", "pycell4klayout-api", "source", "python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = "build/layout"
+
+# sizes, um (w is the width of one finger)
+PAIR = {"w": 2.0, "l": 0.13, "units": 6, "rows": 2}  # units of two fingers, per half and row
+VARACTOR = {"w": 3.0, "l": 0.2, "cells": 18, "coupling": 21.7}
+VARACTOR_FEED = {"w": 0.5, "l": 2.9}
+BANK = {"unit": 5.8, "fixed": 3.35, "w": 10.0, "l": 0.13, "fingers": 6, "order": [2, 1, 2, 0, 2, 1, 2]}
+BANK_PULLDOWN = {"w": 1.0, "l": 0.13}
+BANK_FEED = {"w": 0.5, "l": 96.0}
+BANK_DIVIDER = {"w": 1.0, "l": 25.0}
+MIRROR = {"xref": (4, 10.0), "xcore": (13, 10.0), "xbuffer": (16, 10.0),  # fingers and their width
+          "xleg0": (1, 6.0), "xleg1": (2, 6.0), "xleg2": (4, 6.0)}
+MIRROR_L = 0.5
+MIRROR_UNITS = 12  # units of two fingers in one row at most
+MIRROR_DRAINS = {"xref": "iref", "xcore": "tail", "xleg0": "leg0", "xleg1": "leg1", "xleg2": "leg2",
+                 "xbuffer": "buffer_tail"}
+TAIL_SWITCH = {"w": 3.0, "l": 0.13, "xswitch0": 1, "xswitch1": 2, "xswitch2": 4}
+STEER = {"w": 10.0, "l": 0.13, "fingers": 2}
+INVERTER = {"w": 1.0, "l": 0.13}
+PULLUP = {"w": 0.5, "l": 46.0}
+
+# floorplan, um
+TANK_X = 14.0
+TANK_WIDTH = 5.0
+FIXED_EDGE = 12.9
+
+# metals by level, 6 is TopMetal1
+LAYER = {"poly": (5, 0), "cont": (6, 0), 1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+
+library = gdstk.Library("boctune", unit=1e-6, precision=1e-9)
+top = library.new_cell("vco_core")
+pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    layer, datatype = LAYER[layer]
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer, datatype=datatype))
+
+
+def via_box(level, x0, y0, x1, y1):
+    layer, datatype = VIA[level]
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+
+
+def label(level, text, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[level][0], texttype=25))
+
+
+# kit PCells
+
+def pcell(name, **params):
+    key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+    key = re.sub(r"[^A-Za-z0-9_]", "p", key)
+    if key not in pcells:
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        path = os.path.join(OUT, "pcells", key + ".gds")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        holder = layout.create_cell(key)
+        holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+        holder.flatten(True)
+        layout.write(path)
+        source = gdstk.read_gds(path)
+        made = [c for c in source.cells if c.name == key][0]
+        library.add(made)
+        pcells[key] = made
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+
+# vias and straps
+
+def via_array(level, x0, y0, x1, y1):
+    size, pitch, inset = (0.42, 0.9, 0.42) if level == 5 else (0.19, 0.48, 0.06)
+    nx = max(1, int((x1 - x0 - 2 * inset - size) / pitch) + 1)
+    ny = max(1, int((y1 - y0 - 2 * inset - size) / pitch) + 1)
+    sx = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
+    sy = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            via_box(level, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    for level in range(low, high + 1):
+        box(level, x0, y0, x1, y1)
+    for level in range(low, high):
+        via_array(level, x0, y0, x1, y1)
+
+
+def tie(x, y, width, length=0.78):
+    """Substrate tie with its Metal1 spanning the tie."""
+    place(pcell("ptap1", w=f"{width}u", l=f"{length}u"), x, y)
+    box(1, x, y + 0.09, x + width, y + length - 0.09)
+    return (x, y + 0.09, x + width, y + length - 0.09)
+
+
+# finger rows
+
+def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
+    """One multi-finger nmos PCell, origin at the active's lower left corner.
+
+    strips holds the net of every diffusion strip and gates the net of every finger. A gate
+    named "dummy" is tied to the outer strip below the row, and with wide_dummy to the inner
+    one too. Buses are Metal2 straps over the active, (y0, y1) from its lower edge, with vias
+    on each strip of their net. Gate nets in top_nets are contacted above the row.
+    """
+    pitch = l + 0.38
+    place(pcell("nmos", w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates)), x, y)
+    strip_x = [x + 0.15 + k * pitch for k in range(len(strips))]
+    gate_x = [s + pitch / 2 for s in strip_x[:-1]]
+    half = max(l / 2, 0.15)
+    straps = {}
+    start = 0
+    for k in range(1, len(gates) + 1):
+        if k < len(gates) and gates[k] == gates[start]:
+            continue
+        net = gates[start]
+        first, last = gate_x[start] - half, gate_x[k - 1] + half
+        if net == "dummy":
+            outer = 0 if start == 0 else len(strips) - 1
+            inner = 1 if start == 0 else len(strips) - 2
+            reach = [outer, inner] if wide_dummy and strips[inner] == strips[outer] else [outer]
+            first = min([first] + [strip_x[k] - 0.08 for k in reach])
+            last = max([last] + [strip_x[k] + 0.08 for k in reach])
+            box(1, strip_x[outer] - 0.08, y - 0.25, strip_x[outer] + 0.08, y)
+        bottom = net not in top_nets
+        base = y - 0.48 if bottom else y + w + 0.10
+        box("poly", first, base, last, base + 0.38)
+        for c in range(start, k):
+            cy = base + (0.07 if bottom else 0.15)
+            box("cont", gate_x[c] - 0.08, cy, gate_x[c] + 0.08, cy + 0.16)
+        m1 = base + (0.02 if bottom else 0.10)
+        box(1, first, m1, last, m1 + 0.26)
+        straps.setdefault(net, []).append((first, m1, last, m1 + 0.26))
+        start = k
+    bus_boxes = {}
+    for net, (b0, b1) in buses.items():
+        xs = [sx for sx, n in zip(strip_x, strips) if n == net]
+        for sx in xs:
+            box(1, sx - 0.105, y + b0, sx + 0.105, y + b1)
+            via_array(1, sx - 0.105, y + b0, sx + 0.105, y + b1) if vias > 1 else \
+                via_box(1, sx - 0.095, y + (b0 + b1) / 2 - 0.095, sx + 0.095, y + (b0 + b1) / 2 + 0.095)
+        bus_boxes[net] = (min(xs) - 0.3, y + b0, max(xs) + 0.3, y + b1)
+        box(2, *bus_boxes[net])
+    return {"strips": strip_x, "gates": gate_x, "straps": straps, "buses": bus_boxes,
+            "right": x + 0.3 + len(gates) * pitch, "top": y + w}
+
+
+# varactors
+
+def varactor(side, y):
+    """One varactor half with its coupling MIM and gate feed, mirrored about the tank axis."""
+    net = "gate_p" if side < 0 else "gate_n"
+    size = VARACTOR["coupling"]
+    cx = side * TANK_X
+    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), cx - size / 2, y)
+    cells = VARACTOR["cells"]
+    width = 0.3 + cells * (VARACTOR["l"] + 0.38)
+    rx = cx - width / 2
+    ry = y + size + 3.0
+    r = row(rx, ry, VARACTOR["w"], VARACTOR["l"], ["vss"] * (cells + 1), [net] * cells, [], {})
+    gate = r["straps"][net][0]
+    stack(gate[0], gate[1] - 0.8, gate[2], gate[3], 1, 5)
+    box(5, gate[0], y + size, gate[2], gate[3])
+
+    feed_x = side * 6.0 - (VARACTOR_FEED["w"] if side < 0 else 0)
+    feed_y = gate[1] + 0.43
+    place(pcell("rppd", w=f"{VARACTOR_FEED['w']}u", l=f"{VARACTOR_FEED['l']}u", b="0"), feed_x, feed_y)
+    box(1, min(gate[0], feed_x + 0.02), gate[1], max(gate[2], feed_x + 0.48), gate[3])
+    vtune_y = feed_y + VARACTOR_FEED["l"] + 0.13
+
+    tie_y = ry + VARACTOR["w"] + 0.6
+    tie_box = tie(rx, tie_y, width)
+    for sx in r["strips"]:
+        box(1, sx - 0.08, ry + VARACTOR["w"] - 0.1, sx + 0.08, tie_box[1] + 0.1)
+    return {"tie": tie_box, "vtune": (feed_x, vtune_y)}
+
+
+# band bank
+
+BAND_X = {0: -0.7, 1: 0.0, 2: 0.7}
+VSS_X = 1.6
+BANK_PITCH = BANK["w"] + 3.6
+MID_Y = -7.2
+BANK_TOP = MID_Y - 1.0 - (BANK["unit"] / 2 + 0.75 + BANK["w"] / 2)
+FEED_X = 19.0
+FEED_PITCH = 5.6
+VDD_X = -(FEED_X + 3 * FEED_PITCH + 0.5)
+FEED_TOP = -8.9
+
+
+def feed(x, step, length, width):
+    """A bias feed folded into four rppd segments in series, both ends at the top."""
+    segment = length / 4
+    xs = [x + j * step for j in range(4)]
+    for sx in xs:
+        place(pcell("rppd", w=f"{width}u", l=f"{segment}u", b="0"), sx, FEED_TOP - segment)
+    for j, y in ((0, FEED_TOP - segment - 0.43), (1, FEED_TOP + 0.13), (2, FEED_TOP - segment - 0.43)):
+        box(1, min(xs[j], xs[j + 1]) + 0.02, y, max(xs[j], xs[j + 1]) + width - 0.02, y + 0.3)
+    return xs[0], xs[3]
+
+
+def bank_row(r, bit, pulldown):
+    y = BANK_TOP - BANK_PITCH * r
+    unit = BANK["unit"]
+    for side in (-1, 1):
+        place(pcell("cmim", w=f"{unit}u", l=f"{unit}u"), side * TANK_X - unit / 2, y)
+    fingers = BANK["fingers"]
+    pitch = BANK["l"] + 0.38
+    width = 0.3 + fingers * pitch
+    w = BANK["w"]
+    active = y + unit / 2 - w / 2
+    band = f"band{bit}"
+    strips = ["sw_p" if k % 2 == 0 else "sw_n" for k in range(fingers + 1)]
+    buses = {"sw_p": (0.3, w / 2 - 0.3), "sw_n": (w / 2 + 0.3, w - 0.3)}
+    switch = row(-width / 2, active, BANK["w"], BANK["l"], strips, [band] * fingers, [band], buses, vias=2)
+    strap = switch["straps"][band][0]
+    for side, net in ((-1, "sw_p"), (1, "sw_n")):
+        bus = switch["buses"][net]
+        edge = side * (TANK_X - unit / 2 - 0.6)
+        stack(side * 8.3, active - 0.3, side * 10.3, active + w + 0.3, 2, 5)
+        box(5, edge, active - 0.3, side * 8.3, active + w + 0.3)
+        box(2, bus[0] if side < 0 else bus[2], bus[1], side * 8.3, bus[3])
+    stack(BAND_X[bit] - 0.25, strap[1], BAND_X[bit] + 0.25, strap[1] + 0.55, 1, 3)
+
+    tie_box = tie(-8.6, active - 1.64, 17.2)
+    for side in (-1, 1):
+        stack(side * VSS_X - 0.5, tie_box[1], side * VSS_X + 0.5, tie_box[3], 1, 4)
+    if pulldown:
+        for side, net in ((-1, "sw_p"), (1, "sw_n")):
+            x = -8.0 if side < 0 else 8.0 - 0.81
+            strips = ["vss", net] if side < 0 else [net, "vss"]
+            level = active + (buses[net][0] - 0.2)
+            p = row(x, level, BANK_PULLDOWN["w"], BANK_PULLDOWN["l"], strips, [band], [band], {net: (0.2, 0.8)})
+            source = p["strips"][0 if side < 0 else 1]
+            box(1, source - 0.08, tie_box[3] - 0.1, source + 0.08, level + 0.1)
+            pad = p["straps"][band][0]
+            box(1, pad[0], pad[1], pad[2], strap[3])
+            box(1, min(pad[0], strap[0]), strap[1], max(pad[2], strap[2]), strap[3])
+    return {"y": y, "plate": (y - 0.6, y + unit + 0.6), "stack": (active - 0.3, active + w + 0.3), "tie": tie_box,
+            "low": min(y - 0.6, active - 1.64)}
+
+
+def bank():
+    rows = [bank_row(r, bit, BANK["order"].index(bit) == r) for r, bit in enumerate(BANK["order"])]
+    bottom = rows[-1]["y"]
+    for bit, x in BAND_X.items():
+        box(3, x - 0.15, rows[-1]["low"], x + 0.15, rows[BANK["order"].index(bit)]["stack"][1] + 0.6)
+        label(3, f"band{bit}", x, rows[-1]["low"] + 0.5)
+
+    # rows of one bit joined beside the switches, bit 2 on Metal4 and bit 1 on Metal3
+    for bit, level, x in ((2, 4, 7.7), (1, 3, 7.0)):
+        mine = [rows[r] for r, b in enumerate(BANK["order"]) if b == bit]
+        for side in (-1, 1):
+            box(level, side * x - 0.2, mine[-1]["stack"][0], side * x + 0.2, mine[0]["stack"][1])
+            for member in mine:
+                box(level, side * 8.3, member["stack"][0], side * (x - 0.2), member["stack"][1])
+
+    # bias feeds, innermost for the highest row so the Metal5 arms never cross
+    firsts = sorted(BANK["order"].index(bit) for bit in set(BANK["order"]))
+    for side in (-1, 1):
+        for i, r in enumerate(firsts):
+            x = side * (FEED_X + i * FEED_PITCH) - (BANK_FEED["w"] if side < 0 else 0)
+            sw_end, mid_end = feed(x, side * 1.4, BANK_FEED["l"], BANK_FEED["w"])
+            plate = rows[r]["plate"]
+            arm = (plate[0] + plate[1]) / 2
+            stack(sw_end - 0.2, FEED_TOP + 0.13, sw_end + 0.7, FEED_TOP + 0.93, 1, 5)
+            box(5, sw_end - 0.2, arm - 0.5, sw_end + 0.7, FEED_TOP + 0.93)
+            box(5, sw_end + 0.25, arm - 0.5, side * TANK_X, arm + 0.5)
+            stack(mid_end - 0.2, FEED_TOP + 0.13, mid_end + 0.7, FEED_TOP + 0.93, 1, 2)
+            box(2, mid_end - 0.2, FEED_TOP + 0.13, mid_end + 0.7, MID_Y + 0.4)
+
+    # vdd/2 divider at the outer ends of the feeds
+    width, length = BANK_DIVIDER["w"], BANK_DIVIDER["l"]
+    for side, net in ((-1, "vdd"), (1, "vss")):
+        x = side * (FEED_X + 3 * FEED_PITCH) - (width if side < 0 else 0)
+        place(pcell("rppd", w=f"{width}u", l=f"{length}u", b="0"), x, FEED_TOP - length)
+        stack(x - 0.2, FEED_TOP + 0.13, x + width + 0.2, FEED_TOP + 0.93, 1, 2)
+        box(2, x - 0.2, FEED_TOP + 0.13, x + width + 0.2, MID_Y + 0.4)
+        end = FEED_TOP - length - 0.43
+        if net == "vdd":
+            label(1, "vdd", x + width / 2, end + 0.15)
+            stack(x, end, x + width, end + 0.3, 1, 3)
+        else:
+            stack(x - 0.2, end - 0.5, x + width + 0.2, end + 0.3, 1, 2)
+            route = rows[2]["tie"][1] - 0.7
+            box(2, x - 0.2, end - 0.5, x + width + 0.2, route + 0.2)
+            box(2, VSS_X - 0.5, route - 0.2, x + width + 0.2, route + 0.2)
+            stack(VSS_X - 0.5, route - 0.25, VSS_X + 0.5, route + 0.25, 2, 4)
+    return rows
+
+
+def fixed_caps(y):
+    """Fixed tank MIM, its two halves facing opposite ways."""
+    size = BANK["fixed"]
+    for side in (-1, 1):
+        # The inner edge stays put, clear of the other half's crossing arm.
+        place(pcell("cmim", w=f"{size}u", l=f"{size}u"), side * FIXED_EDGE - (size if side < 0 else 0), y)
+        arm = y - 0.6 if side < 0 else y + size + 0.6 - 1.4
+        inner = side * (FIXED_EDGE - 0.6)
+        box(5, inner, arm, -side * 10.0, arm + 1.4)
+        stack(-side * 10.0, arm, -side * 11.8, arm + 1.4, 5, 6)
+        box(6, -side * 10.0, arm - 0.2, -side * 11.8, arm + 1.6)
+
+
+# cross-coupled pair
+
+BANK_LOW = min(BANK_TOP - BANK_PITCH * (len(BANK["order"]) - 1) - 0.6,
+               BANK_TOP - BANK_PITCH * (len(BANK["order"]) - 1) + BANK["unit"] / 2 - BANK["w"] / 2 - 1.64)
+PAIR_TOP = BANK_LOW - 4.0
+PAIR_ROW_PITCH = 4.5
+TAIL_X = 3.0
+
+
+def pair():
+    """Two rows, ABAB over BABA, with a dummy at each end. A has its drain on tank_p."""
+    w, l = PAIR["w"], PAIR["l"]
+    drain = {"A": "tank_p", "B": "tank_n"}
+    gate = {"A": "tank_n", "B": "tank_p"}
+    buses = {"tank_n": (0.05, 0.5), "tail": (0.75, 1.25), "tank_p": (1.5, 1.95)}
+    fingers = 4 * PAIR["units"] + 2
+    x = -(0.3 + fingers * (l + 0.38)) / 2
+    rows = []
+    for r in range(PAIR["rows"]):
+        y = PAIR_TOP - PAIR_ROW_PITCH * r
+        pattern = "AB" * PAIR["units"] if r % 2 == 0 else "BA" * PAIR["units"]
+        strips, gates = ["tail", "tail"], ["dummy"]
+        for unit in pattern:
+            strips += [drain[unit], "tail"]
+            gates += [gate[unit]] * 2
+        strips.append("tail")
+        gates.append("dummy")
+        result = row(x, y, w, l, strips, gates, ["tank_n"], buses)
+        rows.append(result)
+
+        # mirrored cross-coupling, tank_p to the left block and tank_n to the right
+        for net, side in (("tank_p", -1), ("tank_n", 1)):
+            bus = result["buses"][net]
+            box(2, bus[0], bus[1], bus[2], bus[3])
+            box(2, side * 10.0, bus[1], bus[2] if side < 0 else bus[0], bus[3])
+            straps = result["straps"][net]
+            for strap in straps:
+                cx, cy = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
+                via_box(1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            reach = side * 10.0
+            box(2, min(straps[0][0], reach), straps[0][1], max(straps[-1][2], reach), straps[0][3])
+        tail_bus = result["buses"]["tail"]
+        for side in (-1, 1):
+            cy = (tail_bus[1] + tail_bus[3]) / 2
+            via_box(2, side * TAIL_X - 0.095, cy - 0.095, side * TAIL_X + 0.095, cy + 0.095)
+            box(3, side * TAIL_X - 0.2, tail_bus[1], side * TAIL_X + 0.2, tail_bus[3])
+
+    low, high = rows[-1]["top"] - w - 0.8, rows[0]["top"] + 0.8
+    for side in (-1, 1):
+        box(3, side * TAIL_X - 0.2, rows[-1]["buses"]["tail"][1], side * TAIL_X + 0.2, rows[0]["buses"]["tail"][3])
+    for side in (-1, 1):
+        stack(side * 10.0, low, side * 13.5, high, 2, 6)
+    tie_box = tie(-9.0, rows[-1]["top"] + 0.86, 18.0)
+    for side in (-1, 1):
+        stack(side * VSS_X - 0.5, tie_box[1], side * VSS_X + 0.5, tie_box[3], 1, 4)
+    return {"low": low}
+
+
+# tail mirror
+
+PAIR_LOW = PAIR_TOP - PAIR_ROW_PITCH * (PAIR["rows"] - 1) - 0.8
+JOG_Y = {2: PAIR_LOW - 1.1, 1: PAIR_LOW - 2.0, 0: PAIR_LOW - 2.9}
+TRACKS = {"iref": 0.35, "tail": 0.6, "buffer_tail": 0.6, "leg2": 0.35, "leg1": 0.35, "leg0": 0.35}
+TRACK_FIELD = 0.45 + sum(w + 0.25 for w in TRACKS.values())
+
+
+def track(net, y, w):
+    """Drain track of a net in the field above a mirror row of finger width w, active from y."""
+    base = y + w + 0.45
+    for name, width in TRACKS.items():
+        if name == net:
+            return base, base + width
+        base += width + 0.25
+
+
+def mirror_rows():
+    """Units of two fingers around a drain, one group of rows per finger width.
+
+    Within a group the units are spread evenly with the legs last, and an odd finger ends
+    the group's last row. The group that holds the legs comes last, beside the leg switches.
+    """
+    groups = {}
+    for name, (fingers, w) in MIRROR.items():
+        groups.setdefault(w, []).append(name)
+    order = sorted(groups, key=lambda w: any(n.startswith("xleg") for n in groups[w]))
+    rows = []
+    for w in order:
+        names = groups[w]
+        spread = sorted(((i + 0.5) / (MIRROR[n][0] // 2), MIRROR_DRAINS[n])
+                        for n in names if not n.startswith("xleg") for i in range(MIRROR[n][0] // 2))
+        units = [net for _, net in spread]
+        units += [MIRROR_DRAINS[n] for n in sorted((n for n in names if n.startswith("xleg")), reverse=True)
+                  for _ in range(MIRROR[n][0] // 2)]
+        odd = [MIRROR_DRAINS[n] for n in names if MIRROR[n][0] % 2]
+        assert len(odd) <= 1, "at most one device of a finger width may have an odd finger count"
+        count = -(-len(units) // MIRROR_UNITS)
+        per_row = -(-len(units) // count)
+        for k in range(count):
+            last = k == count - 1
+            rows.append({"units": units[k * per_row:(k + 1) * per_row], "w": w,
+                         "end": odd[0] if odd and last else None})
+    return rows
+
+
+def drains_up(result, nets, y, w):
+    """Runs every drain strip up into the track field and drops a via on its own track."""
+    for sx, net in zip(result["strips"], nets):
+        if net in TRACKS:
+            y0, y1 = track(net, y, w)
+            box(1, sx - 0.08, y + w - 0.1, sx + 0.08, y1)
+            box(1, sx - 0.105, y0, sx + 0.105, y1)
+            via_box(1, sx - 0.095, (y0 + y1) / 2 - 0.095, sx + 0.095, (y0 + y1) / 2 + 0.095)
+
+
+def mirror_row(x, y, w, units, end):
+    strips, gates = ["vss", "vss"], ["dummy"]
+    for net in units:
+        strips += [net, "vss"]
+        gates += ["iref", "iref"]
+    if end:
+        strips += [end, end]
+        gates += ["iref", "dummy"]
+    else:
+        strips.append("vss")
+        gates.append("dummy")
+    result = row(x, y, w, MIRROR_L, strips, gates, [], {"vss": (0.3, w - 0.3)}, vias=2)
+    drains_up(result, strips, y, w)
+    tie_box = tie(x - 0.2, y - 1.64, result["right"] - x + 0.4)
+    for k in (0, len(strips) - 1):
+        if strips[k] == "vss":
+            sx = result["strips"][k]
+            box(1, sx - 0.08, tie_box[3] - 0.1, sx + 0.08, y)
+
+    # diode connection at the left end
+    y0, y1 = track("iref", y, w)
+    box(2, x + 1.3, y0, x + 2.0, y1)
+    stack(x + 1.3, y - 0.66, x + 1.7, y - 0.2, 1, 3)
+    box(3, x + 1.3, y - 0.66, x + 1.7, y1)
+    via_box(2, x + 1.405, (y0 + y1) / 2 - 0.095, x + 1.595, (y0 + y1) / 2 + 0.095)
+    result.update(nets=strips, tie=tie_box, link=x + 1.6, y=y, w=w)
+    return result
+
+
+def tail_switches(x, y, w_row):
+    """Leg switches beside the end of the lower mirror row, drains up into its track field."""
+    l, w = TAIL_SWITCH["l"], TAIL_SWITCH["w"]
+    gates = [f"band{bit}" for bit in range(3) for _ in range(TAIL_SWITCH[f"xswitch{bit}"])]
+    strips = [gates[0].replace("band", "leg")]
+    for gate in gates:
+        leg = gate.replace("band", "leg")
+        assert strips[-1] in ("tail", leg), "each leg switch must sit on its own leg strip"
+        strips.append(leg if strips[-1] == "tail" else "tail")
+    active = y + w_row - w
+    result = row(x, active, w, l, strips, gates, [], {})
+    drains_up(result, strips, y, w_row)
+    tie_box = tie(x - 0.2, active - 1.94, result["right"] - x + 0.4)
+    result.update(nets=strips, tie=tie_box)
+    return result
+
+
+def control(x, y, w_row, link):
+    """Reference steering, enable inverter and its rppd pull-up, right to left from x."""
+    l, w = STEER["l"], STEER["w"]
+    fingers = STEER["fingers"]
+    width = 0.3 + fingers * (l + 0.38)
+    sx0 = x - width
+    strips = ["vss" if k % 2 == 0 else "iref" for k in range(fingers + 1)]
+    steer = row(sx0, y, w, l, strips, ["enable_n"] * fingers, ["enable_n"], {"iref": (0.3, w - 0.3)}, vias=2)
+    for sx, net in zip(steer["strips"], strips):
+        if net == "vss":
+            box(1, sx - 0.08, y - 1.0, sx + 0.08, y + 0.1)
+    strap = steer["straps"]["enable_n"][0]
+    bus = steer["buses"]["iref"]
+    y0, y1 = track("iref", y, w_row)
+    hook = bus[2] - 0.3
+    ends = ((bus[1] + bus[3]) / 2, (y0 + y1) / 2)
+    for cy in ends:
+        via_box(2, hook - 0.095, cy - 0.095, hook + 0.095, cy + 0.095)
+    box(3, hook - 0.2, min(ends) - 0.2, hook + 0.2, max(ends) + 0.2)
+    box(2, hook - 0.3, y0, link, y1)
+
+    ix = sx0 - 1.5
+    inverter = row(ix, y, INVERTER["w"], INVERTER["l"], ["vss", "enable_n"], ["enable"], ["enable"], {})
+    box(1, inverter["strips"][0] - 0.08, y - 1.0, inverter["strips"][0] + 0.08, y + 0.1)
+    drain = inverter["strips"][1]
+    box(1, drain - 0.105, y + 0.3, drain + 0.105, y + 0.7)
+    via_box(1, drain - 0.095, y + 0.405, drain + 0.095, y + 0.595)
+    box(2, drain - 0.2, y + 0.3, drain + 0.2, strap[3])
+    gate = inverter["straps"]["enable"][0]
+    box(1, gate[0] - 0.4, gate[1], gate[2], gate[3])
+    label(1, "enable", gate[0] - 0.2, (gate[1] + gate[3]) / 2)
+
+    width_r, segment = PULLUP["w"], PULLUP["l"] / 2
+    px = ix - 1.6
+    base = strap[1] + 0.43
+    for j in range(2):
+        place(pcell("rppd", w=f"{width_r}u", l=f"{segment}u", b="0"), px - j * 1.4 - width_r, base)
+    box(1, px - 1.4 - width_r + 0.02, base + segment + 0.13, px - 0.02, base + segment + 0.43)
+    pad = (px - width_r + 0.02, strap[1], px - 0.02, strap[1] + 0.3)
+    via_box(1, (pad[0] + pad[2]) / 2 - 0.095, pad[1] + 0.055, (pad[0] + pad[2]) / 2 + 0.095, pad[1] + 0.245)
+    via_box(1, strap[0] + 0.1, strap[1] + 0.035, strap[0] + 0.29, strap[1] + 0.225)
+    box(2, pad[0], strap[1], strap[0] + 0.4, strap[3])
+    vdd_pad = (px - 1.4 - width_r + 0.02, strap[1], px - 1.4 - 0.02, strap[1] + 0.3)
+    return {"left": ix - 0.2, "vdd": vdd_pad}
+
+
+def tail():
+    plan = mirror_rows()
+    y = JOG_Y[0] - 1.0 - plan[0]["w"] - TRACK_FIELD
+    rows = []
+    for k, planned in enumerate(plan):
+        if k:
+            y -= 2.0 + planned["w"] + TRACK_FIELD
+        fingers = 2 * len(planned["units"]) + 2 + (1 if planned["end"] else 0)
+        x = -(0.3 + fingers * (MIRROR_L + 0.38)) / 2
+        rows.append(mirror_row(x, y, planned["w"], planned["units"], planned["end"]))
+    low = rows[-1]
+    switches = tail_switches(low["right"] + 1.0, y, low["w"])
+    bridge = low["tie"][2] + 0.15
+    box(1, bridge, switches["tie"][1], bridge + 0.3, low["tie"][3])
+    box(1, bridge, switches["tie"][1], switches["tie"][0] + 0.2, switches["tie"][3])
+    box(1, low["tie"][2] - 0.2, low["tie"][1], bridge + 0.3, low["tie"][3])
+    left = control(min(r["tie"][0] for r in rows) - 0.6, y, low["w"], low["link"])
+    left_tie = tie(left["left"], y - 1.64, low["tie"][0] - 0.5 - left["left"])
+    box(1, left_tie[0], left_tie[1], low["tie"][0] + 0.2, left_tie[3])
+
+    # tracks across every row that uses them, joined by Metal3 jumpers
+    for result in rows:
+        members = [result] + ([switches] if result is low else [])
+        for net in TRACKS:
+            xs = [sx for m in members for sx, n in zip(m["strips"], m["nets"]) if n == net]
+            if net in ("iref", "tail"):
+                xs += [-TAIL_X, TAIL_X]
+            if xs:
+                xs += [result["link"], result["strips"][-1]]
+                y0, y1 = track(net, result["y"], result["w"])
+                box(2, min(xs) - 0.3, y0, max(xs) + 0.3, y1)
+                result.setdefault("tracks", {})[net] = (min(xs) - 0.3, max(xs) + 0.3)
+    used = []
+    for net in ("iref", "buffer_tail"):
+        mine = [r for r in rows if net in r["tracks"]]
+        start = max(r["tracks"][net][0] for r in mine) + 0.3
+        stop = min(r["tracks"][net][1] for r in mine) - 0.3
+        spots = [start + 0.25 * k for k in range(int((stop - start) / 0.25) + 1)]
+        sx = min((x for x in spots if not 0.8 < abs(x) < 3.6 and all(abs(x - u) > 1.0 for u in used)), key=abs)
+        used.append(sx)
+        for r in mine:
+            y0, y1 = track(net, r["y"], r["w"])
+            via_box(2, sx - 0.095, (y0 + y1) / 2 - 0.095, sx + 0.095, (y0 + y1) / 2 + 0.095)
+        box(3, sx - 0.15, track(net, mine[-1]["y"], mine[-1]["w"])[0], sx + 0.15,
+            track(net, mine[0]["y"], mine[0]["w"])[1])
+    for side in (-1, 1):
+        for r in rows:
+            y0, y1 = track("tail", r["y"], r["w"])
+            via_box(2, side * TAIL_X - 0.095, (y0 + y1) / 2 - 0.095, side * TAIL_X + 0.095, (y0 + y1) / 2 + 0.095)
+        box(3, side * TAIL_X - 0.2, track("tail", y, low["w"])[0], side * TAIL_X + 0.2,
+            PAIR_TOP - PAIR_ROW_PITCH + 1.0)
+        for result in rows:
+            stack(side * VSS_X - 0.5, result["tie"][1], side * VSS_X + 0.5, result["tie"][3], 1, 4)
+    for net in ("iref", "buffer_tail"):
+        top_row = [r for r in rows if net in r["tracks"]][0]
+        y0, y1 = track(net, top_row["y"], top_row["w"])
+        label(2, net, top_row["tracks"][net][0] + 0.2, (y0 + y1) / 2)
+
+    # band gates from the bank's band lines, through Metal5 jogs
+    for bit, x in BAND_X.items():
+        strap = switches["straps"][f"band{bit}"][0]
+        gx = (strap[0] + strap[2]) / 2
+        stack(strap[0], strap[1] - 0.3, strap[2], strap[3], 1, 5)
+        box(5, gx - 0.15, strap[1] - 0.3, gx + 0.15, JOG_Y[bit] + 0.2)
+        box(5, x - 0.15, JOG_Y[bit] - 0.2, gx + 0.15, JOG_Y[bit] + 0.2)
+        stack(x - 0.15, JOG_Y[bit] - 0.3, x + 0.15, JOG_Y[bit] + 0.3, 3, 5)
+    return {"low": min(switches["tie"][1], low["tie"][1]) - 0.2, "vdd": left["vdd"]}
+
+
+# assembly
+
+varactors = [varactor(side, 0.0) for side in (-1, 1)]
+vtune = varactors[0]["vtune"]
+box(1, vtune[0] + 0.02, vtune[1], -vtune[0] - 0.02, vtune[1] + 0.3)
+label(1, "vtune", 0, vtune[1] + 0.15)
+vss_tie = varactors[0]["tie"]
+box(1, vss_tie[2], vss_tie[1], -vss_tie[2], vss_tie[3])
+label(1, "vss", 0, (vss_tie[1] + vss_tie[3]) / 2)
+
+fixed_caps(-5.6)
+bank_rows = bank()
+box(2, VDD_X - 0.7, MID_Y, -VDD_X + 0.7, MID_Y + 0.4)
+pair_block = pair()
+tail_block = tail()
+
+# tank lines, from the pair up to the coupling MIM
+tank_length = 1.0 - pair_block["low"]
+for side, net in ((-1, "tank_p"), (1, "tank_n")):
+    cx = side * TANK_X
+    box(6, cx - TANK_WIDTH / 2, pair_block["low"], cx + TANK_WIDTH / 2, 1.0)
+    label(6, net, cx, -5.0)
+
+# vss and band lines down the tank axis
+for side in (-1, 1):
+    stack(side * VSS_X - 0.5, vss_tie[1], side * VSS_X + 0.5, vss_tie[3], 1, 4)
+    box(4, side * VSS_X - 0.5, tail_block["low"], side * VSS_X + 0.5, vss_tie[3])
+for bit, x in BAND_X.items():
+    box(3, x - 0.15, JOG_Y[bit] - 0.3, x + 0.15, bank_rows[-1]["y"])
+
+# vdd from the bank's divider down to the enable pull-up
+vdd = tail_block["vdd"]
+stack(vdd[0], vdd[1], vdd[2], vdd[3], 1, 3)
+for level in (2, 3):
+    box(level, vdd[0], vdd[1] - 0.15, vdd[2], vdd[3])
+box(3, VDD_X - 0.2, vdd[1] - 0.15, vdd[2], vdd[3])
+box(3, VDD_X - 0.2, vdd[1] - 0.15, VDD_X + 0.2, FEED_TOP - BANK_DIVIDER["l"] - 0.13)
+
+os.makedirs(OUT, exist_ok=True)
+library.write_gds(os.path.join(OUT, "vco_core.gds"))
+
+# Extraction here is capacitance only, so the tank lines' resistance is printed from the drawing.
+with open(os.path.join(TECH, "parasitics", "itf", "sg13g2_typ.itf")) as itf:
+    sheet = float(re.search(r"CONDUCTOR\s+TopMetal1\s+\{[^}]*RPSQ=([0-9.]+)", itf.read()).group(1))
+squares = tank_length / TANK_WIDTH
+print(f"tank line, pair to coupling MIM: TopMetal1 {TANK_WIDTH:.2f} x {tank_length:.2f} um, "
+      f"{squares:.2f} squares at {sheet} ohm/sq")
+print(f"tank_line_ohm_per_side = {sheet * squares:.4f}")
+print(f"tank_line_ohm_differential = {2 * sheet * squares:.4f}")
+print(f"wrote {os.path.join(OUT, 'vco_core.gds')}")
