@@ -20,13 +20,14 @@ gmid:
 osc startup power:
 	$(call sim,$@)
 
-tune kvco:
+# Run outside signoff, these use the core that make layout extracted.
+tune kvco: layout
 	CORNER=$(corner) $(PYTHON) benches/$@.py
 
-rp:
+rp: layout
 	CORNER=$(corner) BAND=$(BAND) $(PYTHON) benches/rp.py
 
-pn:
+pn: layout
 	CORNER=$(corner) SWEEP=$(SWEEP) $(PYTHON) benches/pn.py
 
 # The kit's PCells need the klayout module of PYTHON_EXE, with gdstk beside it in build/layout/site.

@@ -12,8 +12,7 @@ def main():
     slopes = {}
     for code in range(8):
         low, high = round(MID_VTUNE - STEP, 2), round(MID_VTUNE + STEP, 2)
-        # Both ends read about 0.5 % low at 2 ps steps, so the slope moves by as much.
-        runs = bench.settled_runs(folder, code, [low, high], vdd, "kvco", bench.AMPLITUDE_STEP)
+        runs = bench.settled_runs(folder, code, [low, high], vdd, "kvco")
         slopes[code] = abs(runs[high][0] - runs[low][0]) / (high - low)
         print(f"kvco_c{code}_mhz_per_v = {slopes[code] / 1e6:.1f}")
     largest = measure.worst(slopes, "max")[1]

@@ -3,11 +3,11 @@ boctune oscillation at band codes 0, 4 and 7, Vtune 0.55 V
 .include circuits/vco_core.spice
 .include benches/harness.spice
 
-* start near a 1 V amplitude
+* start near a 0.95 V amplitude
 * The operating point holds the tank at the .ic, so the coil's series resistance
-* carries kick / R, and that current stores the energy. 83 mV is 1 V over the
+* carries kick / R, and that current stores the energy. 79 mV is 0.95 V over the
 * coil's Q at 10 GHz and 27 C. The cold and hot corners start within 25 %.
-.param kick=0.083
+.param kick=0.079
 .ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2}
 .save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n)
 

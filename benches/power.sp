@@ -3,8 +3,8 @@ boctune supply power, band code 7, Vtune 0.55 V
 .include circuits/vco_core.spice
 .include benches/harness.spice
 
-* start near a 1 V amplitude, as in the osc bench
-.param kick=0.083
+* start near a 0.95 V amplitude, as in the osc bench
+.param kick=0.079
 .ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2}
 .save v(xvco.tank_p) v(xvco.tank_n) i(vsupply)
 

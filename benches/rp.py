@@ -60,6 +60,9 @@ def main():
         c_gate = finger["cgs"] + finger["cgsol"] + 2 * (finger["cgd"] + finger["cgdol"])
         gate_analytic = rp.gate_term(finger["rg"], c_gate, fingers, w0)
         gate_measured = rp.term(at_critical["pair"][0] - at_critical["pair"][1])
+        drawn = budget.finger(folder, tail_voltage, vdd, drawn=True)
+        c_drawn = drawn["cgs"] + drawn["cgsol"] + 2 * (drawn["cgd"] + drawn["cgdol"])
+        gate_drawn = rp.gate_term(drawn["rg"], c_drawn, fingers, w0)
         coil_c = rp.coil_capacitance(w0, bench.INDUCTANCE)
         lines = [f"code {code}, Vtune {budget.MID_VTUNE} V, f0 {w0 / 2 / math.pi / 1e9:.3f} GHz, "
                  f"critical reference level {level:.3f} ({level * milliamps:.3f} mA), "
@@ -81,6 +84,8 @@ def main():
             f"sum at the design current {budget_sum(at_design, gds_design):.0f} ohm",
             f"gate term from .ac {gate_measured:.0f} ohm, analytic 1/(Rg (w0 C)^2) {gate_analytic:.0f} ohm "
             f"(Rg {finger['rg']:.1f} ohm, C {c_gate * 1e15:.2f} fF a finger)",
+            f"analytic gate term of the finger as extracted (pre_layout=0) {gate_drawn:.0f} ohm "
+            f"(Rg {drawn['rg']:.1f} ohm, C {c_drawn * 1e15:.2f} fF a finger, before the wiring's own capacitance)",
             f"blocks' Im(Y)/w0 {capacitance * 1e15:.1f} fF (coil's own capacitance only) "
             f"against 1/(w0^2 L) {coil_c * 1e15:.1f} fF (the rest is wiring)",
             f"pair gm {gm * 1e3:.2f} mS, gds {gds * 1e3:.3f} mS, gm/gds {gm / gds:.1f} at the critical point, "

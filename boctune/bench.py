@@ -24,8 +24,8 @@ STEP = "1p"
 AMPLITUDE_STEP = "2p"
 CYCLES = 32
 AMPLITUDE_CYCLES = 10
-AMPLITUDE_RUN_CYCLES = 18
-AMPLITUDE = 1.0
+AMPLITUDE_RUN_CYCLES = 22
+AMPLITUDE = 0.95
 EXPECTED = (11.1e9, 0.22e9, 0.6e9)
 FREQUENCY_MARGIN = 0.05
 
@@ -274,9 +274,9 @@ def oscillator_deck(title, points, vdd, nets=()):
     return "\n".join(lines)
 
 
-def settled_runs(folder, code, vtunes, vdd, tag, step=STEP):
+def settled_runs(folder, code, vtunes, vdd, tag):
     """Settled frequency and amplitude at each Vtune for one code, one transient each."""
-    points = [(f"{tag}_{code}_{vtune}.txt", code, vtune, step, CYCLES) for vtune in vtunes]
+    points = [(f"{tag}_{code}_{vtune}.txt", code, vtune, STEP, CYCLES) for vtune in vtunes]
     spice.run(oscillator_deck(f"{tag} transients", points, vdd), folder, f"{tag}_{code}.sp")
     result = {}
     for name, _, vtune, _, _ in points:

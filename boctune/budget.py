@@ -222,10 +222,16 @@ def pair_fingers(text=None):
     return counts.pop(), sizes.pop()
 
 
-def finger(folder, tail_voltage, vdd):
+def finger(folder, tail_voltage, vdd, drawn=False):
     """One pair finger with gate and drain at vdd and source at the tail node: gm, gds,
-    gate resistance and C = Cgs + 2 Cgd, from the kit model."""
+    gate resistance and C = Cgs + 2 Cgd, from the kit model.
+
+    drawn takes the finger as extraction writes it (pre_layout=0), without the model's
+    own estimate of the layout parasitics.
+    """
     _, size = pair_fingers()
+    if drawn:
+        size += " pre_layout=0"
     lines = [bench.preamble("pair finger operating point"),
              f"xm d g s 0 sg13_lv_nmos {size}",
              f"vg g 0 {vdd}", f"vd d 0 {vdd}", f"vs s 0 {tail_voltage}",
@@ -233,7 +239,7 @@ def finger(folder, tail_voltage, vdd):
     for key in ("gm", "gds", "ids", "rg", "cgs", "cgd", "cgsol", "cgdol"):
         lines += [f"let value = @n.xm.nsg13_lv_nmos[{key}]", f"echo \"finger {key} $&value\""]
     lines += [".endc", ".end"]
-    log = spice.run("\n".join(lines), folder, "finger.sp")
+    log = spice.run("\n".join(lines), folder, "finger_drawn.sp" if drawn else "finger.sp")
     values = {}
     for line in log.splitlines():
         words = line.split()

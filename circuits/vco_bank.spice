@@ -2,11 +2,12 @@
 .subckt vco_bank tank_p tank_n band0 band1 band2 vdd vss
 
 * bit 0, weight 1
-* Unit MIM of 51 fF per side gives a 14 fF differential step once the
-* off switch parasitics (about 40 fF per side per unit) are in series.
-XCP0_0 tank_p sw0_p cap_cmim w=5.8u l=5.8u
-XCN0_0 tank_n sw0_n cap_cmim w=5.8u l=5.8u
-* 60 um per unit keeps the on-state Q near 56, so the bank Q_eff at code 7
+* Unit MIM of 57 fF per side gives a 17 fF differential step once the
+* off switch parasitics are in series. The step is set by the crossings:
+* with 14.7 fF the band missed 9.5 GHz at ss with fast passives.
+XCP0_0 tank_p sw0_p cap_cmim w=6.1u l=6.1u
+XCN0_0 tank_n sw0_n cap_cmim w=6.1u l=6.1u
+* 60 um per unit keeps the on-state Q near 50, so the bank Q_eff at code 7
 * stays above 90. The gate of a switch across the differential tank sits at a
 * virtual ground, so its resistance carries no tank current. The switch is
 * therefore modelled without the RF gate network (rfmode=0, which moves the
@@ -24,10 +25,10 @@ XRBN0 mid sw0_n vss rppd w=0.5u l=96u b=0
 
 * bit 1, weight 2
 * unit MIM per side, repeated
-XCP1_0 tank_p sw1_p cap_cmim w=5.8u l=5.8u
-XCP1_1 tank_p sw1_p cap_cmim w=5.8u l=5.8u
-XCN1_0 tank_n sw1_n cap_cmim w=5.8u l=5.8u
-XCN1_1 tank_n sw1_n cap_cmim w=5.8u l=5.8u
+XCP1_0 tank_p sw1_p cap_cmim w=6.1u l=6.1u
+XCP1_1 tank_p sw1_p cap_cmim w=6.1u l=6.1u
+XCN1_0 tank_n sw1_n cap_cmim w=6.1u l=6.1u
+XCN1_1 tank_n sw1_n cap_cmim w=6.1u l=6.1u
 * unit switch, repeated
 XSW1_0 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u rfmode=0
 XSW1_1 sw1_p band1 sw1_n vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u rfmode=0
@@ -40,14 +41,14 @@ XRBN1 mid sw1_n vss rppd w=0.5u l=96u b=0
 
 * bit 2, weight 4
 * unit MIM per side, repeated
-XCP2_0 tank_p sw2_p cap_cmim w=5.8u l=5.8u
-XCP2_1 tank_p sw2_p cap_cmim w=5.8u l=5.8u
-XCP2_2 tank_p sw2_p cap_cmim w=5.8u l=5.8u
-XCP2_3 tank_p sw2_p cap_cmim w=5.8u l=5.8u
-XCN2_0 tank_n sw2_n cap_cmim w=5.8u l=5.8u
-XCN2_1 tank_n sw2_n cap_cmim w=5.8u l=5.8u
-XCN2_2 tank_n sw2_n cap_cmim w=5.8u l=5.8u
-XCN2_3 tank_n sw2_n cap_cmim w=5.8u l=5.8u
+XCP2_0 tank_p sw2_p cap_cmim w=6.1u l=6.1u
+XCP2_1 tank_p sw2_p cap_cmim w=6.1u l=6.1u
+XCP2_2 tank_p sw2_p cap_cmim w=6.1u l=6.1u
+XCP2_3 tank_p sw2_p cap_cmim w=6.1u l=6.1u
+XCN2_0 tank_n sw2_n cap_cmim w=6.1u l=6.1u
+XCN2_1 tank_n sw2_n cap_cmim w=6.1u l=6.1u
+XCN2_2 tank_n sw2_n cap_cmim w=6.1u l=6.1u
+XCN2_3 tank_n sw2_n cap_cmim w=6.1u l=6.1u
 * unit switch, repeated
 XSW2_0 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u rfmode=0
 XSW2_1 sw2_p band2 sw2_n vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u rfmode=0
@@ -66,10 +67,11 @@ XRBN2 mid sw2_n vss rppd w=0.5u l=96u b=0
 XRDT vdd mid vss rppd w=1u l=25u b=0
 XRDB mid vss vss rppd w=1u l=25u b=0
 
-* fixed tank capacitance, 34 fF differential
-* Trimmed on the extracted core so the band centres near 10 GHz at tt. It is placed
-* across the tank, and the two 17 fF halves face opposite ways so the bottom-plate
-* parasitic splits evenly between the sides.
-XCFP tank_p tank_n cap_cmim w=3.35u l=3.35u
-XCFN tank_n tank_p cap_cmim w=3.35u l=3.35u
+* fixed tank capacitance, 27 fF differential
+* Trimmed on the extracted core so the band reaches past 9.5 and 10.5 GHz by
+* about the same margin at the crossings. It is placed across the tank, and the
+* two 13.6 fF halves face opposite ways so the bottom-plate parasitic splits
+* evenly between the sides.
+XCFP tank_p tank_n cap_cmim w=3u l=3u
+XCFN tank_n tank_p cap_cmim w=3u l=3u
 .ends vco_bank

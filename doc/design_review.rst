@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below was worked as a concrete case,
 and the plan was changed before the first circuit was drawn. A second review
-of the plan added cases R2-1 to R2-3. The last column gives the run that
-covers each case and what it showed so far. Every run named is a bench of
-``signoff run signoff/boctune.toml`` on the schematic, and the README gives
-its figures at each corner.
+of the plan added cases R2-1 to R2-3, and a review of the revised plan, after
+the first circuit had been measured, added R3-1 to R3-5. The last column gives the run that
+covers each case and what it showed so far. Unless a run is named, the
+figures are from the CI run whose table is in the README, on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +51,12 @@ its figures at each corner.
      - high
      - Pair and buffer written as one-finger rfmode=1 instances, analytic gate
        term with the (1 + (w0 Rg C)^2) correction.
-     - ``rp`` prints the gate term from .ac and the analytic one. Estimator
-       test of a series R-C at w0 R C = 0.5 passes. Extracted comparison not
-       run yet (no layout).
+     - ``rp`` prints the gate term from .ac and the analytic one for the
+       schematic finger and for the finger as extracted (pre_layout=0). At
+       ss_hot, code 5 (``make rp CORNER=ss BAND=5``): 6.7 kohm from .ac,
+       22.6 kohm analytic for the schematic finger (95 ohm, 3.35 fF) and
+       55.6 kohm for the extracted one (95 ohm, 2.14 fF before its wiring).
+       Estimator test of a series R-C at w0 R C = 0.5 passes.
    * - DR-5
      - 200 uA charging a 1.3 to 4 pF mirror gate made start-up slow.
      - high
@@ -65,8 +69,12 @@ its figures at each corner.
      - medium
      - F_pair from the pair at the critical current, F_tail from the tail at
        2 w0 through 2/pi, both printed.
-     - ``pn`` prints both. Estimator test of a resistor-only tank gives F = 1.
-       The width and tail-noise sensitivity cases are not run yet.
+     - ``pn`` prints both. Estimator tests: a resistor-only tank gives F = 1,
+       F_pair is gamma at the critical current whatever the tank, and a
+       doubled tail density doubles F_tail and moves the estimate by 2.0 dB
+       (F 4.53 to 7.22). A recorded ``pn`` run at tt with every pair finger
+       repeated (schematic core without wiring) moved the estimate by
+       0.15 dB, -107.69 to -107.54 dBc/Hz.
    * - DR-7
      - ``drives_load`` at ff_cold had a 0.40 V ceiling with 3 mA into 150 ohm.
      - high
@@ -80,8 +88,10 @@ its figures at each corner.
        read 0.5 % low at a 2 ps step.
      - high
      - Pair charge in the model, 0.5 ps step in every measured window.
-     - Ideal LC known-answer test passes (330 ppm at 0.5 ps). The model is not
-       built yet.
+     - Ideal LC known-answer test passes (330 ppm at 0.5 ps). The convergence
+       run in the README set one 1 ps step for every measured window (0.13 %
+       low on the ideal tank, 0.08 % below 0.5 ps on the core). The model is
+       not built yet.
    * - DR-9
      - ``rp_agreement`` compared a sum at the design bias with 2/gm at the
        critical current.
@@ -93,17 +103,18 @@ its figures at each corner.
      - A constant tail current cannot hold 0.6 to 1.2 V from ff_cold code 0 to
        ss_hot code 7.
      - high
-     - Tail follows band1 and band2 (3.5 mA at code 0 to 5 mA at code 7).
-     - ``tune`` gives 0.77 to 0.89 V at ss_hot and 1.11 to 1.35 V at
-       ff_cold. amplitude_high is missed at ss_cold and ff_cold and stays on
-       the pending list until the tail legs are closed over the corners.
+     - Tail follows the band code through binary band0, band1 and band2 legs
+       (3.25 mA at code 0 to 4.3 mA at code 7), from a reference proportional
+       to absolute temperature (R3-2).
+     - ``tune`` at every corner gives the amplitude rows in the README, inside
+       0.8 to 1.1 V. The crossings table adds the reference 10 % off.
    * - DR-11
      - Varactor loss peaks inside the Vtune range, where neither end samples it.
      - medium
      - ``rp`` sweeps Vtune in 0.1 V steps, ``tune`` adds the lossiest Vtune.
      - ``tune`` finds the lossiest Vtune itself (0.45 V at typical) and runs
-       every code there. ``rp`` gives its least tail ratio of 2.80 at
-       ss_hot.
+       every code there. ``rp`` takes its least tail ratio over the Vtune
+       sweep, 3.12 at ss_hot, code 5 (``make rp CORNER=ss BAND=5``).
    * - R2-1
      - A band search at Vtune 0.55 V can end on a code whose Vtune range does
        not reach the target, so the PLL rails although another code covers it.
@@ -119,7 +130,9 @@ its figures at each corner.
      - Draw pair, tail, bank, varactors and their wiring as one core cell
        with one analog configuration, and use its extraction in every VCO
        bench.
-     - Not built yet (layout), listed in the pending list.
+     - ``vco_core`` is drawn (``make layout``) and passes DRC and LVS in
+       ``signoff/vco_core.toml``, and every VCO bench of
+       ``signoff/boctune.toml`` runs its extracted netlist.
    * - R2-3
      - With enable low the live 1 mA reference had no path, so the iref pin
        would charge towards the source's compliance.
@@ -128,3 +141,49 @@ its figures at each corner.
      - ``startup`` prints ``iref_disabled_v`` and ``iref_peak_v``, held by the
        rows ``iref_disabled`` and ``iref_stress``. The pin sits at 27 to 49 mV
        while disabled and peaks at 0.61 V.
+   * - R3-1
+     - Band select at the code 3/4 boundary: a search that ends on code 3 has
+       tried code 4 only in its first step, and the nearer of the last two
+       codes can be 220 MHz from the target while code 4 is 16 MHz from it.
+     - high
+     - After the last bit the logic counts code c + 1 in one more window and
+       keeps the nearer of c and c + 1, searching at the Vtune that halves
+       each code's range.
+     - Not built yet (band-select logic), listed in the pending list.
+   * - R3-2
+     - The reference's tolerance was not stated, and with a reference
+       proportional to absolute temperature codes 6 and 7 ran 15 % above
+       codes 0 and 1 when cold (up to 1.15 V), leaving no room for a 10 %
+       high reference under 1.2 V.
+     - medium
+     - Reference specified with 10 % tolerance, band legs rebalanced with a
+       band0 leg to 0.15 mA a code, amplitude budget 0.8 to 1.1 V.
+     - The first cut with only the reference changed reproduced the figures
+       (failure notes). The amplitude rows in the README hold at every corner
+       on the extracted core, and ``make crossings`` runs the reference 10 %
+       high at ff_cold and at ss, -40 C, 1.32 V and 10 % low at ss_hot
+       (crossings table).
+   * - R3-3
+     - A constant-reference mode passes at tt but fails two locked corners.
+     - medium
+     - The mode is dropped. The README's port table states the reference,
+       its temperature law and its tolerance.
+     - None needed.
+   * - R3-4
+     - CPU: the benches as first planned came to about 290 CPU minutes, 36
+       minutes of CI on 8 cores before the extracted core.
+     - medium
+     - One 1 ps step chosen by a convergence run, amplitude-only points at
+       2 ps, rp by a bracketed search, start-up at 2 ps, one extracted
+       transient timed before the shares were fixed.
+     - The README records the convergence run, each bench's CPU time a
+       corner on the extracted core and the CI time of the landing run.
+   * - R3-5
+     - A tune transient from a 0.1 V kick over a fixed 3.4 ns stopped at
+       ss, -40 C, 1.32 V with 19 measured cycles of the 20 it needs.
+     - medium
+     - Transients start from an ``.ic`` that stores the expected energy and
+       run a length set in cycles of a lower estimate of their frequency.
+     - ``make crossings`` prints every figure at every crossing (crossings
+       table), and ``tune`` at ss_cold needed 22 cycles for its
+       amplitude-only points after 18 had failed to settle (failure notes).

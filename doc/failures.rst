@@ -124,7 +124,63 @@ short there, so a tank held at a differential V drives V / R through the
 coil's 3.7 ohm. That current, not the tank voltage, stores the starting
 energy. A 1 V ``.ic`` would start the tank at about 12 V. The oscillating
 benches therefore set the ``.ic`` to A R / (w L), which is the expected
-amplitude A over the coil's Q (83 mV for 1 V at 10 GHz and 27 C), and the
+amplitude A over the coil's Q (79 mV for 0.95 V at 10 GHz and 27 C), and the
 command benches compute it at each point's temperature and expected
-frequency. Settling within 1 % then takes 5 to 10 cycles, set mostly by the
-supply package's 2.25 GHz resonance.
+frequency. Settling within 1 % then takes 5 to 10 cycles.
+
+Amplitude-only points short of cycles at ss_cold
+------------------------------------------------
+
+``tune`` on the extracted core at ss_cold stopped because five of its
+amplitude-only points (the lossiest Vtune, 2 ps steps) had not held within
+1 % over their last ten cycles. The tank started near 1 V and settled to
+0.91 to 0.93 V over about ten cycles, and those points ran 18 cycles. They
+now run 22 cycles, and every kick aims at 0.95 V, the middle of the
+amplitudes seen over the corners.
+
+Band and amplitude moved by the extraction
+------------------------------------------
+
+The first ``tune`` runs on the extracted core (with the 16 fF fixed MIM and a
+3.5 mA core leg) put the band at 9.42 to 11.05 GHz at tt and its low edge at
+9.589 GHz at ff_cold, above the 9.5 GHz limit, and the amplitude rose by about
+5 % to 1.11 V at ff_cold. The extracted pair carries less gate loss than the
+schematic's, and the drawn wiring and the rfmode=0 switches added less
+capacitance than the estimate they replaced. The fixed MIM grew to 34 fF
+(3.35 um squares), which centres the band at 10.0 GHz at tt, and the core leg
+fell to 3.25 mA. ``tune`` (extracted) then gave 9.23 to 10.76 GHz and 0.94
+to 0.99 V at tt, 9.41 to 10.85 GHz and 0.97 to 1.05 V at ff_cold and 9.02 to
+10.64 GHz and 0.86 to 0.94 V at ss_hot.
+
+Larger fixed MIM shorted the tank
+---------------------------------
+
+Grown about its old centre, the fixed MIM's bottom plate reached the via
+stack of the other half's crossing arm, and LVS reported tank_p and tank_n
+shorted. With its inner edge held in place it then grew towards the
+varactors, and DRC flagged a TopMetal1 space of under 1.64 um (TM1.b). The
+fixed MIM now keeps both its inner edge and its top edge and grows away from
+the tank axis and downwards.
+
+Block runs lost their cells when the core was drawn
+---------------------------------------------------
+
+Once ``vco_core`` was a drawn cell, the netlist that signoff hands the command
+benches held only its flat extraction, so the block runs of ``rp``, ``pn``
+and ``tune`` (each block driven alone) stopped with an unknown subcircuit.
+The benches now include the blocks' own schematics wherever the cell netlist
+does not define them, and outside signoff they use the core that
+``make layout`` extracted.
+
+Band short of 9.5 GHz at ss with fast passives
+----------------------------------------------
+
+``make crossings`` with a 14.7 fF bank step and a 34 fF fixed MIM (extracted)
+put the band's low edge at 9.534 GHz at ss, 85 C, 1.08 V with the fast
+passives, while its high edge at ff, -40 C, 1.32 V with the slow passives was
+10.537 GHz. The MIM corner moves the whole band by about 3.5 % and the process
+corner moves it the other way, so no trim of the fixed MIM alone reaches both
+edges. The bank's unit MIM grew from 5.8 to 6.1 um squares (step 17.0 fF in a
+block .ac at tt) and the fixed MIM fell to 27 fF, which widens the band at its
+low end by about 1.4 % and raises its high end by about 0.5 %. The crossings
+table gives the figures of the present design.

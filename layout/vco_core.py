@@ -17,7 +17,7 @@ OUT = "build/layout"
 PAIR = {"w": 2.0, "l": 0.13, "units": 6, "rows": 2}  # units of two fingers, per half and row
 VARACTOR = {"w": 3.0, "l": 0.2, "cells": 18, "coupling": 21.7}
 VARACTOR_FEED = {"w": 0.5, "l": 2.9}
-BANK = {"unit": 5.8, "fixed": 3.35, "w": 10.0, "l": 0.13, "fingers": 6, "order": [2, 1, 2, 0, 2, 1, 2]}
+BANK = {"unit": 6.1, "fixed": 3.0, "w": 10.0, "l": 0.13, "fingers": 6, "order": [2, 1, 2, 0, 2, 1, 2]}
 BANK_PULLDOWN = {"w": 1.0, "l": 0.13}
 BANK_FEED = {"w": 0.5, "l": 96.0}
 BANK_DIVIDER = {"w": 1.0, "l": 25.0}
@@ -36,6 +36,7 @@ PULLUP = {"w": 0.5, "l": 46.0}
 TANK_X = 14.0
 TANK_WIDTH = 5.0
 FIXED_EDGE = 12.9
+FIXED_TOP = -3.4  # the fixed MIM grows downwards, clear of the varactors' TopMetal1
 
 # metals by level, 6 is TopMetal1
 LAYER = {"poly": (5, 0), "cont": (6, 0), 1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -612,7 +613,7 @@ vss_tie = varactors[0]["tie"]
 box(1, vss_tie[2], vss_tie[1], -vss_tie[2], vss_tie[3])
 label(1, "vss", 0, (vss_tie[1] + vss_tie[3]) / 2)
 
-fixed_caps(-5.6)
+fixed_caps(FIXED_TOP - BANK["fixed"])
 bank_rows = bank()
 box(2, VDD_X - 0.7, MID_Y, -VDD_X + 0.7, MID_Y + 0.4)
 pair_block = pair()

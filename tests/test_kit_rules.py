@@ -86,33 +86,22 @@ def test_pplus_in_nwell_is_no_tie(tmp_path):
 
 # Wide-metal spacing
 
-@pytest.mark.parametrize("space, violations", [(0.21, 1), (0.23, 0)])
-def test_metal1_wide_pair(tmp_path, space, violations):
-    result, figures = run(write_gds(tmp_path, pair(METAL1, 0.5, 2, space)))
+@pytest.mark.parametrize("layer, width, run_length, space, violations", [
+    (METAL1, 0.5, 2, 0.21, 1), (METAL1, 0.5, 2, 0.23, 0),
+    (METAL3, 12, 12, 0.5, 1), (METAL3, 12, 12, 0.61, 0),
+    (TOPMETAL2, 6, 60, 4, 1), (TOPMETAL2, 6, 60, 5.1, 0)])
+def test_wide_pair(tmp_path, layer, width, run_length, space, violations):
+    result, figures = run(write_gds(tmp_path, pair(layer, width, run_length, space)))
     assert figures["wide_space_violations"] == violations
     assert (result.returncode != 0) == bool(violations)
+    if violations and layer == METAL3:
+        assert re.search(r"^Mn\.f\s+Metal3 space 0\.500", result.stdout, re.MULTILINE)
 
 
 def test_metal1_short_run_is_exempt(tmp_path):
     result, figures = run(write_gds(tmp_path, pair(METAL1, 0.5, 1.0, 0.21)))
     assert result.returncode == 0, result.stdout
     assert figures["wide_space_violations"] == 0
-
-
-@pytest.mark.parametrize("space, violations", [(0.5, 1), (0.61, 0)])
-def test_metal3_very_wide_pair(tmp_path, space, violations):
-    result, figures = run(write_gds(tmp_path, pair(METAL3, 12, 12, space)))
-    assert figures["wide_space_violations"] == violations
-    assert (result.returncode != 0) == bool(violations)
-    if violations:
-        assert re.search(r"^Mn\.f\s+Metal3 space 0\.500", result.stdout, re.MULTILINE)
-
-
-@pytest.mark.parametrize("space, violations", [(4, 1), (5.1, 0)])
-def test_topmetal2_pair(tmp_path, space, violations):
-    result, figures = run(write_gds(tmp_path, pair(TOPMETAL2, 6, 60, space)))
-    assert figures["wide_space_violations"] == violations
-    assert (result.returncode != 0) == bool(violations)
 
 
 def test_narrow_line_beside_wide_line(tmp_path):

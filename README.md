@@ -4,10 +4,11 @@ boctune is a 9.5 to 10.5 GHz LC VCO hard IP for the local oscillator of a
 microwave transceiver on IHP SG13G2. A cross-coupled NMOS pair sits on a
 centre-tapped coil whose tap is the supply. A 3-bit binary MIM bank sets the
 band, and two inversion-mode MOS varactors tune inside it from Vtune. The
-pair's tail comes from an NMOS mirror with enable, fed by a 1 mA reference
-from the transceiver, and a differential common-source buffer drives the
-divider that follows (40 fF a side). The IP runs from one 1.08 to 1.32 V
-supply over -40 to 85 C.
+pair's tail comes from an NMOS mirror with enable, fed by a reference current
+from the transceiver that is proportional to absolute temperature, and its
+band legs raise the tail code by code as the tank's loss grows. A differential
+common-source buffer drives the divider that follows (40 fF a side). The IP
+runs from one 1.08 to 1.32 V supply over -40 to 85 C.
 
 ```
                  vdd (centre tap, 10 pF decoupling)
@@ -18,98 +19,103 @@ supply over -40 to 85 C.
           |  \        /  |                                     |
           |   pair (x)   |   bank (band2..0)   varactor (vtune) buffer --> out_p, out_n
           |      |       |                                     |
-          |     tail <-- tail mirror (iref, enable, band2..1) --> buffer_tail
+          |     tail <-- tail mirror (iref, enable, band2..0) --> buffer_tail
+          +------------------ vco_core (drawn) ----------------+
 ```
 
-Every figure below is from the schematic (kit transistors, estimated wire
-loads), from one `make check` run (`signoff run signoff/boctune.toml`) on a
-fresh clone, in the bench and at the corner named. Nothing here is drawn or
-extracted yet, and the run ended SIGNOFF OPEN.
+The pair, the tail mirror, the bank and the varactors are drawn as one cell,
+`vco_core`, and every VCO figure below comes from its extracted netlist with
+the schematic buffer and the lumped coil around it.
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| oscillates_typical | osc.f_ghz (code 4) | 9.5 to 10.5 GHz | 9.844 | | | |
-| drives_load | osc.out_v | at least 0.4 V | 0.593 | 0.560 | 0.609 | 0.613 |
-| band_overlap | tune.overlap_min_mhz | at least 100 MHz | 146.3 | 171.0 | 130.2 | 135.8 |
-| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | 9.185 | 9.032 | 9.009 | 9.255 |
-| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | 11.123 | 11.140 | 11.038 | 11.009 |
-| amplitude_low | tune.amp_min_v | at least 0.6 V | 0.935 | 0.772 | 1.074 | 1.112 |
-| amplitude_high | tune.amp_max_v | at most 1.2 V | 1.104 | 0.889 | **1.235** | **1.353** |
-| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | 1.409 | 1.309 | 1.465 | 1.502 |
-| startup | startup.t90_ns | at most 15 ns | 2.84 | 3.88 | 2.90 | 2.38 |
-| tail_margin | rp.crit_ratio_min | at least 2.5 | 4.11 | 2.80 | 5.61 | 6.73 |
-| rp_agreement | rp.agree_max_pct | at most 15 % | 1.40 | | | |
-| power | power.p_mw | at most 24 mW | 12.09 | | | |
-| phase_noise (estimate) | pn.pn_1mhz_dbc | at most -104 dBc/Hz | -107.73 | | | |
-| kvco_spread (stretch) | kvco.ratio | at most 1.5 | **1.69** | **1.68** | **1.73** | **1.73** |
-| drives_load_mismatch | osc.out_v, 10 samples | at least 0.4 V | 0.591 (least of 10) | | | |
-| band_overlap_mismatch | tune.overlap_min_mhz, 5 samples | at least 100 MHz | 144.3 (least of 5) | | | |
-| iref_disabled (own) | startup.iref_disabled_v | at most 0.2 V | 0.034 | 0.049 | 0.042 | 0.027 |
-| iref_stress (own) | startup.iref_peak_v | at most 1.6 V | 0.558 | 0.612 | 0.610 | 0.510 |
+## Results
 
-Bold figures miss their limit. amplitude_high is on the pending list, because
-the tail legs are still sized for typical. The stretch rows gate nothing. The
-rows of the model (model_agreement) and of the band-select logic are not built
-yet and are pending. The pair's drains and gates peak at vdd + A/2 against
-the grounded bulk, 2.02 V at ff_cold (`tune.pair_drain_peak_v`), above the
-kit's 1.6 V drain-bulk and gate-bulk flags. That follows from a centre tap at
-vdd and is a known deviation of the design.
+RESULTS_INTRO
+
+RESULTS_TABLE
+
+Bold figures miss their limit. The stretch rows gate nothing. The rows of the
+model (model_agreement) and of the band-select logic are not built yet and are
+on the pending list. The tank amplitude under mismatch is printed by the
+project's rows tank_amplitude_mismatch_low and tank_amplitude_mismatch_high,
+whose least and greatest figures over the ten samples give its spread.
+
+The pair's drains and gates peak at vdd + A/2 against the grounded bulk
+(`tune.pair_drain_peak_v`, PAIR_PEAK), above the kit's 1.6 V drain-bulk and
+gate-bulk flags. That follows from a centre tap at vdd and is a known
+deviation of the design. Gate-drain stress, which the row holds, stays under
+1.6 V on every device.
+
+The crossings of the specification's ranges beyond the locked corners (slow
+and cold at high supply, fast and hot at low supply, hot at high supply,
+transistors against passives, and the reference 10 % off at its worst
+corners) are run by `make crossings` outside CI. [Their table](doc/crossings.rst)
+gives every figure with its run.
 
 ![tuning curves](doc/plots/tune_tt.png)
 
-The plot is made by `doc/plot_tune.py` from the tune log at tt.
+The plot is made by `doc/plot_tune.py` from the tune log at tt of the run
+above (extracted core, both Vtune ends).
+
+## Parallel-resistance budget
 
 The design is built around the tank's parallel-resistance budget,
 Rp = Rcoil || Rbank || Rvar || RnMOS || Rbuf. Each term is 1/Re(Y) of its block
 from an .ac run at the resonance w0 of the whole core, and the sum is checked
 against 2/gm of the pair at the critical tail current, where Re(Y) of the
-whole core crosses zero. The `rp` bench prints every term and the check.
-For code 4 at Vtune 0.55 V (`rp`, tt, schematic) it gives:
+whole core crosses zero. The critical point comes from the extracted core,
+found by a bracketed secant search on the reference level, and the block terms
+from the blocks' own schematics driven at that core's w0. `make rp CORNER=ss
+BAND=5` (extracted core from `make layout`, ss_hot, code 5) prints:
 
-| term | R at the critical point (ohm) | R at the design current (ohm) | Im(Y)/w0 (fF) |
-|---|---|---|---|
-| coil | 511 | 511 | 17.7 (own capacitance) |
-| bank | 8537 | 8537 | 152.5 |
-| varactor | 2548 | 2548 | 63.7 |
-| pair (loss only) | 2537 | 1587 | 93.4 |
-| buffer | 4346 | 2398 | 24.5 |
-| sum | 323 | 284 | 351.8 |
+```
+RP_PRINTOUT
+```
 
-The critical reference current is 0.211 mA, where 2/gm of the pair is
-319 ohm, 1.2 % from the sum. The blocks' capacitance falls 25 fF short of
-1/(w0^2 L), which is the estimated wiring. The pair's high-frequency loss from
-.ac is 5.96 kohm, while 1/(Rg (w0 C)^2) with the model's 95 ohm finger
-resistance gives 19 kohm, because the rfmode=1 model also loses power in its
-NQS channel and substrate network.
+The pair's term is its loss only, referred to its own low-frequency real
+part. The gate term from .ac is what the high frequency adds to the pair's
+real part, and it stays well below the analytic 1/(Rg (w0 C)^2) of the kit's
+95 ohm finger resistance, because the rfmode=1 model also loses power in its
+NQS channel and substrate network. The finger as extracted (pre_layout=0)
+drops the model's own estimate of the layout capacitance, which the
+extraction then adds as wiring, so its analytic gate term is higher again.
 
-The phase-noise figure is a Leeson estimate. At tt the `pn` bench picks code 3
-(10.08 GHz at Vtune 0.55 V), with Rp 289 ohm, loaded Q 6.5, a 0.98 V
-amplitude and F = 4.53 (F_pair 0.84, F_tail 2.69). The tank term is
--108.7 dBc/Hz and the FM term of the 1.6 kohm varactor bias resistors
--114.8 dBc/Hz. The bias resistors were chosen from `make pn SWEEP=rbias` at
-tt, whose estimate is flat within 0.1 dB between 1 and 2 kohm.
+The tank lines run on TopMetal1, 5 um wide and 112 um long from the pair to
+the coupling MIMs, 0.41 ohm a side and 0.81 ohm differential from the drawn
+geometry (`make layout`). Extraction here is capacitance only, so this
+resistance is not in the extracted netlist. In series with the bank's and the
+varactors' 250 fF (differential) it amounts to about 5 kohm in parallel at
+10 GHz if every capacitor sat at the far end, and about 15 kohm for
+capacitance spread evenly along the line. Against an Rp near 260 ohm that is
+2 to 5 %, by which the amplitude and the tail margin printed here are high.
+
+The phase-noise figure is a Leeson estimate. PN_TEXT
 
 ## Running it
 
 The project needs the `signoff` command (the sign-off tool installed on the
 machine), ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under
-`$PDK_ROOT`, GNU make and Python 3.11 with numpy. Only a final line of
+`$PDK_ROOT`, GNU make, Python 3.11 with numpy, and `$PYTHON_EXE`, a Python
+with KLayout's module, for the kit's PCells. Only a final line of
 SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that every
 failed item is on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
 ```
-make          # typical tuning curves (tune) and the Rp budget (rp, BAND=5)
-make check    # what CI runs: pytest, then signoff run on signoff/boctune.toml
+make layout   # draws the core, then LVS and extraction (signoff extract)
+make check    # what CI runs: pytest, layout, the kit-rule script, then signoff run
+              # on signoff/vco_core.toml and signoff/boctune.toml
 ```
 
 Other targets take `CORNER` (a corner name, or `ss` and `ff` for ss_hot and
 ff_cold): `make gmid CORNER=tt` writes gm/ID tables to `build/gmid`,
 `make osc`, `make startup` and `make power` run one deck through
-`signoff sim`, and `make tune`, `make kvco`, `make rp CORNER=ss BAND=5` and
-`make pn SWEEP=rbias` run the command benches directly. `.ci/run` installs a
-venv with pytest, numpy, matplotlib and gdstk and runs `make check`.
+`signoff sim`, `make kit-rules` measures LU.b and the wide-metal spacing on
+the drawn core, `make crossings` runs the crossings, and `make tune`,
+`make kvco`, `make rp CORNER=ss BAND=5` and `make pn SWEEP=rbias` run the
+command benches directly on the core that `make layout` extracted. `.ci/run`
+installs a venv with pytest, numpy, matplotlib, gdstk and klayout, adds
+gdstk beside `$PYTHON_EXE` in `build/layout/site`, and runs `make check`.
 
 ## Ports
 
@@ -119,50 +125,85 @@ venv with pytest, numpy, matplotlib and gdstk and runs `make check`.
 | vtune | input | tuning voltage, 0.15 to 0.95 V |
 | band2, band1, band0 | input | static band code, code 0 (all low) is the fastest |
 | enable | input | high to run; low steers the reference to vss |
-| iref | input | 1 mA reference current sunk by the IP |
+| iref | input | reference current sunk by the IP, proportional to absolute temperature: 1 mA at 27 C (0.78 mA at -40 C, 1.19 mA at 85 C), within 10 % |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The amplitude and stress rows hold with this reference only. A constant 1 mA
+reference is not a mode of the IP, because the amplitude then follows the
+coil's loss over temperature (1.35 V at ff_cold in the first circuit).
 
 ## Blocks
 
 | cell | contents |
 |---|---|
 | `vco_pair` | 2 x 24 one-finger rfmode=1 NMOS of 2 um / 0.13 um |
-| `vco_tail` | 1 mA reference diode, 3.5 mA core leg, band1 (0.5 mA) and band2 (1 mA) legs, 4 mA buffer leg, all L 0.5 um; enable inverter and the reference steering device |
-| `vco_bank` | binary MIM bank, 14.5 fF LSB, off-state switch nodes at vdd/2, 16 fF fixed MIM |
+| `vco_tail` | 1 mA reference diode, 3.25 mA core leg, band0, band1 and band2 legs of 0.15, 0.3 and 0.6 mA, 4 mA buffer leg, all L 0.5 um in 10 um fingers (6 um for the band legs); enable inverter and the reference steering device |
+| `vco_bank` | binary MIM bank, 14.5 fF LSB, switches of six 10 um fingers, off-state switch nodes at vdd/2, 34 fF fixed MIM |
 | `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.6 kohm rppd bias |
-| `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads |
+| `vco_core` | the drawn cell: pair, tail, bank and varactors with the tank, tail and control wiring |
+| `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads (schematic) |
 | `vco_coil` | lumped coil, 2 x 0.35 nH, series R for Q 12 with 3.9e-3 /K, 15 fF |
-| `vco` | top level, 10 pF decoupling, estimated wire loads |
+| `vco` | top level, 10 pF decoupling, estimated wire loads outside the core |
+
+## Layout
+
+![vco_core layout](doc/plots/vco_core_layout.png)
+
+`layout/vco_core.py` places the kit's PCells through `$PYTHON_EXE` and wires
+them with straight straps. The pair is a common-centroid array (ABAB over
+BABA) with a dummy at each end and mirrored cross-coupling on Metal2. The tail
+mirror interleaves its reference diode with the legs, with dummies at the row
+ends. The bank's unit MIMs sit under the TopMetal1 tank lines, symmetric about
+the tank axis, with their switches between them, and the two varactor halves
+are mirrored about the same axis. Every port is labelled on metal in the top
+cell. LAYOUT_FIGURES `make kit-rules` runs the project's own measurement of
+LU.b (every N+ area outside a well within 20 um of a substrate tie) and of
+the wide-metal spacing rules on the GDS, KIT_RULES. The plot is made by
+`doc/plot_layout.py`.
+
+The extraction writes every finger as a device of its own, so the bank
+switches and the mirror are drawn in wide fingers to keep the transient cost
+down (see the failure notes).
 
 ## Benches
 
-Every bench feeds the supply through 0.2 ohm and 0.5 nH, Vtune through
-1 kohm, the digital pins through 50 ohm, and the reference as a current source
-with 1 Mohm in parallel, and loads the buffer with 40 fF of MIM a side.
-Oscillating transients start from a 0.1 V differential kick, run 3.4 ns with
-a 0.5 ps maximum step, and are measured once the envelope holds within 1 %
-over ten cycles, over at least 20 cycles. The start-up bench instead starts
-from the enable edge, with a seeded noise current across the tank sized from
-the tank's own `.noise` density, and uses a 1 ps step because it times only
-the envelope.
+`benches/harness.spice` is the one harness that every deck includes and every
+command bench reads. It feeds the supply through 0.2 ohm and 0.5 nH, Vtune
+through 1 kohm, the digital pins through 50 ohm, and the reference as a
+B-source proportional to absolute temperature with 1 Mohm in parallel, and it
+loads the buffer with 40 fF of MIM a side. The reference's tolerance is the
+parameter `iref_scale` (1 by default, `benches/reference.spice`), which a
+crossing run sets with `--at iref_scale=1.1`.
 
-CPU time of one run at typical, single-threaded ngspice, measured as the wall
-time of each run while seven ran side by side on eight cores:
+Oscillating transients start from a differential `.ic` near a 0.95 V
+amplitude. The operating point holds the tank at the `.ic`, so the coil's
+series resistance carries the starting current, and a kick of A over the
+coil's Q (79 mV at 10 GHz and 27 C) starts the tank at about A. The command
+benches compute the kick at each point's temperature and expected frequency,
+and every transient runs a length set in cycles of a lower estimate of its
+frequency: 32 cycles for frequency and amplitude, measured once the envelope
+holds within 1 % over ten cycles and over at least 20 cycles, and 22 cycles
+at 2 ps for the amplitude-only points at the lossiest Vtune. Start-up instead
+starts from the enable edge, with a seeded noise current across the tank
+sized from the tank's own `.noise` density, and uses 2 ps steps.
 
-| bench | kind | what it runs | time at tt |
+The measured window's step was chosen by a convergence run. On the ideal LC
+tank (gear, as in every bench) frequency reads 0.033 % low at 0.5 ps and
+0.131 % low at 1 ps, and amplitude 0.07 % and 0.58 % low over 30 cycles of
+free ringing. On the core (`osc`, tt, schematic, with the estimated wiring of
+the time) 1 ps read 0.08 % below 0.5 ps at codes 0, 4 and 7 (10.778 against
+10.787 GHz at code 0) and the tank and buffered amplitudes within 0.04 %. The
+benches therefore run at 1 ps, and the model will run at the same step. The
+start-up bench gave the same t90 within 1 % at 1 ps and 2 ps (tt).
+
+CPU time of one run of each bench on the extracted core, single-threaded
+ngspice, BENCH_TIME_NOTE:
+
+| bench | kind | what it runs | CPU time |
 |---|---|---|---|
-| osc | deck | codes 0, 4 and 7 at Vtune 0.55 V | 3 min |
-| tune | command | 8 codes at Vtune 0.15 and 0.95 V and the lossiest Vtune | 20 min |
-| startup | deck | 8 codes from the enable edge, 7 ns each | 11 min |
-| power | deck | code 7 at 1.2 V | 1 min |
-| rp | command | core .op/.ac sweep of iref and Vtune for 8 codes, block terms | 12 min |
-| pn | command | code search, Rp terms, two .noise runs, four transients | 5 min |
-| kvco | command | 8 codes at Vtune 0.5 and 0.6 V | 13 min |
+BENCH_TABLE
 
-The whole CI run took 60 minutes on eight cores (57 for the rows, 3 for the
-planted fault), over its 30 minute aim.
-The one-finger rfmode=1 devices, which the Rp budget needs, make every 0.5 ps
-step cost about 10 ms (see the failure notes).
+CI_TIME
 
 The measurements and the estimator live in `boctune/` and are tested by
 `pytest` with known answers (`tests/`).
@@ -172,9 +213,10 @@ The measurements and the estimator live in `boctune/` and are tested by
 The band-select logic is not built yet. Its search must not end on a code
 whose Vtune range misses the target: a search at Vtune 0.55 V can stop one
 code short, leaving the PLL to cover almost a whole bank step with Vtune. The
-search will run at the Vtune that halves each code's range and keep the nearer
-of the last two codes, and its bench will check at every corner that the
-target lies inside the chosen code's range.
+search will run at the Vtune that halves each code's range and count code
+c + 1 after the last bit, keeping the nearer of c and c + 1, and its bench
+will check at every corner that the target lies inside the chosen code's
+range.
 
 ## Open items
 
