@@ -53,9 +53,9 @@ core.
        term with the (1 + (w0 Rg C)^2) correction.
      - ``rp`` prints the gate term from .ac and the analytic one for the
        schematic finger and for the finger as extracted (pre_layout=0). At
-       ss_hot, code 5 (``make rp CORNER=ss BAND=5``): 6.7 kohm from .ac,
-       22.6 kohm analytic for the schematic finger (95 ohm, 3.35 fF) and
-       55.6 kohm for the extracted one (95 ohm, 2.14 fF before its wiring).
+       ss_hot, code 5 (``make rp CORNER=ss BAND=5``): 6.9 kohm from .ac,
+       23.1 kohm analytic for the schematic finger (95 ohm, 3.36 fF) and
+       56.9 kohm for the extracted one (95 ohm, 2.14 fF before its wiring).
        Estimator test of a series R-C at w0 R C = 0.5 passes.
    * - DR-5
      - 200 uA charging a 1.3 to 4 pF mirror gate made start-up slow.
@@ -114,7 +114,9 @@ core.
      - ``rp`` sweeps Vtune in 0.1 V steps, ``tune`` adds the lossiest Vtune.
      - ``tune`` finds the lossiest Vtune itself (0.45 V at typical) and runs
        every code there. ``rp`` takes its least tail ratio over the Vtune
-       sweep, 3.12 at ss_hot, code 5 (``make rp CORNER=ss BAND=5``).
+       sweep, 2.91 at ss_hot in the CI run, with its minimum inside the
+       range (3.28 at 0.15 V down to 3.00 from 0.65 V on at code 5,
+       ``make rp CORNER=ss BAND=5``).
    * - R2-1
      - A band search at Vtune 0.55 V can end on a code whose Vtune range does
        not reach the target, so the PLL rails although another code covers it.

@@ -114,7 +114,9 @@ code 4). The switch's gate sits at a virtual ground of the differential tank,
 so it carries no tank current, and the switches are now modelled with
 rfmode=0 (the bank's loss at code 7 moves by 0.2 % in a block .ac at tt) and
 drawn as six 10 um fingers. The mirror uses 10 um fingers, with 6 um fingers
-for the 0.15 mA band-leg unit.
+for the 0.15 mA band-leg unit. The drawn core then holds 193 transistors, and
+``osc`` at tt took 111 CPU seconds on the extracted core against 80 on the
+schematic.
 
 Tank voltage as the starting condition
 --------------------------------------
