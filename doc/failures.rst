@@ -186,3 +186,16 @@ edges. The bank's unit MIM grew from 5.8 to 6.1 um squares (step 17.0 fF in a
 block .ac at tt) and the fixed MIM fell to 27 fF, which widens the band at its
 low end by about 1.4 % and raises its high end by about 0.5 %. The crossings
 table gives the figures of the present design.
+
+Tail margin under its aim at ss_hot
+-----------------------------------
+
+The CI run in the README gives a least tail ratio of 2.91 at ss_hot (codes 5
+to 7 fall from 2.99 to 2.91), which meets the specification's 2.5 but not
+the ratio of 3 that the design aimed for there. The larger bank step adds loss
+at the high codes, and at ss_hot the loss grows over the band faster than the
+0.15 mA leg step (the ratio falls from 3.43 at code 0 to 2.91 at code 7),
+while at ff_cold the same step already lifts code 7's amplitude 4 % above
+code 0's. A core leg about 5 % larger would restore a ratio of 3 at the cost
+of about 5 % more amplitude at the cold corners, 1.12 V with the reference
+10 % high. It has not been run, so the leg stays at 3.25 mA.
