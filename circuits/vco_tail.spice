@@ -7,10 +7,11 @@
 * extraction simulates every finger as a device of its own.
 xref iref iref vss vss sg13_lv_nmos w=40u l=0.5u ng=4
 
-* core leg, 3.25 mA for code 0
-xcore tail iref vss vss sg13_lv_nmos w=130u l=0.5u ng=13
+* core leg, 3.5 mA for code 0
+* Sized for a tail ratio of 3 at ss_hot, code 7, where the loss is highest.
+xcore tail iref vss vss sg13_lv_nmos w=140u l=0.5u ng=14
 
-* band legs, binary, 0.15 mA a code up to 4.3 mA at code 7
+* band legs, binary, 0.15 mA a code up to 4.55 mA at code 7
 * The tank's loss grows about 30 % from code 0 to code 7 at the cold corners and 43 %
 * when slow and hot, so the step splits the two. A steeper step puts the cold codes
 * 6 and 7 15 % above codes 0 and 1, and a flatter one costs tail margin at ss_hot.

@@ -21,7 +21,7 @@ BANK = {"unit": 6.1, "fixed": 3.0, "w": 10.0, "l": 0.13, "fingers": 6, "order": 
 BANK_PULLDOWN = {"w": 1.0, "l": 0.13}
 BANK_FEED = {"w": 0.5, "l": 96.0}
 BANK_DIVIDER = {"w": 1.0, "l": 25.0}
-MIRROR = {"xref": (4, 10.0), "xcore": (13, 10.0), "xbuffer": (16, 10.0),  # fingers and their width
+MIRROR = {"xref": (4, 10.0), "xcore": (14, 10.0), "xbuffer": (16, 10.0),  # fingers and their width
           "xleg0": (1, 6.0), "xleg1": (2, 6.0), "xleg2": (4, 6.0)}
 MIRROR_L = 0.5
 MIRROR_UNITS = 12  # units of two fingers in one row at most
