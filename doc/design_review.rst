@@ -55,7 +55,7 @@ core.
        schematic finger and for the finger as extracted (pre_layout=0). At
        ss_hot, code 5 (``make rp CORNER=ss BAND=5``): 6.9 kohm from .ac,
        23.1 kohm analytic for the schematic finger (95 ohm, 3.36 fF) and
-       56.9 kohm for the extracted one (95 ohm, 2.14 fF before its wiring).
+       56.8 kohm for the extracted one (95 ohm, 2.14 fF before its wiring).
        Estimator test of a series R-C at w0 R C = 0.5 passes.
    * - DR-5
      - 200 uA charging a 1.3 to 4 pF mirror gate made start-up slow.
@@ -104,7 +104,7 @@ core.
        ss_hot code 7.
      - high
      - Tail follows the band code through binary band0, band1 and band2 legs
-       (3.25 mA at code 0 to 4.3 mA at code 7), from a reference proportional
+       (3.5 mA at code 0 to 4.55 mA at code 7), from a reference proportional
        to absolute temperature (R3-2).
      - ``tune`` at every corner gives the amplitude rows in the README, inside
        0.8 to 1.1 V. The crossings table adds the reference 10 % off.
@@ -114,8 +114,8 @@ core.
      - ``rp`` sweeps Vtune in 0.1 V steps, ``tune`` adds the lossiest Vtune.
      - ``tune`` finds the lossiest Vtune itself (0.45 V at typical) and runs
        every code there. ``rp`` takes its least tail ratio over the Vtune
-       sweep, 2.91 at ss_hot in the CI run, with its minimum inside the
-       range (3.28 at 0.15 V down to 3.00 from 0.65 V on at code 5,
+       sweep, 3.10 at ss_hot in the CI run, with its minimum inside the
+       range (3.52 at 0.15 V down to 3.21 from 0.65 V on at code 5,
        ``make rp CORNER=ss BAND=5``).
    * - R2-1
      - A band search at Vtune 0.55 V can end on a code whose Vtune range does

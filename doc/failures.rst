@@ -190,12 +190,11 @@ table gives the figures of the present design.
 Tail margin under its aim at ss_hot
 -----------------------------------
 
-The CI run in the README gives a least tail ratio of 2.91 at ss_hot (codes 5
-to 7 fall from 2.99 to 2.91), which meets the specification's 2.5 but not
-the ratio of 3 that the design aimed for there. The larger bank step adds loss
-at the high codes, and at ss_hot the loss grows over the band faster than the
-0.15 mA leg step (the ratio falls from 3.43 at code 0 to 2.91 at code 7),
+The CI run with the 3.25 mA core leg gave a least tail ratio of 2.91 at ss_hot
+(codes 5 to 7 fell from 2.99 to 2.91), which meets the specification's 2.5 but
+not the ratio of 3 that the design aims for there. The larger bank step adds
+loss at the high codes, and at ss_hot the loss grows over the band faster than
+the 0.15 mA leg step (the ratio fell from 3.43 at code 0 to 2.91 at code 7),
 while at ff_cold the same step already lifts code 7's amplitude 4 % above
-code 0's. A core leg about 5 % larger would restore a ratio of 3 at the cost
-of about 5 % more amplitude at the cold corners, 1.12 V with the reference
-10 % high. It has not been run, so the leg stays at 3.25 mA.
+code 0's. The core leg went back to 3.5 mA. The CI run in the README then
+gives 3.10 at ss_hot, code 7, with the largest amplitude at 1.07 V at ff_cold.

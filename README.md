@@ -36,52 +36,49 @@ only) with the schematic buffer and the lumped coil. signoff labels such a
 netlist "schematic" in its own table, because the buffer is not drawn. The
 run ended SIGNOFF OPEN with only the model and band-select rows open, and
 `signoff run signoff/vco_core.toml` ended SIGNOFF PASS, with the core's own
-row (core_amplitude, 0.6 to 1.2 V) at 0.935 V at tt, 0.850 V at ss_hot and
-0.988 V at ff_cold, and the planted layout fault caught by LVS.
+row (core_amplitude, 0.6 to 1.2 V) at 0.981 V at tt, 0.898 V at ss_hot and
+1.034 V at ff_cold, and the planted layout fault caught by LVS.
 
 The table is printed by `doc/results_table.py` from the run's
 `spec/values.csv`.
 
 | row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core | 9.6864 |  |  |  |
-| drives_load | osc.out_v | at least 0.4 V | extracted core | 0.5929 | 0.6291 | 0.5018 | 0.5056 |
-| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core | 158.8 | 145.1 | 173.4 | 183.8 |
-| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core | 9.1084 | 8.8926 | 8.9734 | 9.2979 |
-| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core | 10.7823 | 10.6773 | 10.79 | 10.8713 |
-| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core | 0.9337 | 0.8301 | 0.8866 | 0.9689 |
-| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core | 0.9742 | 0.9447 | 0.99 | 1.0302 |
-| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core | 1.3543 | 1.3434 | 1.3463 | 1.3786 |
-| startup | startup.t90_ns | at most 15 ns | extracted core | 2.865 | 3.373 | 3.415 | 2.776 |
-| tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core | 3.974 | 2.906 | 4.158 | 5.587 |
-| rp_agreement | rp.agree_max_pct | at most 15 % | extracted core | 4.04 |  |  |  |
-| power | power.p_mw | at most 24 mW | extracted core | 11.157 |  |  |  |
-| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core | -107.89 |  |  |  |
-| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core | **-107.89** |  |  |  |
-| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | **1.519** | 1.484 | 1.47 | **1.515** |
-| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.5873 (worst of 10) |  |  |  |
-| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 158.5 (worst of 5) |  |  |  |
+| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core | 9.6728 |  |  |  |
+| drives_load | osc.out_v | at least 0.4 V | extracted core | 0.599 | 0.6378 | 0.5059 | 0.5094 |
+| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core | 152.6 | 137.5 | 167 | 177.6 |
+| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core | 9.0964 | 8.8887 | 8.9665 | 9.2818 |
+| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core | 10.7488 | 10.6501 | 10.7614 | 10.8339 |
+| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core | 0.9802 | 0.876 | 0.9282 | 1.0185 |
+| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core | 1.0247 | 0.9958 | 1.0357 | 1.0731 |
+| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core | 1.3833 | 1.3661 | 1.3671 | 1.4054 |
+| startup | startup.t90_ns | at most 15 ns | extracted core | 2.772 | 3.22 | 3.287 | 2.679 |
+| tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core | 4.248 | 3.098 | 4.435 | 6.033 |
+| rp_agreement | rp.agree_max_pct | at most 15 % | extracted core | 4.08 |  |  |  |
+| power | power.p_mw | at most 24 mW | extracted core | 11.39 |  |  |  |
+| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core | -108.21 |  |  |  |
+| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core | **-108.21** |  |  |  |
+| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | **1.509** | 1.467 | 1.462 | **1.507** |
+| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.5941 (worst of 10) |  |  |  |
+| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 151.2 (worst of 5) |  |  |  |
 | iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core | 0.0305 | 0.0517 | 0.0269 | 0.019 |
-| iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.5356 | 0.6194 | 0.5577 | 0.4624 |
-| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9239 (worst of 10) |  |  |  |
-| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 0.9471 (worst of 10) |  |  |  |
+| iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.5359 | 0.6199 | 0.5583 | 0.4629 |
+| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9725 (worst of 10) |  |  |  |
+| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 1.0037 (worst of 10) |  |  |  |
 
 Bold figures miss their limit. The stretch rows gate nothing. The tail
-margin at ss_hot, 2.91, meets the specification's 2.5 but not the margin of 3
-that the design aimed for. The bank's larger step, which the crossings needed,
-added loss at the high codes (the bank's term at code 5 fell from 5.1 to
-4.3 kohm in `make rp CORNER=ss BAND=5`), and the core leg was trimmed to
-3.25 mA to keep the cold corners' amplitude inside 1.1 V. The rows of the
+ratio at ss_hot, 3.10 at code 7, keeps the margin of 3 that the design aims
+for above the specification's 2.5. The rows of the
 model (model_agreement) and of the band-select logic are not built yet and are
 on the pending list. The tank amplitude under mismatch is printed by the
 project's rows tank_amplitude_mismatch_low and tank_amplitude_mismatch_high
 over the ten samples of `osc` at tt. The least amplitude of codes 0, 4 and 7
-spreads from 0.924 to 0.939 V and the largest from 0.933 to 0.947 V, 1.6 %
-either way, and the buffered swing from 0.587 to 0.599 V. The least overlap
-spreads from 158.5 to 160.0 MHz over the five samples of `tune`.
+spreads from 0.973 to 0.991 V and the largest from 0.987 to 1.004 V, under
+2 % either way, and the buffered swing from 0.594 to 0.607 V. The least
+overlap spreads from 151.2 to 153.5 MHz over the five samples of `tune`.
 
 The pair's drains and gates peak at vdd + A/2 against the grounded bulk
-(`tune.pair_drain_peak_v`, 1.84 V at ff_cold), above the kit's 1.6 V drain-bulk and
+(`tune.pair_drain_peak_v`, 1.86 V at ff_cold), above the kit's 1.6 V drain-bulk and
 gate-bulk flags. That follows from a centre tap at vdd and is a known
 deviation of the design. Gate-drain stress, which the row holds, stays under
 1.6 V on every device.
@@ -109,21 +106,21 @@ from the blocks' own schematics driven at that core's w0. `make rp CORNER=ss
 BAND=5` (extracted core from `make layout`, ss_hot, code 5) prints:
 
 ```
-code 5, Vtune 0.55 V, f0 9.235 GHz, critical reference level 0.333 (0.397 mA), tail node 0.434 V
+code 5, Vtune 0.55 V, f0 9.238 GHz, critical reference level 0.311 (0.371 mA), tail node 0.434 V
 term        R crit (ohm)  R design (ohm)   C (fF)
-coil                 371             371     20.1
-bank                4265            4265    210.5
-varactor            2713            2713     61.0
-pair                2453            1737     93.0
-buffer              3834            2650     25.6
-sum with gate term 252 ohm, without 262 ohm
+coil                 372             372     20.1
+bank                4262            4262    210.5
+varactor            2712            2712     61.0
+pair                2455            1701     93.0
+buffer              3937            2648     25.3
+sum with gate term 253 ohm, without 263 ohm
 sum at the design current 235 ohm
-gate term from .ac 6871 ohm, analytic 1/(Rg (w0 C)^2) 23129 ohm (Rg 95.1 ohm, C 3.36 fF a finger)
-analytic gate term of the finger as extracted (pre_layout=0) 56858 ohm (Rg 95.1 ohm, C 2.14 fF a finger, before the wiring's own capacitance)
-blocks' Im(Y)/w0 410.2 fF (coil's own capacitance only) against 1/(w0^2 L) 424.3 fF (the rest is wiring)
-pair gm 7.85 mS, gds 0.524 mS, gm/gds 15.0 at the critical point, gm/gds 18.1 at the design point
-transistor value 2/gm 255 ohm, agreement 1.0 %
-critical tail ratio at Vtune 0.15 to 0.95 V: 3.28, 3.27, 3.15, 3.03, 3.01, 3.00, 3.00, 3.00, 3.00
+gate term from .ac 6868 ohm, analytic 1/(Rg (w0 C)^2) 23114 ohm (Rg 95.1 ohm, C 3.36 fF a finger)
+analytic gate term of the finger as extracted (pre_layout=0) 56823 ohm (Rg 95.1 ohm, C 2.14 fF a finger, before the wiring's own capacitance)
+blocks' Im(Y)/w0 409.9 fF (coil's own capacitance only) against 1/(w0^2 L) 424.0 fF (the rest is wiring)
+pair gm 7.83 mS, gds 0.523 mS, gm/gds 15.0 at the critical point, gm/gds 18.2 at the design point
+transistor value 2/gm 256 ohm, agreement 1.0 %
+critical tail ratio at Vtune 0.15 to 0.95 V: 3.52, 3.50, 3.37, 3.24, 3.22, 3.22, 3.21, 3.21, 3.21
 ```
 
 The pair's term is its loss only, referred to its own low-frequency real
@@ -144,10 +141,10 @@ capacitance spread evenly along the line. Against an Rp near 260 ohm that is
 2 to 5 %, by which the amplitude and the tail margin printed here are high.
 
 The phase-noise figure is a Leeson estimate. At tt the `pn` bench of the CI
-run picks code 2 (10.07 GHz at Vtune 0.55 V), with Rp 292 ohm, loaded Q 6.6,
-a 0.94 V amplitude and F = 4.25 (F_pair 0.81, F_tail 2.44). The tank term is
--108.7 dBc/Hz and the FM term of the 1.6 kohm varactor bias resistors
--115.7 dBc/Hz, so the estimate is -107.9 dBc/Hz, which meets the
+run picks code 2 (10.05 GHz at Vtune 0.55 V), with Rp 291 ohm, loaded Q 6.6,
+a 0.99 V amplitude and F = 4.38 (F_pair 0.80, F_tail 2.58). The tank term is
+-109.0 dBc/Hz and the FM term of the 1.6 kohm varactor bias resistors
+-116.1 dBc/Hz, so the estimate is -108.2 dBc/Hz, which meets the
 specification's -104 but not the -109 stretch.
 
 ## Running it
@@ -197,7 +194,7 @@ coil's loss over temperature (1.35 V at ff_cold in the first circuit).
 | cell | contents |
 |---|---|
 | `vco_pair` | 2 x 24 one-finger rfmode=1 NMOS of 2 um / 0.13 um |
-| `vco_tail` | 1 mA reference diode, 3.25 mA core leg, band0, band1 and band2 legs of 0.15, 0.3 and 0.6 mA, 4 mA buffer leg, all L 0.5 um in 10 um fingers (6 um for the band legs); enable inverter and the reference steering device |
+| `vco_tail` | 1 mA reference diode, 3.5 mA core leg, band0, band1 and band2 legs of 0.15, 0.3 and 0.6 mA, 4 mA buffer leg, all L 0.5 um in 10 um fingers (6 um for the band legs); enable inverter and the reference steering device |
 | `vco_bank` | binary MIM bank, 14.5 fF LSB, switches of six 10 um fingers, off-state switch nodes at vdd/2, 34 fF fixed MIM |
 | `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.6 kohm rppd bias |
 | `vco_core` | the drawn cell: pair, tail, bank and varactors with the tank, tail and control wiring |
@@ -216,10 +213,10 @@ mirror interleaves its reference diode with the legs, with dummies at the row
 ends. The bank's unit MIMs sit under the TopMetal1 tank lines, symmetric about
 the tank axis, with their switches between them, and the two varactor halves
 are mirrored about the same axis. Every port is labelled on metal in the top
-cell. The core covers 14053 um^2 and extraction adds 632 fF of wiring
+cell. The core covers 14053 um^2 and extraction adds 633 fF of wiring
 capacitance (CI run). `make kit-rules` runs the project's own measurement of
 LU.b (every N+ area outside a well within 20 um of a substrate tie) and of
-the wide-metal spacing rules on the GDS. In the CI run every one of its 765
+the wide-metal spacing rules on the GDS. In the CI run every one of its 774
 um^2 of N+ lies within 10.9 um of one of 15 ties, and no wide-metal space is
 short. The plot is made by
 `doc/plot_layout.py`.
@@ -282,11 +279,13 @@ the amplitude-only points saves nothing (22 s for 22 cycles against 33 s for
 up to ten cycles at ss_cold before the envelope holds within 1 %, then 20
 measured cycles.
 
-The CI run took 42 minutes on eight cores: 39 for the rows of
-`signoff/boctune.toml`, 2 for its planted circuit fault and 1 for pytest, the
+The CI run took 51 minutes on eight cores: 47 for the rows of
+`signoff/boctune.toml`, 2 for its planted circuit fault and 2 for pytest, the
 layout, the kit-rule script and `signoff/vco_core.toml`. That is over the
 30-minute aim and over 40 minutes, partly because `make crossings` ran beside
-it for its first 25 minutes. By CPU time from the table, the rows cost about
+it for most of its length. The run before it, of the same benches with a
+3.25 mA core leg and the crossings beside it for its first 25 minutes, took
+42 minutes. By CPU time from the table, the rows cost about
 226 CPU minutes: tune 111 (four corners and five mismatch samples), kvco 37,
 osc 27 (four corners and ten samples), startup 24, rp 16, the circuit fault 8
 (osc at four corners), pn 3 and power 1.
