@@ -195,7 +195,7 @@ coil's loss over temperature (1.35 V at ff_cold in the first circuit).
 |---|---|
 | `vco_pair` | 2 x 24 one-finger rfmode=1 NMOS of 2 um / 0.13 um |
 | `vco_tail` | 1 mA reference diode, 3.5 mA core leg, band0, band1 and band2 legs of 0.15, 0.3 and 0.6 mA, 4 mA buffer leg, all L 0.5 um in 10 um fingers (6 um for the band legs); enable inverter and the reference steering device |
-| `vco_bank` | binary MIM bank, 14.5 fF LSB, switches of six 10 um fingers, off-state switch nodes at vdd/2, 34 fF fixed MIM |
+| `vco_bank` | binary MIM bank, 17 fF LSB, switches of six 10 um fingers, off-state switch nodes at vdd/2, 27 fF fixed MIM |
 | `vco_varactor` | 18 one-finger inversion-mode cells a side, 710 fF coupling MIM, 1.6 kohm rppd bias |
 | `vco_core` | the drawn cell: pair, tail, bank and varactors with the tank, tail and control wiring |
 | `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads (schematic) |
@@ -258,7 +258,9 @@ start-up bench gave the same t90 within 1 % at 1 ps and 2 ps (tt).
 
 CPU time (user and system) of one run of each bench at tt on the extracted
 core, single-threaded ngspice, measured with `/usr/bin/time` while the eight
-runs of the table ran side by side on eight cores:
+runs of the table ran side by side on eight cores. They ran before the last
+trims of the bank's MIMs and the core leg, which leave the device count and
+the cycle counts as they were:
 
 | bench | kind | what it runs | CPU time at tt |
 |---|---|---|---|
