@@ -87,7 +87,10 @@ The crossings of the specification's ranges beyond the locked corners (slow
 and cold at high supply, fast and hot at low supply, hot at high supply,
 transistors against passives, and the reference 10 % off at its worst
 corners) are run by `make crossings` outside CI. [Their table](doc/crossings.rst)
-gives every figure with its run.
+gives every figure with its run. Every row holds at every crossing. The
+tightest are the band's high edge at ff, -40 C, 1.32 V with the slow passives
+(10.534 GHz) and the largest amplitude with the reference 10 % high at ss,
+-40 C, 1.32 V (1.147 V).
 
 ![tuning curves](doc/plots/tune_tt.png)
 
