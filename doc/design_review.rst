@@ -27,24 +27,26 @@ core.
        ``gate_drain_stress``. The pair's drain-bulk and gate-bulk voltage of
        vdd + A/2 is a known deviation, printed as ``pair_drain_peak_v``.
      - ``tune`` at every corner prints ``vgd_max_v`` over every device and
-       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.50 V at
-       ff_cold, on a varactor. The pair's drains peak at 2.02 V there.
+       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.41 V at
+       ff_cold, on a varactor cell. The pair's drains peak at 1.86 V there.
    * - DR-2
      - Overlap sized at the top of the band, but codes 6/7 bind because the
        overlap in MHz scales as f^3.
      - high
      - Varactor range at least 34 fF small-signal, LSB about 14 fF.
-     - ``tune`` prints every adjacent overlap. The bank step is 14.5 fF and the
-       varactor range 37.5 fF small-signal at typical (block .ac at tt).
-       The least overlap is 130 MHz at ss_cold (``tune``) and 144 MHz over
-       five mismatch samples at tt (``band_overlap_mismatch``).
+     - ``tune`` prints every adjacent overlap. The bank step is 17.0 fF (block
+       .ac at tt), raised from 14.7 fF by the crossings (failure notes). The
+       least overlap is 137.5 MHz at ss_hot and 151.2 MHz over five mismatch
+       samples at tt (``band_overlap_mismatch``), and 133 MHz at the worst
+       crossing.
    * - DR-3
      - The capacitance budget did not close at 305 fF for code 0.
      - high
      - Pair sized from the tail margin, fixed MIM closes the sum.
      - ``rp`` prints each block's Im(Y)/w0 against 1/(w0^2 L). The pair and
        buffer came out larger than budgeted, so the fixed MIM shrank from
-       100 fF to 16 fF (see the failure notes).
+       100 fF to 16 fF, and on the extracted core it was retrimmed to
+       27 fF (see the failure notes).
    * - DR-4
      - One multi-finger rfmode=1 pair instance carries one 40 ohm RGO, so the
        schematic gate loss is far below the extracted one.
@@ -62,7 +64,8 @@ core.
      - high
      - 1 mA reference, ratios of 4 or less, gm/ID of 7 in the mirror.
      - ``startup`` prints ``gate_t90_ns`` and ``t90_ns`` for every code. The
-       worst is 0.92 ns and 3.88 ns, both at ss_hot.
+       worst is 0.88 ns and 3.29 ns, both at ss_cold, and 3.47 ns at ss_hot
+       with the reference 10 % low (crossings table).
    * - DR-6
      - A .noise run at the DC point counts the pair as gamma gm Rp / 2 and the
        tail as zero.
@@ -80,9 +83,9 @@ core.
      - high
      - Buffer at 4 mA, I R_L of 0.6 V, R_L C_out under 10 ps, ``out_v`` as half
        the settled peak-to-peak.
-     - ``osc`` at every corner gives 0.56 V at ss_hot and 0.61 V at ff_cold,
-       and 0.59 V over ten mismatch samples at tt. Known-answer test of
-       ``half_pp`` passes.
+     - ``osc`` at every corner gives 0.51 V at ss_cold and ff_cold and
+       0.64 V at ss_hot, and at least 0.59 V over ten mismatch samples at
+       tt. Known-answer test of ``half_pp`` passes.
    * - DR-8
      - The model held only the varactor's charge and the frequency measurement
        read 0.5 % low at a 2 ps step.
@@ -97,8 +100,10 @@ core.
        critical current.
      - high
      - Every bias-dependent term taken at the critical point of one sweep.
-     - ``rp`` prints the sum at both biases and the pair's gm/gds. The sum
-       and 2/gm agree within 1.8 % at every corner.
+     - ``rp`` prints the sum at both biases and the pair's gm/gds. On the
+       extracted core the sum and 2/gm agree within 4.1 % at tt and 6.4 %
+       at worst (ss_cold), because the drawn wiring's capacitance moves the
+       core's w0 while the block terms come from the schematics.
    * - DR-10
      - A constant tail current cannot hold 0.6 to 1.2 V from ff_cold code 0 to
        ss_hot code 7.

@@ -172,7 +172,9 @@ benches held only its flat extraction, so the block runs of ``rp``, ``pn``
 and ``tune`` (each block driven alone) stopped with an unknown subcircuit.
 The benches now include the blocks' own schematics wherever the cell netlist
 does not define them, and outside signoff they use the core that
-``make layout`` extracted.
+``make layout`` extracted. Earlier, when the blocks moved into ``vco_core``,
+``rp`` and ``pn`` had stopped on their probe of the tail node, which is now
+``xvco.xcore.tail``, and every probe of an inner net names the core.
 
 Band short of 9.5 GHz at ss with fast passives
 ----------------------------------------------
