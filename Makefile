@@ -9,7 +9,7 @@ PYTHON ?= python3
 corner := $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER)))
 sim = signoff sim signoff/boctune.toml $(1) --corner $(corner) --samples 0
 
-.PHONY: all gmid osc tune startup power rp pn kvco layout kit-rules test check crossings
+.PHONY: all gmid osc tune startup power rp pn kvco model bandsel flow layout kit-rules test check crossings
 
 all: tune rp
 
@@ -23,6 +23,23 @@ osc startup power:
 # Run outside signoff, these use the core that make layout extracted.
 tune kvco: layout
 	CORNER=$(corner) $(PYTHON) benches/$@.py
+
+# the model bench: block sweeps, fit, model against transistors, band search on the model's table
+osdi := build/model/vco_tank.osdi
+$(osdi): model/vco_tank.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: layout $(osdi)
+	CORNER=$(corner) $(PYTHON) benches/model.py
+
+# band-select search and reset test in Icarus on the model's table at CORNER
+bandsel: layout $(osdi)
+	CORNER=$(corner) $(PYTHON) benches/bandsel.py
+
+# band-select logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 rp: layout
 	CORNER=$(corner) BAND=$(BAND) $(PYTHON) benches/rp.py
@@ -51,6 +68,6 @@ crossings:
 	$(call crossing,ss_hot,reference_low) --at iref_scale=0.9
 	$(PYTHON) doc/crossings_table.py build/crossings > doc/crossings.rst
 
-check: test kit-rules
+check: test kit-rules $(osdi)
 	signoff run -j $(JOBS) signoff/vco_core.toml
 	signoff run -j $(JOBS) signoff/boctune.toml

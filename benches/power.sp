@@ -1,4 +1,4 @@
-boctune supply power, band code 7, Vtune 0.55 V
+boctune supply power at band code 7 and standby current, Vtune 0.55 V
 .include circuits/vco.spice
 .include circuits/vco_core.spice
 .include benches/harness.spice
@@ -23,5 +23,30 @@ let current = -i(vsupply)
 let supply = @vsupply[dc]
 wrdata power_code7.txt tank current
 echo "supply_v = $&supply"
+destroy all
+
+* standby, enable low, at codes 7 and 0
+* Every band bit high loads the bank's divider with its six bias feeds, so code 7
+* draws the most. The kick is set to zero, but the .ic still holds the tank at
+* exactly vdd while the supply node sits lower by the drop on 0.2 ohm. The coil then
+* starts with a common-mode current that rings with the decoupling and the package
+* for about 10 ns, so the post script averages over the second half of 20 ns.
+alterparam kick = 0
+reset
+alter venable dc = 0
+alter vband0 dc = high
+alter vband1 dc = high
+alter vband2 dc = high
+tran 10p 20n
+let current = -i(vsupply)
+wrdata standby_code7.txt current
+destroy all
+
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+tran 10p 20n
+let current = -i(vsupply)
+wrdata standby_code0.txt current
 .endc
 .end

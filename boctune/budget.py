@@ -28,7 +28,7 @@ def design_level():
     return float(os.environ.get("SIGNOFF_IREF_SCALE", 1.0))
 
 
-def _points(log, tag, width):
+def echoed_rows(log, tag, width):
     rows = []
     for line in log.splitlines():
         words = line.split()
@@ -64,7 +64,7 @@ def core_points(folder, evaluations, vdd, name):
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder, f"{name}.sp")
 
-    tails = {int(row[0]): row[1] for row in _points(log, "tail", 2)}
+    tails = {int(row[0]): row[1] for row in echoed_rows(log, "tail", 2)}
     result = []
     for index, (code, vtune, level, _) in enumerate(evaluations):
         where = f"code {code}, Vtune {vtune} V, reference level {level:.4f}"

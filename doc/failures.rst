@@ -200,3 +200,32 @@ the 0.15 mA leg step (the ratio fell from 3.43 at code 0 to 2.91 at code 7),
 while at ff_cold the same step already lifts code 7's amplitude 4 % above
 code 0's. The core leg went back to 3.5 mA. The CI run in the README then
 gives 3.10 at ss_hot, code 7, with the largest amplitude at 1.07 V at ff_cold.
+
+Quasi-static model 1 % slow
+---------------------------
+
+The first fit of the tank model took every charge from quasi-static sweeps
+(the varactor gate against its voltage, the tank circuit's capacitance over
+code and Vtune, and the pair's capacitance and current against a DC
+differential voltage). At tt it read 0.3 to 1.2 % below the transistors and
+its amplitude was 0.77 to 0.82 V against 0.98 to 1.02 V. With the pair's
+current scaled to give the right amplitude it still read 0.9 to 1.3 % low. A
+driven run of the tank circuit at 1.0 V showed why: its fundamental
+capacitance is 6 to 10 fF below what the sweeps predict, and its conductance
+0.7 to 0.9 mS more negative. In the DC sweep the tail node follows the
+differential voltage, while in oscillation the tail capacitance holds it near
+its mean. The fit now drives the tank circuit at two amplitudes at the band's
+four corners of code and Vtune and scales the pair's current and shifts the
+capacitance to match there. At tt the model then reads within 0.2 % of the
+transistors (model bench at tt, first version of this calibration).
+
+Buffer fault that stopped the bench
+-----------------------------------
+
+The first version of the planted circuit fault wrote the buffer's input
+fingers at 24 um, which adds about 260 fF to the tank and so puts it near
+7.5 GHz by hand. The osc transient, sized in cycles of the band's own
+frequencies, then ended before the envelope settled, so the row was not
+measured at all rather than missed. The planted
+slip is now 4 um fingers, which lowers code 4 to 9.478 GHz at tt, a figure
+that misses oscillates_typical.

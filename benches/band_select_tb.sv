@@ -1,0 +1,194 @@
+// Self-checking testbench of band_select around a behavioural VCO and divider.
+`timescale 1ns / 1fs
+
+module band_select_tb;
+
+    localparam real REF_HALF_NS = 10.0;
+    localparam int  DIVIDE = 32;
+    localparam int  RESET_CYCLES = 4;
+    localparam int  SEARCH_CYCLES = 2000;
+    localparam int  DONE_CYCLES = 64;
+    localparam int  MAX_TARGETS = 32;
+    localparam int  LINE_CHARS = 256;
+
+    logic        clk_ref = 1'b0;
+    logic        rst = 1'b1;
+    logic        start = 1'b0;
+    logic [11:0] target = '0;
+    logic        vco = 1'b0;
+    logic        clk_div = 1'b0;
+    logic [2:0]  band;
+    logic        hold;
+    logic        done;
+
+    band_select dut (
+        .clk_ref(clk_ref),
+        .rst(rst),
+        .start(start),
+        .target(target),
+        .clk_div(clk_div),
+        .band(band),
+        .hold(hold),
+        .done(done)
+    );
+
+    always #(REF_HALF_NS) clk_ref = ~clk_ref;
+
+    // behavioural VCO and divider
+    real    half_period_ns [0:7];
+    logic   running = 1'b0;
+    integer divide_count = 0;
+
+    always begin
+        wait (running);
+        if ($isunknown(band))
+            #(REF_HALF_NS);
+        else
+            #(half_period_ns[band]) vco = ~vco;
+    end
+
+    always @(posedge vco) begin
+        if (divide_count == DIVIDE / 2 - 1) begin
+            divide_count = 0;
+            clk_div = ~clk_div;
+        end else begin
+            divide_count = divide_count + 1;
+        end
+    end
+
+    // input files
+    reg [8*LINE_CHARS:1] path;
+    reg [8*LINE_CHARS:1] line;
+    reg [8*LINE_CHARS:1] extra;
+    reg [8*16:1]         labels [0:MAX_TARGETS-1];
+    integer              counts [0:MAX_TARGETS-1];
+    integer              expected [0:MAX_TARGETS-1];
+    integer              target_total = 0;
+
+    task automatic refuse(input string message);
+        $display("ERROR: %0s", message);
+        $fatal(1, "band_select_tb stopped on its input files");
+    endtask
+
+    task automatic read_frequencies;
+        integer file, fields, code, line_number;
+        real    hz;
+        reg     seen [0:7];
+        for (code = 0; code < 8; code++)
+            seen[code] = 1'b0;
+        if (!$value$plusargs("frequencies=%s", path))
+            refuse("no +frequencies= file given");
+        file = $fopen(path, "r");
+        if (file == 0)
+            refuse($sformatf("cannot open %0s", path));
+        line_number = 0;
+        while ($fgets(line, file) != 0) begin
+            line_number++;
+            fields = $sscanf(line, "%d %f %s", code, hz, extra);
+            if (fields != 2 || $isunknown(code) || code < 0 || code > 7 || seen[code])
+                refuse($sformatf("frequencies line %0d not read: %0s", line_number, line));
+            // a half period under 1 ps would stall the VCO loop at fs resolution
+            if (!(hz > 1.0e6 && hz < 500.0e9))
+                refuse($sformatf("frequencies line %0d: %g Hz is out of range", line_number, hz));
+            half_period_ns[code] = 0.5e9 / hz;
+            seen[code] = 1'b1;
+        end
+        $fclose(file);
+        for (code = 0; code < 8; code++)
+            if (!seen[code])
+                refuse($sformatf("frequencies: code %0d is missing", code));
+    endtask
+
+    task automatic read_targets;
+        integer file, fields, count, code, line_number;
+        reg [8*16:1] label;
+        if (!$value$plusargs("targets=%s", path))
+            refuse("no +targets= file given");
+        file = $fopen(path, "r");
+        if (file == 0)
+            refuse($sformatf("cannot open %0s", path));
+        line_number = 0;
+        while ($fgets(line, file) != 0) begin
+            line_number++;
+            fields = $sscanf(line, "%s %d %d %s", label, count, code, extra);
+            if (fields != 3 || $isunknown(count) || $isunknown(code) || count < 0 || count > 4095
+                || code < 0 || code > 7 || target_total == MAX_TARGETS)
+                refuse($sformatf("targets line %0d not read: %0s", line_number, line));
+            labels[target_total] = label;
+            counts[target_total] = count;
+            expected[target_total] = code;
+            target_total++;
+        end
+        $fclose(file);
+        if (target_total == 0)
+            refuse("targets: no target in the file");
+    endtask
+
+    // searches
+    integer failures = 0;
+    integer index, cycle, misses, hold_low;
+    logic [2:0] chosen;
+    logic       finished;
+
+    initial begin
+        read_frequencies();
+        read_targets();
+        running = 1'b1;
+
+        repeat (RESET_CYCLES) @(negedge clk_ref);
+        rst = 1'b0;
+        repeat (2) @(negedge clk_ref);
+
+        for (index = 0; index < target_total; index++) begin
+            misses = 0;
+            target = counts[index][11:0];
+            start = 1'b1;
+            @(negedge clk_ref);
+            start = 1'b0;
+
+            // done falls and hold rises on the start edge
+            if (done !== 1'b0 || hold !== 1'b1)
+                misses++;
+
+            // search, hold high throughout
+            hold_low = 0;
+            finished = 1'b0;
+            for (cycle = 0; cycle < SEARCH_CYCLES; cycle++) begin
+                @(negedge clk_ref);
+                if (done === 1'b1) begin
+                    finished = 1'b1;
+                    break;
+                end
+                if (hold !== 1'b1)
+                    hold_low++;
+            end
+            if (!finished)
+                misses++;
+            if (hold_low != 0)
+                misses++;
+            if (finished && hold !== 1'b0)
+                misses++;
+
+            chosen = band;
+            if (chosen !== expected[index][2:0])
+                misses++;
+
+            // done and band hold until the next start
+            for (cycle = 0; cycle < DONE_CYCLES; cycle++) begin
+                @(negedge clk_ref);
+                if (done !== 1'b1 || band !== chosen) begin
+                    misses++;
+                    break;
+                end
+            end
+
+            failures += misses;
+            $display("target %0s count %0d expected %0d chosen %0d %0s", labels[index], counts[index],
+                     expected[index], chosen, misses == 0 ? "pass" : "fail");
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+import pytest
+
+from boctune import tank_model, waveform
+
+
+def sine_record(frequency, conductance, capacitance, cycles=8, points=400):
+    time = np.linspace(0, cycles / frequency, cycles * points + 1)
+    omega = 2 * math.pi * frequency
+    voltage = 0.8 * np.sin(omega * time)
+    current = conductance * voltage + capacitance * 0.8 * omega * np.cos(omega * time)
+    return {"time": time, "vdiff": voltage, "idiff": current}
+
+
+def test_fundamental_gives_conductance_and_capacitance():
+    y = tank_model.fundamental(sine_record(10e9, 2e-3, 300e-15), 10e9)
+    assert y.real == pytest.approx(2e-3, rel=1e-3)
+    assert y.imag / (2 * math.pi * 10e9) == pytest.approx(300e-15, rel=1e-3)
+
+
+def test_fundamental_keeps_the_sign_of_a_negative_conductance():
+    y = tank_model.fundamental(sine_record(9e9, -1.5e-3, 400e-15), 9e9)
+    assert y.real == pytest.approx(-1.5e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_a_harmonic():
+    record = sine_record(10e9, 1e-3, 0.0)
+    omega = 2 * math.pi * 10e9
+    record["idiff"] = record["idiff"] + 5e-3 * np.sin(3 * omega * record["time"])
+    assert tank_model.fundamental(record, 10e9).real == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_fundamental_refuses_a_short_record():
+    record = sine_record(10e9, 1e-3, 0.0, cycles=8, points=4)
+    with pytest.raises(waveform.MeasurementError):
+        tank_model.fundamental(record, 10e9)
+
+
+def test_gate_fit_recovers_a_known_curve():
+    known = {"c_min": 70e-15, "c_inv": 80e-15, "v_inv": 0.4, "w_inv": 0.09, "c_sat": 35e-15, "v_sat": 0.7,
+             "w_sat": 0.38, "c_acc": 200e-15, "v_acc": -1.2, "w_acc": 0.4}
+    gate = {v: float(tank_model.gate_capacitance(known, v)) for v in tank_model.GATE}
+    fitted = tank_model.fit_gate(gate)
+    assert fitted["gate_rms"] < 0.2e-15
+    for v in (0.15, 0.4, 0.55, 0.95):
+        assert float(tank_model.gate_capacitance(fitted, v)) == pytest.approx(gate_value(known, v), rel=0.01)
+
+
+def gate_value(params, v):
+    return float(tank_model.gate_capacitance(params, v))
+
+
+def test_least_squares_finds_a_line_inside_its_bounds():
+    x = np.linspace(0, 1, 11)
+    y = 3.0 * x - 0.5
+    found = tank_model.least_squares(lambda p: p[0] * x + p[1] - y, [1.0, 0.0],
+                                     np.array([-10.0, -10.0]), np.array([10.0, 10.0]))
+    assert found == pytest.approx([3.0, -0.5], abs=1e-6)
+
+
+def test_coil_conductance_is_r_over_r2_plus_wl2(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    omega = 2 * math.pi * 10e9
+    expected = 3.666 / (3.666 ** 2 + (omega * 0.7e-9) ** 2)
+    assert tank_model.coil_conductance(omega) == pytest.approx(expected, rel=1e-3)
+
+
+def test_coil_conductance_rises_with_temperature(monkeypatch):
+    omega = 2 * math.pi * 10e9
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    cold = tank_model.coil_conductance(omega)
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert tank_model.coil_conductance(omega) > 1.4 * cold
+
+
+def test_model_card_lists_every_parameter():
+    params = {key: 1.0 for key in tank_model.MODEL_KEYS}
+    card = tank_model.model_card(params)
+    assert card.startswith(".model tank vco_tank ")
+    assert all(f" {key}=1 " in card + " " for key in tank_model.MODEL_KEYS)
+
+
+def test_model_card_refuses_a_missing_parameter():
+    with pytest.raises(KeyError):
+        tank_model.model_card({"c_fixed": 1e-13})
+
+
+def test_table_file_has_its_header_and_rows(tmp_path):
+    runs = {(1, 0.15): (10.5e9, 1.01), (0, 0.95): (10.3e9, 0.99)}
+    tank_model.write_table(tmp_path / "table.csv", runs)
+    lines = (tmp_path / "table.csv").read_text().splitlines()
+    assert lines == ["code,vtune,f_ghz,amp_v", "0,0.95,10.30000,0.9900", "1,0.15,10.50000,1.0100"]
+
+
+def plain_tank(capacitance, conductance):
+    """Model parameters of a linear tank: one capacitance, one conductance, no pair or varactor."""
+    params = {key: 0.0 for key in tank_model.MODEL_KEYS}
+    params.update(c_fixed=capacitance, g_fixed=conductance, v_pair=1.5, c_couple=1e-18, r_bias=1e9,
+                  w_inv=0.1, w_sat=0.1, w_acc=0.1, w_var=0.1, v_limit=0.2)
+    return params
+
+
+def test_compiled_model_is_the_linear_tank_it_describes(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
+    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    point = (0, 0.55, 1.0, 10e9)
+    y = tank_model.model_driven(tmp_path, [point], plain_tank(300e-15, 2e-3), 1.2)[point]
+    assert y.real == pytest.approx(2e-3, rel=0.01)
+    assert y.imag / (2 * math.pi * 10e9) == pytest.approx(300e-15, rel=0.01)

@@ -25,52 +25,74 @@ runs from one 1.08 to 1.32 V supply over -40 to 85 C.
 
 The pair, the tail mirror, the bank and the varactors are drawn as one cell,
 `vco_core`, and every VCO figure below comes from its extracted netlist with
-the schematic buffer and the lumped coil around it.
+the schematic buffer and the lumped coil around it. A Verilog-A model of the
+tank and a band-select search in SystemVerilog come with it. The
+[datasheet](doc/datasheet.rst) describes the IP for a PLL designer.
 
 ## Results
 
-Every figure below is from one CI run of this version (`CI=true bash .ci/run`
-on a fresh clone with an empty HOME, `signoff run signoff/boctune.toml`), in
-the bench and at the corner named. The view is the extracted core (capacitance
-only) with the schematic buffer and the lumped coil. signoff labels such a
-netlist "schematic" in its own table, because the buffer is not drawn. The
-run ended SIGNOFF OPEN with only the model and band-select rows open, and
-`signoff run signoff/vco_core.toml` ended SIGNOFF PASS, with the core's own
-row (core_amplitude, 0.6 to 1.2 V) at 0.981 V at tt, 0.898 V at ss_hot and
-1.034 V at ff_cold, and the planted layout fault caught by LVS.
+The figures below come from the runs named in the table's last column, each
+in the bench and at the corner named:
 
-The table is printed by `doc/results_table.py` from the run's
+- CI: the CI run of the drawn core (`CI=true bash .ci/run` on a fresh clone
+  with an empty HOME, `signoff run signoff/boctune.toml`). The circuits, the
+  layout and the benches behind its rows are unchanged since, but for the
+  power bench, which now also prints the standby current after the same
+  oscillating run (11.39 mW again at tt in the power run of the datasheet's
+  standby section). That run ended SIGNOFF OPEN
+  with only the model and band-select rows open, and
+  `signoff run signoff/vco_core.toml` ended SIGNOFF PASS, with the core's own
+  row (core_amplitude, 0.6 to 1.2 V) at 0.981 V at tt, 0.898 V at ss_hot and
+  1.034 V at ff_cold, and the planted layout fault caught by LVS.
+- model: `signoff sim signoff/boctune.toml model --corner CORNER --samples 0`,
+  one run a corner, of this version.
+- bandsel and flow: `signoff sim signoff/boctune.toml bandsel --samples 0`
+  and the same for `flow`, of this version.
+
+The view is the extracted core (capacitance only) with the schematic buffer
+and the lumped coil, or the model against it, or the logic. signoff labels
+such a netlist "schematic" in its own table, because the buffer is not
+drawn. The table is printed by `doc/results_table.py` from the runs'
 `spec/values.csv`.
 
-| row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|---|
-| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core | 9.6728 |  |  |  |
-| drives_load | osc.out_v | at least 0.4 V | extracted core | 0.599 | 0.6378 | 0.5059 | 0.5094 |
-| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core | 152.6 | 137.5 | 167 | 177.6 |
-| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core | 9.0964 | 8.8887 | 8.9665 | 9.2818 |
-| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core | 10.7488 | 10.6501 | 10.7614 | 10.8339 |
-| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core | 0.9802 | 0.876 | 0.9282 | 1.0185 |
-| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core | 1.0247 | 0.9958 | 1.0357 | 1.0731 |
-| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core | 1.3833 | 1.3661 | 1.3671 | 1.4054 |
-| startup | startup.t90_ns | at most 15 ns | extracted core | 2.772 | 3.22 | 3.287 | 2.679 |
-| tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core | 4.248 | 3.098 | 4.435 | 6.033 |
-| rp_agreement | rp.agree_max_pct | at most 15 % | extracted core | 4.08 |  |  |  |
-| power | power.p_mw | at most 24 mW | extracted core | 11.39 |  |  |  |
-| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core | -108.21 |  |  |  |
-| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core | **-108.21** |  |  |  |
-| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | **1.509** | 1.467 | 1.462 | **1.507** |
-| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.5941 (worst of 10) |  |  |  |
-| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 151.2 (worst of 5) |  |  |  |
-| iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core | 0.0305 | 0.0517 | 0.0269 | 0.019 |
-| iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.5359 | 0.6199 | 0.5583 | 0.4629 |
-| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9725 (worst of 10) |  |  |  |
-| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 1.0037 (worst of 10) |  |  |  |
+| row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|---|---|
+| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core | 9.6728 |  |  |  | CI |
+| drives_load | osc.out_v | at least 0.4 V | extracted core | 0.599 | 0.6378 | 0.5059 | 0.5094 | CI |
+| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core | 152.6 | 137.5 | 167 | 177.6 | CI |
+| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core | 9.0964 | 8.8887 | 8.9665 | 9.2818 | CI |
+| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core | 10.7488 | 10.6501 | 10.7614 | 10.8339 | CI |
+| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core | 0.9802 | 0.876 | 0.9282 | 1.0185 | CI |
+| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core | 1.0247 | 0.9958 | 1.0357 | 1.0731 | CI |
+| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core | 1.3833 | 1.3661 | 1.3671 | 1.4054 | CI |
+| startup | startup.t90_ns | at most 15 ns | extracted core | 2.772 | 3.22 | 3.287 | 2.679 | CI |
+| tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core | 4.248 | 3.098 | 4.435 | 6.033 | CI |
+| rp_agreement | rp.agree_max_pct | at most 15 % | extracted core | 4.08 |  |  |  | CI |
+| power | power.p_mw | at most 24 mW | extracted core | 11.39 |  |  |  | CI |
+| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core | -108.21 |  |  |  | CI |
+| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core | **-108.21** |  |  |  | CI |
+| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | **1.509** | 1.467 | 1.462 | **1.507** | CI |
+| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.5941 (worst of 10) |  |  |  | CI |
+| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 151.2 (worst of 5) |  |  |  | CI |
+| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core | 0.297 | 0.358 | 0.34 | 0.47 | model |
+| bandsel_bench | bandsel.failures | at most 0 | logic on the model | 0 |  |  |  | bandsel |
+| bandsel_reset | bandsel.unknown_outputs | at most 0 | logic on the model | 0 |  |  |  | bandsel |
+| bandsel_setup_slack | flow.setup_slack_ns | at least 0 ns | routed logic | 0.3589 |  |  |  | flow |
+| bandsel_hold_slack | flow.hold_slack_ns | at least 0 ns | routed logic | 0.115 |  |  |  | flow |
+| bandsel_route | flow.route_violations | at most 0 | routed logic | 0 |  |  |  | flow |
+| iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core | 0.0305 | 0.0517 | 0.0269 | 0.019 | CI |
+| iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.5359 | 0.6199 | 0.5583 | 0.4629 | CI |
+| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9725 (worst of 10) |  |  |  | CI |
+| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 1.0037 (worst of 10) |  |  |  | CI |
+| band_search_range | model.search_outside | at most 0 | logic on the model | 0 | 0 | 0 | 0 | model |
 
 Bold figures miss their limit. The stretch rows gate nothing. The tail
 ratio at ss_hot, 3.10 at code 7, keeps the margin of 3 that the design aims
-for above the specification's 2.5. The rows of the
-model (model_agreement) and of the band-select logic are not built yet and are
-on the pending list. The tank amplitude under mismatch is printed by the
+for above the specification's 2.5. The model reads within 0.47 % of the
+transistors at every corner (model_agreement), and the band search keeps
+every target inside its chosen code's Vtune range at every corner
+(band_search_range). No row is on the pending list. The tank amplitude
+under mismatch is printed by the
 project's rows tank_amplitude_mismatch_low and tank_amplitude_mismatch_high
 over the ten samples of `osc` at tt. The least amplitude of codes 0, 4 and 7
 spreads from 0.973 to 0.991 V and the largest from 0.987 to 1.004 V, under
@@ -153,9 +175,11 @@ specification's -104 but not the -109 stretch.
 ## Running it
 
 The project needs the `signoff` command (the sign-off tool installed on the
-machine), ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under
-`$PDK_ROOT`, GNU make, Python 3.11 with numpy, and `$PYTHON_EXE`, a Python
-with KLayout's module, for the kit's PCells. Only a final line of
+machine), ngspice 45 with the kit's OSDI models, OpenVAF for the tank model,
+Icarus Verilog for the band-select benches, Yosys, OpenROAD and KLayout with
+the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2), the IHP SG13G2
+PDK under `$PDK_ROOT`, GNU make, Python 3.11 with numpy, and `$PYTHON_EXE`, a
+Python with KLayout's module, for the kit's PCells. Only a final line of
 SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that every
 failed item is on the pending list (`signoff/pending`).
 
@@ -172,8 +196,10 @@ ff_cold): `make gmid CORNER=tt` writes gm/ID tables to `build/gmid`,
 `make osc`, `make startup` and `make power` run one deck through
 `signoff sim`, `make kit-rules` measures LU.b and the wide-metal spacing on
 the drawn core, `make crossings` runs the crossings, and `make tune`,
-`make kvco`, `make rp CORNER=ss BAND=5` and `make pn SWEEP=rbias` run the
-command benches directly on the core that `make layout` extracted. `.ci/run`
+`make kvco`, `make model`, `make bandsel`, `make rp CORNER=ss BAND=5` and
+`make pn SWEEP=rbias` run the command benches directly on the core that
+`make layout` extracted. `make flow` runs the band-select logic through the
+OpenROAD flow. `.ci/run`
 installs a venv with pytest, numpy, matplotlib, gdstk and klayout, adds
 gdstk beside `$PYTHON_EXE` in `build/layout/site`, and runs `make check`.
 
@@ -256,7 +282,7 @@ tank (gear, as in every bench) frequency reads 0.033 % low at 0.5 ps and
 free ringing. On the core (`osc`, tt, schematic, with the estimated wiring of
 the time) 1 ps read 0.08 % below 0.5 ps at codes 0, 4 and 7 (10.778 against
 10.787 GHz at code 0) and the tank and buffered amplitudes within 0.04 %. The
-benches therefore run at 1 ps, and the model will run at the same step. The
+benches therefore run at 1 ps, and the model runs at the same step. The
 start-up bench gave the same t90 within 1 % at 1 ps and 2 ps (tt).
 
 CPU time (user and system) of one run of each bench at tt on the extracted
@@ -275,8 +301,18 @@ the cycle counts as they were:
 | pn | command | code search, Rp terms, two .noise runs, five transients | 3.1 min |
 | kvco | command | 8 codes at Vtune 0.5 and 0.6 V | 9.2 min |
 | core | deck (`signoff/vco_core.toml`) | code 4 at Vtune 0.55 V | 0.7 min |
+| model | command | block sweeps, fit, 8 driven runs, 16 transistor and 16 model transients, the model's table, the search in Icarus | 10.5 min |
+| bandsel | command (tt only) | block sweeps and fit, the model's table, search and reset benches in Icarus | 2.9 min |
+| flow | command (once) | the OpenROAD flow to a routed block and OpenSTA at both corners | 3.1 min |
 
-tune and kvco miss the aim of 8 CPU minutes a corner. Each of their
+The last three rows were measured in this version's own runs of the results
+table, four to seven runs side by side. The power bench now also runs two
+20 ns standby transients, which add about 0.1 min.
+
+tune, kvco and model miss the aim of 8 CPU minutes a corner. Of the model
+bench's 10.5 minutes at tt, about 7.8 go to its sixteen transistor
+transients, the comparison itself, about 1.7 to the block sweeps and 0.9 to
+the driven runs (each step timed on its own at tt). Each of their
 transients costs about one second a cycle on the extracted core, and the
 integrator's own error control keeps the step near 1 ps, so the 2 ps limit of
 the amplitude-only points saves nothing (22 s for 22 cycles against 33 s for
@@ -284,7 +320,7 @@ the amplitude-only points saves nothing (22 s for 22 cycles against 33 s for
 up to ten cycles at ss_cold before the envelope holds within 1 %, then 20
 measured cycles.
 
-The CI run took 51 minutes on eight cores: 47 for the rows of
+The CI run of the drawn core took 51 minutes on eight cores: 47 for the rows of
 `signoff/boctune.toml`, 2 for its planted circuit fault and 2 for pytest, the
 layout, the kit-rule script and `signoff/vco_core.toml`. That is over the
 30-minute aim and over 40 minutes, partly because `make crossings` ran beside
@@ -293,23 +329,111 @@ it for most of its length. The run before it, of the same benches with a
 42 minutes. By CPU time from the table, the rows cost about
 226 CPU minutes: tune 111 (four corners and five mismatch samples), kvco 37,
 osc 27 (four corners and ten samples), startup 24, rp 16, the circuit fault 8
-(osc at four corners), pn 3 and power 1.
+(osc at four corners), pn 3 and power 1. This version adds about 56 CPU
+minutes: the model bench 42 (four corners), bandsel 3 and its planted fault 3,
+the flow 3, the second circuit fault 2 (osc at tt) and the standby transients.
+CI_TIME
 
 The measurements and the estimator live in `boctune/` and are tested by
 `pytest` with known answers (`tests/`).
 
+## Behavioural model
+
+`model/vco_tank.va` is a Verilog-A model of everything on the tank but the
+coil: the bank's and the pair's charge, the two varactor sides with their
+coupling MIMs and bias resistors, a parallel loss and the pair's
+tanh-limited current. It has no events, so OpenVAF compiles it faithfully
+(`make model` builds `build/model/vco_tank.osdi`, which `signoff/boctune.toml`
+loads through `[spice] osdi`). Its pins are those of the core that the model
+replaces (tank_p, tank_n, vtune, band0 to band2, vdd, vss), and it runs on the
+same lumped coil as the transistors.
+
+| part | equation | fitted from |
+|---|---|---|
+| bank and fixed charge | C = c_fixed + c_bit0 b0 + c_bit1 b1 + c_bit2 b2 + c_tune Vtune, b = V(band) / V(vdd) | the tank circuit's .ac capacitance at every code and Vtune (0.15 to 0.95 V) |
+| pair charge | C(v) = c_pair2 v^2 + ... + c_pair8 v^8 over C(0), held beyond 1.5 V | the tank circuit's .ac capacitance at DC differential voltages up to 1.5 V |
+| varactor, each side | c_couple in series with the gate charge Q(vg), whose C(vg) is c_min plus three smooth steps (inversion, saturation, accumulation), r_bias from vtune | the varactor block's .ac with its gate swept from -0.9 to 2.0 V, the coupling MIM and bias rppd alone |
+| loss | G = g_fixed + g_bit terms + a Gaussian bump in Vtune | Re Y of the tank circuit at the code's frequency less its Re Y at 1 MHz |
+| pair current | I = -(i_limit + i_bit terms) tanh(v / v_limit) | the tank circuit's DC differential current, every code |
+| large-signal terms | scales of the core leg's and the band legs' current, a plane of capacitance in code and Vtune | driven runs of the tank circuit at 0.85 and 1.1 V at codes 0 and 7, both Vtune ends |
+
+The tank circuit is the drawn core (extracted), the buffer with its 40 fF
+loads and the top level's wire loads on the tank lines, driven at the tank
+from two sources. Every parameter comes from these block runs at the same
+corner, never from the oscillating transient that the model is compared
+with. The driven runs are needed because the quasi-static charges alone read
+about 1 % slow (see the failure notes). The varactor's gate charge carries
+the extraction's extra gate-line capacitance as a shift of c_min, found with
+the bank's terms.
+
+The `model` bench (`benches/model.py`) fits the model, runs the transistors
+and the model at every code and both Vtune ends with the same 1 ps step and
+cycle count, and prints the frequency and amplitude errors. It then tabulates
+the model at every code and Vtune from 0.15 to 0.95 V in 0.1 V steps
+(`model_table.csv` in its run folder) and runs the band search in Icarus on
+that table (`band_search_range`).
+
+The model's largest frequency error over the sixteen points is 0.297 % at
+tt, 0.358 % at ss_hot, 0.340 % at ss_cold and 0.470 % at ff_cold (model runs
+of the results table), within the specification's 1.5 %. Its amplitude reads
+3.7 to 4.3 % high at worst. The fit's own figures are in the bench's log: at
+tt the varactor's gate capacitance fits within 1.0 fF rms, the tank circuit's
+capacitance over code and Vtune within 0.9 fF rms, the pair's charge within
+3.4 fF rms, and the driven runs scale the pair's current by 1.33 (core leg)
+and 0.91 (band legs) and shift the capacitance by -6.5 to -9.1 fF.
+
+![model and transistors](doc/plots/model_tt.png)
+
+The plot is made by `doc/plot_model.py` from the model run at tt: the model's
+table (lines), the transistors' frequencies at the Vtune ends (dots), and the
+model's KVCO.
+
 ## Band selection
 
-The band-select logic is not built yet. Its search must not end on a code
-whose Vtune range misses the target: a search at Vtune 0.55 V can stop one
-code short, leaving the PLL to cover almost a whole bank step with Vtune. The
-search will run at the Vtune that halves each code's range and count code
-c + 1 after the last bit, keeping the nearer of c and c + 1, and its bench
-will check at every corner that the target lies inside the chosen code's
-range.
+`rtl/band_select.sv` picks the band code by counting the VCO divided by 32
+over 256 cycles of a 50 MHz reference and comparing the count with a target,
+one bit a step, most significant first. A search that ends on code c has not
+always counted the slower code c + 1, so the logic then compares the two and
+keeps the nearer. While it searches it holds `hold` high, and the PLL holds
+Vtune at 0.46 V, the Vtune that halves the codes' ranges in the model's
+table at tt (0.445 V at code 0 to 0.467 V at code 7). Each step waits 32
+reference cycles for the bank's switch nodes to settle, so a search takes
+17.6 to 23.5 us. The datasheet gives its ports and timing.
+
+The `bandsel` bench fits the model at tt, tabulates it and drives the RTL in
+Icarus from a behavioural VCO and divide-by-32 built on that table
+(`benches/band_select_tb.sv`). The targets lie 0.25 % above the search-Vtune
+frequencies of codes 2, 4 and 6 and 0.25 % below those of codes 1, 3 and 5,
+0.2 % inside both band ends, and 3 % above the band, and the expected code
+of each is the one whose search frequency lies nearest. The bench also runs
+the reset test (`benches/band_select_reset_tb.sv`), which counts output bits
+left unknown after a synchronous reset. The model bench runs the same search
+at every corner and counts the in-band targets that fall outside the chosen
+code's Vtune range.
+
+`flow/run.py` takes the logic through the stock OpenROAD flow for
+ihp-sg13g2 (Yosys with read_slang, slow and fast Liberty corners, clk_div at
+2.8 ns and clk_ref at 20 ns as asynchronous groups, a 5 % derate) to a routed
+block in `build/flow`, then times it with OpenSTA at each corner with the
+derate and counts the detailed-route violations of the final block.
+
+In the bandsel run every target chose its expected code (failures 0) and the
+reset test left no output bit unknown. The flow run routed 1,103 cells with no
+violation, with a setup slack of 0.359 ns (slow corner) and a hold slack of
+0.115 ns (fast corner) after the derate.
 
 ## Open items
 
 `signoff/pending` lists every row not met yet, with its figure, and every
-part of the specification not built yet. `doc/design_review.rst` keeps the
-review of the plan and `doc/failures.rst` the failures met on the way.
+part of the specification not built yet. It is empty now. The two stretch
+rows that miss (phase_noise_stretch and kvco_spread) gate nothing and are
+printed by every run. Beyond the specification come the divide-by-two stage
+and a drawn buffer. `doc/design_review.rst` keeps the review of the plan and
+`doc/failures.rst` the failures met on the way.
+
+The planted faults that the sign-off run must catch are
+`tests/faults/buffer_load_decimal.patch` (drives_load),
+`tests/faults/buffer_finger_width.patch` (oscillates_typical, and a shift of
+the model's capacitance), `tests/faults/band_select_no_neighbour_compare.patch`
+(bandsel_bench) and, in `signoff/vco_core.toml`,
+`tests/faults/layout_pair_cross_coupling.patch` (LVS).

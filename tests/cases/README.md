@@ -11,3 +11,7 @@ into a temporary folder, so their outputs are never committed.
 The other files are written by hand in the wrdata layout and are each broken
 in one way (empty, a non-numeric token, a short row, a NaN, a single row, no
 header line). The reader must refuse every one of them.
+
+`bandsel_tt_core.txt` holds the band's frequencies at tt from the transistor
+tune bench (extracted core, both Vtune ends of every code). The band-select
+tests read it as a table that is linear in Vtune between the two ends.
