@@ -70,17 +70,22 @@ module band_select_tb;
         $fatal(1, "band_select_tb stopped on its input files");
     endtask
 
+    // the file named by +NAME=, opened for reading
+    task automatic open_input(input string name, output integer file);
+        if (!$value$plusargs({name, "=%s"}, path))
+            refuse($sformatf("no +%0s= file given", name));
+        file = $fopen(path, "r");
+        if (file == 0)
+            refuse($sformatf("cannot open %0s", path));
+    endtask
+
     task automatic read_frequencies;
         integer file, fields, code, line_number;
         real    hz;
         reg     seen [0:7];
         for (code = 0; code < 8; code++)
             seen[code] = 1'b0;
-        if (!$value$plusargs("frequencies=%s", path))
-            refuse("no +frequencies= file given");
-        file = $fopen(path, "r");
-        if (file == 0)
-            refuse($sformatf("cannot open %0s", path));
+        open_input("frequencies", file);
         line_number = 0;
         while ($fgets(line, file) != 0) begin
             line_number++;
@@ -102,11 +107,7 @@ module band_select_tb;
     task automatic read_targets;
         integer file, fields, count, code, line_number;
         reg [8*16:1] label;
-        if (!$value$plusargs("targets=%s", path))
-            refuse("no +targets= file given");
-        file = $fopen(path, "r");
-        if (file == 0)
-            refuse($sformatf("cannot open %0s", path));
+        open_input("targets", file);
         line_number = 0;
         while ($fgets(line, file) != 0) begin
             line_number++;
