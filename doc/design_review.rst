@@ -93,8 +93,10 @@ core.
      - Pair charge in the model, 0.5 ps step in every measured window.
      - Ideal LC known-answer test passes (330 ppm at 0.5 ps). The convergence
        run in the README set one 1 ps step for every measured window (0.13 %
-       low on the ideal tank, 0.08 % below 0.5 ps on the core). The model is
-       not built yet.
+       low on the ideal tank, 0.08 % below 0.5 ps on the core). The model
+       holds the pair's charge against the instantaneous differential
+       voltage and runs at the same 1 ps step, and the ``model`` bench reads
+       within 0.47 % of the transistors at every corner.
    * - DR-9
      - ``rp_agreement`` compared a sum at the design bias with 2/gm at the
        critical current.
@@ -129,7 +131,9 @@ core.
      - Search at the Vtune that halves each code's range and keep the nearer of
        the last two codes. The band-select bench must check that the target
        lies inside the chosen code's range at every corner.
-     - Not built yet (band-select logic), listed in the pending list.
+     - The ``model`` bench runs the search in Icarus on each corner's model
+       table and the project's row ``band_search_range`` counts the in-band
+       targets outside the chosen code's range: none at any corner.
    * - R2-2
      - No run extracts the core as a whole, so the tank wiring between blocks
        gets no DRC, LVS or extraction.
@@ -156,7 +160,10 @@ core.
      - After the last bit the logic counts code c + 1 in one more window and
        keeps the nearer of c and c + 1, searching at the Vtune that halves
        each code's range.
-     - Not built yet (band-select logic), listed in the pending list.
+     - ``bandsel`` aims targets just above the search frequencies of codes 2,
+       4 and 6 and just below those of 1, 3 and 5, and every one chose its
+       expected code. The planted fault that drops the comparison ends three
+       of them one code short, and the bench catches it.
    * - R3-2
      - The reference's tolerance was not stated, and with a reference
        proportional to absolute temperature codes 6 and 7 ran 15 % above
