@@ -15,10 +15,10 @@ coil is a lumped model that stands in for the coil you place yourself. Every
 VCO figure here was simulated on the extracted core (capacitance only) with
 the schematic buffer and the lumped coil.
 
-Unless another run is named, a figure comes from the CI run whose table is in
-the README (``signoff run signoff/boctune.toml`` on a fresh clone), which ended
-SIGNOFF OPEN with only the model and band-select rows open. We write its
-source as (CI run, bench, corner).
+Unless another run is named, a figure comes from the CI run of this version
+whose table is in the README (``signoff run signoff/boctune.toml`` on a fresh
+clone), which ended SIGNOFF PASS. We write its source as (CI run, bench,
+corner).
 
 Pins
 ----
@@ -144,13 +144,10 @@ Results
 -------
 
 Every row of the specification and of the project, at every corner where it
-is judged, with its view and run. The runs are the CI run of the drawn core
-(CI), whose circuits, layout and row benches are unchanged since, and this
-version's own runs of the model bench at each corner (model), of the bandsel
-bench (bandsel) and of the flow (flow), each ``signoff sim
-signoff/boctune.toml BENCH --samples 0``. The table is printed by
-``doc/results_table.py --rst`` from the runs' ``spec/values.csv``. Bold
-figures miss their limit.
+is judged, with its view, from the CI run of this version (``CI=true bash
+.ci/run`` on a fresh clone, ``signoff run signoff/boctune.toml``, which
+ended SIGNOFF PASS). The table is printed by ``doc/results_table.py --rst``
+from the run's ``spec/values.csv``. Bold figures miss their limit.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +322,7 @@ figures miss their limit.
      - 0.358
      - 0.34
      - 0.47
-     - model
+     - CI
    * - bandsel_bench
      - bandsel.failures
      - at most 0
@@ -334,7 +331,7 @@ figures miss their limit.
      -  
      -  
      -  
-     - bandsel
+     - CI
    * - bandsel_reset
      - bandsel.unknown_outputs
      - at most 0
@@ -343,7 +340,7 @@ figures miss their limit.
      -  
      -  
      -  
-     - bandsel
+     - CI
    * - bandsel_setup_slack
      - flow.setup_slack_ns
      - at least 0 ns
@@ -352,7 +349,7 @@ figures miss their limit.
      -  
      -  
      -  
-     - flow
+     - CI
    * - bandsel_hold_slack
      - flow.hold_slack_ns
      - at least 0 ns
@@ -361,7 +358,7 @@ figures miss their limit.
      -  
      -  
      -  
-     - flow
+     - CI
    * - bandsel_route
      - flow.route_violations
      - at most 0
@@ -370,7 +367,7 @@ figures miss their limit.
      -  
      -  
      -  
-     - flow
+     - CI
    * - iref_disabled
      - startup.iref_disabled_v
      - at most 0.2 V
@@ -415,7 +412,7 @@ figures miss their limit.
      - 0
      - 0
      - 0
-     - model
+     - CI
 
 Every binding row is met. Two stretch rows are not, and they gate nothing:
 phase_noise_stretch at -108.21 dBc/Hz against -109 (CI run, pn, tt), and
@@ -480,9 +477,9 @@ Verilog-A model below.
 .. image:: plots/model_tt.png
    :alt: tuning curves and KVCO of the model at tt, with the transistors' points
 
-The plot is made by ``doc/plot_model.py`` from the model bench's run at tt
-(model run at tt of the results table). The lines are the model's table (every code, Vtune 0.15 to
-0.95 V in 0.1 V steps) and the dots the transistors' frequencies at the Vtune
+The plot is made by ``doc/plot_model.py`` from the model bench of the CI run
+at tt. The lines are the model's table (every code, Vtune 0.15 to 0.95 V in
+0.1 V steps) and the dots the transistors' frequencies at the Vtune
 ends in the same run. The right panel is the model's KVCO, the centred
 difference of its table.
 
@@ -735,7 +732,7 @@ The model bench compares the model with the transistors at every code and
 both Vtune ends, with the same 1 ps step and cycle count. The largest
 frequency error is 0.297 % at tt, 0.358 % at ss_hot, 0.340 % at ss_cold and
 0.470 % at ff_cold, and the largest amplitude error 3.66, 4.30, 3.84 and
-4.33 % (the model reads high), from the model runs of the results table.
+4.33 % (the model reads high), from the CI run.
 
 Band selection
 --------------
@@ -805,11 +802,10 @@ code changes, because an off bit's switch nodes return to vdd/2 through
 takes 293 cycles. A search takes three steps and at most one more window,
 880 to 1173 cycles, which is 17.6 to 23.5 us at 50 MHz.
 
-The bandsel run drove the logic in Icarus from the model's table at tt
+In the CI run the bandsel bench drove the logic in Icarus from the model's table at tt
 with nine targets and every one chose its expected code, and the reset test
-left no output unknown. The model runs at every corner chose the same codes,
-and every in-band target lay inside its code's Vtune range. The flow run
-routed 1,103 cells (ihp-sg13g2 standard cells, 200 x 200 um die) with no
+left no output unknown. The model bench's searches at every corner chose the same codes,
+and every in-band target lay inside its code's Vtune range. The flow routed 1,103 cells (ihp-sg13g2 standard cells, 200 x 200 um die) with no
 violation, with 0.359 ns of setup slack at the slow corner and 0.115 ns of
 hold slack at the fast corner, clk_div at 2.8 ns and a 5 % derate.
 

@@ -31,28 +31,20 @@ tank and a band-select search in SystemVerilog come with it. The
 
 ## Results
 
-The figures below come from the runs named in the table's last column, each
-in the bench and at the corner named:
-
-- CI: the CI run of the drawn core (`CI=true bash .ci/run` on a fresh clone
-  with an empty HOME, `signoff run signoff/boctune.toml`). The circuits, the
-  layout and the benches behind its rows are unchanged since, but for the
-  power bench, which now also prints the standby current after the same
-  oscillating run (11.39 mW again at tt in the power run of the datasheet's
-  standby section). That run ended SIGNOFF OPEN
-  with only the model and band-select rows open, and
-  `signoff run signoff/vco_core.toml` ended SIGNOFF PASS, with the core's own
-  row (core_amplitude, 0.6 to 1.2 V) at 0.981 V at tt, 0.898 V at ss_hot and
-  1.034 V at ff_cold, and the planted layout fault caught by LVS.
-- model: `signoff sim signoff/boctune.toml model --corner CORNER --samples 0`,
-  one run a corner, of this version.
-- bandsel and flow: `signoff sim signoff/boctune.toml bandsel --samples 0`
-  and the same for `flow`, of this version.
+Every figure below is from one CI run of this version (`CI=true bash .ci/run`
+on a fresh clone with an empty HOME, `signoff run signoff/boctune.toml`,
+labelled CI in the table), in the bench and at the corner named. It ended
+SIGNOFF PASS with nothing on the pending list, with its three planted faults
+caught, and `signoff run signoff/vco_core.toml` ended SIGNOFF PASS, with the
+core's own row (core_amplitude, 0.6 to 1.2 V) at 0.981 V at tt, 0.898 V at
+ss_hot and 1.034 V at ff_cold, and the planted layout fault caught by LVS.
+The circuits and the layout are those of the CI run before it, and every
+figure that both runs print is the same.
 
 The view is the extracted core (capacitance only) with the schematic buffer
 and the lumped coil, or the model against it, or the logic. signoff labels
 such a netlist "schematic" in its own table, because the buffer is not
-drawn. The table is printed by `doc/results_table.py` from the runs'
+drawn. The table is printed by `doc/results_table.py` from the run's
 `spec/values.csv`.
 
 | row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold | run |
@@ -74,17 +66,17 @@ drawn. The table is printed by `doc/results_table.py` from the runs'
 | kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | **1.509** | 1.467 | 1.462 | **1.507** | CI |
 | drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.5941 (worst of 10) |  |  |  | CI |
 | band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 151.2 (worst of 5) |  |  |  | CI |
-| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core | 0.297 | 0.358 | 0.34 | 0.47 | model |
-| bandsel_bench | bandsel.failures | at most 0 | logic on the model | 0 |  |  |  | bandsel |
-| bandsel_reset | bandsel.unknown_outputs | at most 0 | logic on the model | 0 |  |  |  | bandsel |
-| bandsel_setup_slack | flow.setup_slack_ns | at least 0 ns | routed logic | 0.3589 |  |  |  | flow |
-| bandsel_hold_slack | flow.hold_slack_ns | at least 0 ns | routed logic | 0.115 |  |  |  | flow |
-| bandsel_route | flow.route_violations | at most 0 | routed logic | 0 |  |  |  | flow |
+| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core | 0.297 | 0.358 | 0.34 | 0.47 | CI |
+| bandsel_bench | bandsel.failures | at most 0 | logic on the model | 0 |  |  |  | CI |
+| bandsel_reset | bandsel.unknown_outputs | at most 0 | logic on the model | 0 |  |  |  | CI |
+| bandsel_setup_slack | flow.setup_slack_ns | at least 0 ns | routed logic | 0.3589 |  |  |  | CI |
+| bandsel_hold_slack | flow.hold_slack_ns | at least 0 ns | routed logic | 0.115 |  |  |  | CI |
+| bandsel_route | flow.route_violations | at most 0 | routed logic | 0 |  |  |  | CI |
 | iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core | 0.0305 | 0.0517 | 0.0269 | 0.019 | CI |
 | iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.5359 | 0.6199 | 0.5583 | 0.4629 | CI |
 | tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9725 (worst of 10) |  |  |  | CI |
 | tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 1.0037 (worst of 10) |  |  |  | CI |
-| band_search_range | model.search_outside | at most 0 | logic on the model | 0 | 0 | 0 | 0 | model |
+| band_search_range | model.search_outside | at most 0 | logic on the model | 0 | 0 | 0 | 0 | CI |
 
 Bold figures miss their limit. The stretch rows gate nothing. The tail
 ratio at ss_hot, 3.10 at code 7, keeps the margin of 3 that the design aims
@@ -305,8 +297,8 @@ the cycle counts as they were:
 | bandsel | command (tt only) | block sweeps and fit, the model's table, search and reset benches in Icarus | 2.9 min |
 | flow | command (once) | the OpenROAD flow to a routed block and OpenSTA at both corners | 3.1 min |
 
-The last three rows were measured in this version's own runs of the results
-table, four to seven runs side by side. The power bench now also runs two
+The last three rows were measured in separate `signoff sim` runs of each
+bench, four to seven of them side by side. The power bench now also runs two
 20 ns standby transients, which add about 0.1 min.
 
 tune, kvco and model miss the aim of 8 CPU minutes a corner. Of the model
@@ -332,7 +324,14 @@ osc 27 (four corners and ten samples), startup 24, rp 16, the circuit fault 8
 (osc at four corners), pn 3 and power 1. This version adds about 56 CPU
 minutes: the model bench 42 (four corners), bandsel 3 and its planted fault 3,
 the flow 3, the second circuit fault 2 (osc at tt) and the standby transients.
-CI_TIME
+
+The CI run of this version took 50 minutes on eight cores (301 CPU minutes):
+44.5 for the rows of `signoff/boctune.toml`, 4.3 for its three planted
+faults, and about a minute for pytest (155 tests), the layout, the kit-rule
+script and `signoff/vco_core.toml`, with nothing else running. That misses
+the 30-minute aim by as much as the run before it. The four tune corners
+with their mismatch samples and the four model corners are the long poles,
+and both are as short as their settling allows.
 
 The measurements and the estimator live in `boctune/` and are tested by
 `pytest` with known answers (`tests/`).
@@ -374,9 +373,9 @@ the model at every code and Vtune from 0.15 to 0.95 V in 0.1 V steps
 that table (`band_search_range`).
 
 The model's largest frequency error over the sixteen points is 0.297 % at
-tt, 0.358 % at ss_hot, 0.340 % at ss_cold and 0.470 % at ff_cold (model runs
-of the results table), within the specification's 1.5 %. Its amplitude reads
-3.7 to 4.3 % high at worst. The fit's own figures are in the bench's log: at
+tt, 0.358 % at ss_hot, 0.340 % at ss_cold and 0.470 % at ff_cold (CI run),
+within the specification's 1.5 %. Its amplitude reads
+3.7 to 4.3 % high at worst. The fit's own figures are in the bench's log (CI run): at
 tt the varactor's gate capacitance fits within 1.0 fF rms, the tank circuit's
 capacitance over code and Vtune within 0.9 fF rms, the pair's charge within
 3.4 fF rms, and the driven runs scale the pair's current by 1.33 (core leg)
@@ -384,9 +383,9 @@ and 0.91 (band legs) and shift the capacitance by -6.5 to -9.1 fF.
 
 ![model and transistors](doc/plots/model_tt.png)
 
-The plot is made by `doc/plot_model.py` from the model run at tt: the model's
-table (lines), the transistors' frequencies at the Vtune ends (dots), and the
-model's KVCO.
+The plot is made by `doc/plot_model.py` from the model bench of the CI run
+at tt: the model's table (lines), the transistors' frequencies at the Vtune
+ends (dots), and the model's KVCO.
 
 ## Band selection
 
@@ -417,8 +416,8 @@ ihp-sg13g2 (Yosys with read_slang, slow and fast Liberty corners, clk_div at
 block in `build/flow`, then times it with OpenSTA at each corner with the
 derate and counts the detailed-route violations of the final block.
 
-In the bandsel run every target chose its expected code (failures 0) and the
-reset test left no output bit unknown. The flow run routed 1,103 cells with no
+In the CI run every target of the bandsel bench chose its expected code
+(failures 0) and the reset test left no output bit unknown. The flow routed 1,103 cells with no
 violation, with a setup slack of 0.359 ns (slow corner) and a hold slack of
 0.115 ns (fast corner) after the derate.
 
