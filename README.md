@@ -329,7 +329,11 @@ The CI run of this version took 50 minutes on eight cores (301 CPU minutes):
 44.5 for the rows of `signoff/boctune.toml`, 4.3 for its three planted
 faults, and about a minute for pytest (155 tests), the layout, the kit-rule
 script and `signoff/vco_core.toml`, with nothing else running. That misses
-the 30-minute aim by as much as the run before it. The four tune corners
+the 30-minute aim by as much as the run before it. A second CI run of the
+same benches, after a change to the band-select testbench's file reading and
+to the documents, printed the same figures and took 57 minutes (358 CPU
+minutes, 51 for the rows), so the machine's speed alone moves the time by
+about a seventh. The four tune corners
 with their mismatch samples and the four model corners are the long poles,
 and both are as short as their settling allows.
 
