@@ -16,7 +16,7 @@ RESET_BENCH = ROOT / "benches" / "band_select_reset_tb.sv"
 
 CODES = range(8)
 
-# The model's table at tt halves the codes' ranges at 0.445 (code 0) to 0.467 V (code 7).
+# The model's table at tt halves the codes' ranges at 0.449 (code 0) to 0.461 V (code 7).
 SEARCH_VTUNE = 0.46
 
 # counter of band_select

@@ -495,7 +495,7 @@ follows the code.
 
 The model's KVCO (right panel above) peaks near Vtune 0.45 V, where the
 varactors' inversion sets in, at 791 MHz/V for code 0 and 525 MHz/V for
-code 7, and falls to 171 and 131 MHz/V at 0.85 V. A PLL that settles near the
+code 7, and falls to 171 and 131 MHz/V at 0.85 V (CI run, model bench, tt). A PLL that settles near the
 top of the Vtune range therefore sees a loop gain several times lower than
 near mid range.
 
@@ -740,7 +740,7 @@ Band selection
 ``rtl/band_select.sv`` picks the band code for a PLL. While it searches it
 raises ``hold``, and the PLL must then hold Vtune at the search value of
 0.46 V, the Vtune that halves each code's range in the model's table at tt
-(0.445 V at code 0 to 0.467 V at code 7). The logic counts the VCO divided by
+(0.449 V at code 0 to 0.461 V at code 7, CI run, model bench). The logic counts the VCO divided by
 32 (``clk_div``) over a window of reference cycles and compares the count with
 ``target``, which the PLL sets to the count of the wanted frequency,
 f / 32 x 256 / 50 MHz (1600 at 10 GHz, 6.25 MHz a count).

@@ -229,3 +229,23 @@ frequencies, then ended before the envelope settled, so the row was not
 measured at all rather than missed. The planted
 slip is now 4 um fingers, which lowers code 4 to 9.478 GHz at tt, a figure
 that misses oscillates_typical.
+
+Model calibration short of cycles at ss_cold
+--------------------------------------------
+
+The first run of the model bench at ss_cold stopped before any comparison,
+because the uncalibrated model, started from the .ic of a 0.95 V amplitude,
+settled near 0.75 V and left 19 measured cycles of the 20 needed in its
+first transient. That run only sets the frequency of the driven runs, and
+the model's transients cost little, so the calibration's first runs and the
+model's table now run twice as many cycles as the compared transients. The
+compared transients keep the transistors' cycle count and step. The model
+bench then passed at ss_cold (0.340 %, CI run).
+
+Band-select block too small for its floorplan
+---------------------------------------------
+
+The first floorplan of the flow, a 150 um square die, stopped global
+placement at 135 % utilisation (GPL-0301) once the real logic replaced a
+smaller stand-in. The die is now 200 um square, which the routed block fills
+to 58 % with 1,103 cells (CI run, flow).
