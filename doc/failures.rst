@@ -247,5 +247,5 @@ Band-select block too small for its floorplan
 
 The first floorplan of the flow, a 150 um square die, stopped global
 placement at 135 % utilisation (GPL-0301) once the real logic replaced a
-smaller stand-in. The die is now 200 um square, which the routed block fills
-to 58 % with 1,103 cells (CI run, flow).
+smaller stand-in. The die is now 200 um square, and the routed block holds
+1,103 cells with no route violation (CI run, flow).
