@@ -332,8 +332,10 @@ script and `signoff/vco_core.toml`, with nothing else running. That misses
 the 30-minute aim by as much as the run before it. A second CI run of the
 same benches, after a change to the band-select testbench's file reading and
 to the documents, printed the same figures and took 57 minutes (358 CPU
-minutes, 51 for the rows), so the machine's speed alone moves the time by
-about a seventh. The four tune corners
+minutes, 51 for the rows), and a third, after a change to comments and
+failure notes only, printed the same figures again and took 45 minutes (274
+CPU minutes: 41 for the rows, 3 for the faults), so the machine's speed alone
+moves the time by about a quarter. The four tune corners
 with their mismatch samples and the four model corners are the long poles,
 and both are as short as their settling allows.
 
