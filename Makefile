@@ -9,7 +9,7 @@ PYTHON ?= python3
 corner := $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER)))
 sim = signoff sim signoff/boctune.toml $(1) --corner $(corner) --samples 0
 
-.PHONY: all gmid osc tune startup power rp pn isf sensitivity kvco model bandsel flow layout kit-rules test check crossings
+.PHONY: all gmid osc tune startup startup-codes power rp pn isf sensitivity kvco model bandsel flow layout kit-rules test check crossings
 
 all: tune rp
 
@@ -19,6 +19,11 @@ gmid:
 
 osc startup power:
 	$(call sim,$@)
+
+# outside CI: every band code from the enable edge at the locked corners, to choose the
+# codes of the start-up bench again after the tank changes
+startup-codes: layout
+	signoff sim crossings/crossings.toml startup_all --samples 0 -j $(JOBS) --corner tt,ss_hot,ss_cold,ff_cold --out build/startup_codes
 
 # Run outside signoff, these use the core that make layout extracted.
 tune kvco: layout

@@ -7,19 +7,21 @@ boctune oscillation at band codes 0, 4 and 7, Vtune 0.55 V
 * The operating point holds the tank at the .ic, so the coil's series resistance
 * carries kick / R, and that current stores the energy. 79 mV is 0.95 V over the
 * coil's Q at 10 GHz and 27 C. The cold and hot corners start within 25 %.
-.param kick=0.079 tail_start=0.5
-.ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2} v(xvco.xcore.tail)={tail_start}
-.save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n) v(xvco.xcore.tail)
+.param kick=0.079 tail_start=0.5 supply_start=1.2
+.ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2} v(xvco.xcore.tail)={tail_start} v(vdd)={supply_start}
+.save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n) v(xvco.xcore.tail) v(vdd)
 * The tail capacitor holds the tail node near its swinging level, 0.11 V above
 * the operating point, so each run starts it there after an operating point at
-* its code. A reset drops every alter, so the code is set again after it.
+* its code. The lift starves the pair at the starting point, so the supply node is
+* held at its operating level too, or the package rings for 15 cycles. A reset
+* drops every alter, so the code is set again after it.
 
 .control
 set wr_singlescale
 set wr_vecnames
 let high = @vsupply[dc]
 
-* 40 cycles at the lowest frequency each code reaches over the corners
+* 30 cycles at the lowest frequency each code reaches over the corners
 * 1 ps steps, chosen by the convergence run in the README
 
 * code 0, at least 10.2 GHz
@@ -29,12 +31,14 @@ alter vband2 dc = 0
 op
 let start = v(xvco.xcore.tail) + 0.11
 alterparam tail_start = $&start
+let supply = v(vdd)
+alterparam supply_start = $&supply
 destroy all
 reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
-tran 1p 3.92n 0 1p
+tran 1p 2.94n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code0.txt tank out
@@ -47,12 +51,14 @@ alter vband2 dc = high
 op
 let start = v(xvco.xcore.tail) + 0.11
 alterparam tail_start = $&start
+let supply = v(vdd)
+alterparam supply_start = $&supply
 destroy all
 reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
-tran 1p 4.21n 0 1p
+tran 1p 3.16n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
@@ -65,12 +71,14 @@ alter vband2 dc = high
 op
 let start = v(xvco.xcore.tail) + 0.11
 alterparam tail_start = $&start
+let supply = v(vdd)
+alterparam supply_start = $&supply
 destroy all
 reset
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
-tran 1p 4.44n 0 1p
+tran 1p 3.33n 0 1p
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code7.txt tank out

@@ -1,5 +1,6 @@
 """Tuning curves: every band code at both Vtune ends and at the varactor's lossiest Vtune."""
 import math
+import os
 import sys
 
 import project_path  # noqa: F401
@@ -24,16 +25,38 @@ def lossiest_vtune(folder, vdd):
     return max(loss, key=loss.get), loss
 
 
+def band_figures(frequency):
+    """Every adjacent overlap and the band's edges, from the frequencies at the Vtune ends."""
+    bands = {code: (frequency[code, VTUNE_ENDS[1]], frequency[code, VTUNE_ENDS[0]]) for code in CODES}
+    overlaps = measure.band_overlaps(bands)
+    for pair, value in overlaps.items():
+        print(f"overlap_{pair.replace('/', '_')}_mhz = {value / 1e6:.1f}")
+    print(f"overlap_min_mhz = {measure.worst({k: v / 1e6 for k, v in overlaps.items()}, 'min')[1]:.1f}")
+    print(f"f_min_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
+
+
 def main():
     folder = bench.work_folder("tune")
     vdd = bench.supply()
+    ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
+    points = [(f"tune_{code}_{vtune}.txt", code, vtune, bench.STEP, bench.CYCLES) for code, vtune in ends]
+
+    # A mismatch sample feeds band_overlap_mismatch alone, which reads the Vtune ends.
+    if os.environ.get("SIGNOFF_SEED"):
+        bench.run_points(folder, "tuning curves, mismatch sample", points, vdd, "tune")
+        frequency = {}
+        for code, vtune in ends:
+            data = waveform.read_wrdata(folder / f"tune_{code}_{vtune}.txt", ["tank"])
+            _, frequency[code, vtune], _ = bench.oscillation(data)
+            print(f"f_c{code}_v{vtune}_ghz = {frequency[code, vtune] / 1e9:.4f}")
+        band_figures(frequency)
+        return
+
     worst_vtune, loss = lossiest_vtune(folder, vdd)
     for step, conductance in loss.items():
         print(f"varactor R = {1 / conductance:.0f} ohm at vtune {step}", file=sys.stderr)
     devices, nets = bench.stress_nets()
-
-    ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
-    points = [(f"tune_{code}_{vtune}.txt", code, vtune, bench.STEP, bench.CYCLES) for code, vtune in ends]
     points += [(f"tune_{code}_{worst_vtune}.txt", code, worst_vtune, bench.AMPLITUDE_STEP, bench.AMPLITUDE_RUN_CYCLES)
                for code in CODES]
     stress_points = []
@@ -68,14 +91,8 @@ def main():
         print(f"vgd_vtune_max_v = {max(high_vtune[VTUNE_MAX]):.4f}")
         print(f"vgd_vtune_vdd_v = {max(high_vtune[vdd]):.4f}")
 
-    bands = {code: (frequency[code, VTUNE_ENDS[1]], frequency[code, VTUNE_ENDS[0]]) for code in CODES}
-    overlaps = measure.band_overlaps(bands)
-    for pair, value in overlaps.items():
-        print(f"overlap_{pair.replace('/', '_')}_mhz = {value / 1e6:.1f}")
     print(f"lossiest_vtune_v = {worst_vtune}")
-    print(f"overlap_min_mhz = {measure.worst({k: v / 1e6 for k, v in overlaps.items()}, 'min')[1]:.1f}")
-    print(f"f_min_ghz = {min(low for low, _ in bands.values()) / 1e9:.4f}")
-    print(f"f_max_ghz = {max(high for _, high in bands.values()) / 1e9:.4f}")
+    band_figures(frequency)
     print(f"amp_min_v = {measure.worst({str(k): v for k, v in amplitude.items()}, 'min')[1]:.4f}")
     print(f"amp_max_v = {measure.worst({str(k): v for k, v in amplitude.items()}, 'max')[1]:.4f}")
     point, (device, value) = max(stress.items(), key=lambda item: item[1][1])

@@ -24,18 +24,22 @@ INDUCTANCE = 0.7e-9
 # LC tank (0.03 % at 0.5 ps), for half the cost. Amplitude-only points run at 2 ps.
 STEP = "1p"
 AMPLITUDE_STEP = "2p"
-# 20 measured cycles after up to 18 cycles of settling, which the supply's 2.2 GHz
-# resonance (0.5 nH on 10 pF) stretches once the tail capacitor rings it at the start
-CYCLES = 40
+# 20 measured cycles after at most 10 of settling. Started with the tail node and the
+# supply's package current where the oscillation holds them, the envelope settles
+# within about 4 cycles.
+CYCLES = 30
 AMPLITUDE_CYCLES = 10
-AMPLITUDE_RUN_CYCLES = 30
+AMPLITUDE_RUN_CYCLES = 20
 AMPLITUDE = 0.95
 EXPECTED = (11.1e9, 0.22e9, 0.6e9)
 FREQUENCY_MARGIN = 0.05
 
 # The tail capacitor holds the tail node near its swinging level, about 0.11 V above
 # the operating point, so a transient that starts it at the operating point first
-# overshoots in amplitude and takes twenty cycles to settle.
+# overshoots in amplitude and takes twenty cycles to settle. Lifting the tail by .ic
+# also starves the pair at the starting operating point, and the package's 0.5 nH then
+# rings at 2.2 GHz for 15 cycles, unless the supply node is held where it sat
+# before the lift, so that the package carries the oscillator's own current.
 TAIL_NODE = "xvco.xcore.tail"
 TAIL_START = 0.5
 TAIL_LIFT = 0.11
@@ -274,15 +278,17 @@ def oscillator_deck(title, points, vdd, nets=(), elements=()):
     A point may carry a sixth item, control lines run before its transient (alters of
     the extra elements).
     """
-    probes = " ".join(f"v({net})" for net in ("xvco.tank_p", "xvco.tank_n", TAIL_NODE, *nets))
-    lines = [preamble(title), harness(), *elements, f".param kick=0.1 tail_start={TAIL_START}",
-             f".ic v(xvco.tank_p)={{vdd+kick/2}} v(xvco.tank_n)={{vdd-kick/2}} v({TAIL_NODE})={{tail_start}}",
+    probes = " ".join(f"v({net})" for net in ("xvco.tank_p", "xvco.tank_n", TAIL_NODE, "vdd", *nets))
+    lines = [preamble(title), harness(), *elements, f".param kick=0.1 tail_start={TAIL_START} supply_start={vdd}",
+             f".ic v(xvco.tank_p)={{vdd+kick/2}} v(xvco.tank_n)={{vdd-kick/2}} v({TAIL_NODE})={{tail_start}}"
+             " v(vdd)={supply_start}",
              f".save {probes}", ".control", "set wr_singlescale", "set wr_vecnames"]
     for name, code, vtune, step, cycles, *setup in points:
         frequency = expected_frequency(code, vtune)
         state = [*code_lines(code, vdd), f"alter vtune_source dc = {vtune}", *(setup[0] if setup else ())]
         lines += [f"alterparam kick={kick(frequency / (1 - FREQUENCY_MARGIN)):.5f}", "reset", *state, "op",
                   f"let tail_start = v({TAIL_NODE}) + {TAIL_LIFT}", "alterparam tail_start = $&tail_start",
+                  "let supply_start = v(vdd)", "alterparam supply_start = $&supply_start",
                   "destroy all", "reset", *state,
                   f"tran {step} {cycles / frequency:.4e} 0 {step}",
                   "let tank = v(xvco.tank_p) - v(xvco.tank_n)",

@@ -308,3 +308,38 @@ def mean_over_window(t, x, t_start, t_stop):
     values = np.concatenate(([np.interp(t_start, t, x)], x[inner], [np.interp(t_stop, t, x)]))
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t_stop - t_start))
+
+
+def window_frequencies(t, v, t_start, cycles=10):
+    """Frequency of every run of `cycles` cycles after t_start, with the run's middle time.
+
+    Runs step one cycle at a time between rising zero crossings.
+    """
+    t, v = _signal(t, v)
+    t, v = _window(t, v, t_start)
+    _, times = _crossings(t, v, 0.0, "rising")
+    if len(times) - 1 < cycles:
+        raise MeasurementError(f"{max(len(times) - 1, 0)} full cycles after {t_start:g} s, at least {cycles} are needed")
+    first, last = times[:-cycles], times[cycles:]
+    return 0.5 * (first + last), cycles / (last - first)
+
+
+def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10):
+    """Relative frequency error at time `when` and the time from t0 until it stays within tol.
+
+    The error is that of the run of `cycles` cycles centred nearest `when`, against a
+    settled frequency taken from another run. The record must end inside tol, or the
+    settling time is not known.
+    """
+    if not final > 0:
+        raise MeasurementError(f"settled frequency {final} is not positive")
+    middles, frequencies = window_frequencies(t, v, t0, cycles)
+    error = frequencies / final - 1.0
+    if not middles[0] <= when <= middles[-1]:
+        raise MeasurementError(f"no run of {cycles} cycles is centred near {when:g} s")
+    at_when = float(error[int(np.argmin(np.abs(middles - when)))])
+    outside = np.flatnonzero(np.abs(error) > tol)
+    if outside.size and outside[-1] == len(error) - 1:
+        raise MeasurementError(f"frequency is still {error[-1]:+.2e} off at the end of the record")
+    settled = 0.0 if outside.size == 0 else float(middles[outside[-1] + 1] - t0)
+    return at_when, settled

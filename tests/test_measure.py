@@ -127,3 +127,38 @@ def test_mean_over_window():
     assert measure.mean_over_window(t, x, 0.5, 3.5) == pytest.approx((0.75 + 4.0 + 1.5) / 3.0)
     with pytest.raises(MeasurementError):
         measure.mean_over_window(t, x, 1.0, 5.0)
+
+
+def settling_chirp(offset=7e-3, tau=5e-9, length=40e-9, points=50):
+    """A tone whose frequency starts `offset` high and decays to F0 with time constant tau."""
+    t = np.arange(int(length * F0 * points) + 1) / (F0 * points)
+    phase = 2 * math.pi * F0 * (t + offset * tau * (1 - np.exp(-t / tau)))
+    return t, np.sin(phase)
+
+
+def test_frequency_settling_of_a_known_chirp():
+    t, v = settling_chirp()
+    error, settled = measure.frequency_settling(t, v, 0.0, F0, 15e-9)
+    # 0.7 % decaying with 5 ns: 0.0349 % at 15 ns, inside 0.1 % after 5 ns ln 7 = 9.73 ns
+    assert error == pytest.approx(7e-3 * math.exp(-3), rel=0.05)
+    assert settled == pytest.approx(5e-9 * math.log(7), abs=0.15e-9)
+
+
+def test_frequency_settling_sign_and_reference():
+    t, v = settling_chirp(offset=-7e-3)
+    error, _ = measure.frequency_settling(t, v, 0.0, F0, 15e-9)
+    assert error < 0
+    # a reference twice too high reads every window far off, so nothing settles
+    with pytest.raises(MeasurementError):
+        measure.frequency_settling(t, v, 0.0, 2 * F0, 15e-9)
+
+
+def test_frequency_settling_needs_a_settled_end():
+    t, v = settling_chirp(tau=30e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency_settling(t, v, 0.0, F0, 15e-9)
+    t, v = settling_chirp(length=12e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency_settling(t, v, 0.0, F0, 15e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency_settling(t, v, 0.0, 0.0, 5e-9)
