@@ -433,3 +433,20 @@ beside it at lower priority. Its last half hour was one model run alone, so
 tune, kvco and model now run their transients in three processes side by
 side, which printed the same figures at tt in less than half the time. No
 full CI run of that change was made.
+
+Package ring at the start of every settled transient
+----------------------------------------------------
+
+A settled transient starts with the tail node 0.11 V above its operating
+point, where the tail capacitor holds it once the pair swings. That ``.ic``
+also starves the pair at the starting operating point, so the package's
+0.5 nH started with less than the oscillator's supply current and rang with
+the 10 pF decoupling at 2.2 GHz. The envelope overshot by 3 to 4 % and took
+10 to 16 cycles to settle within 1 % (tt, codes 0 and 7 at the Vtune ends,
+extracted core), which is why the settled runs needed 40 cycles. The supply
+node is now held at its own operating level by ``.ic`` as well, so the
+package carries the oscillator's current from the first step. The envelope
+then settles within 3 to 4 cycles, and the settled transients run 30 cycles.
+On the same points the frequency moved by at most 0.001 % and the amplitude
+by 0.13 %, and ``osc`` at tt gave 9.6652 GHz and 0.6061 V against 9.6645 GHz
+and 0.605 V with 40 cycles.

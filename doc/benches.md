@@ -1,0 +1,62 @@
+# Benches and their method
+
+`benches/harness.spice` is the one harness that every deck includes and every
+command bench reads. It feeds the supply through 0.2 ohm and 0.5 nH, Vtune
+through 1 kohm, the digital pins through 50 ohm, and the reference as a
+B-source proportional to absolute temperature with 1 Mohm in parallel, and it
+loads the buffer with 40 fF of MIM a side. The reference's tolerance is the
+parameter `iref_scale` (1 by default, `benches/reference.spice`), which a
+crossing run sets with `--at iref_scale=1.1`.
+
+Oscillating transients start from a differential `.ic` near a 0.95 V
+amplitude. The operating point holds the tank at the `.ic`, so the coil's
+series resistance carries the starting current, and a kick of A over the
+coil's Q (79 mV at 10 GHz and 27 C) starts the tank at about A. The tail
+capacitor holds the tail node about 0.11 V above its operating point once
+the pair swings, so every such transient first takes an operating point at
+its own code and starts the tail node that much higher. That lift starves
+the pair at the starting point, so the supply node is held by `.ic` at the
+level it had before the lift, and the package's 0.5 nH carries the
+oscillator's own current from the first step. Without it the package rings
+with the 10 pF decoupling at 2.2 GHz for 10 to 16 cycles (see the failure
+notes). The envelope then settles within 1 % in 3 to 4 cycles. Every
+transient runs a length set in cycles of a lower estimate of its frequency:
+30 cycles for frequency and amplitude, measured once the envelope holds
+within 1 % over ten cycles and over at least 20 cycles, and 20 cycles at
+2 ps for the amplitude-only points at the lossiest Vtune.
+
+Each bench runs the points that its rows need, and says so in its header.
+The tune bench runs every code at both Vtune ends and at the lossiest
+Vtune, but its five mismatch samples run the Vtune ends only, because
+`band_overlap_mismatch` is the one row that reads them. The kvco bench runs
+every code at Vtune 0.5 and 0.6 V, and the model bench every code at 0.15,
+0.5 and 0.95 V.
+
+The start-up bench (`benches/startup.sp`, written by
+`benches/startup_deck.py`) starts codes 0, 3, 4 and 7 from the enable edge,
+with a seeded noise current across the tank sized from the disabled tank's
+own `.noise` density, at 2 ps steps. It times t90 against the settled
+amplitude of a second run of the same code started from the operating
+point, so a slow creep at the end of the record cannot pass for settling,
+and it holds the mirror legs' gate error 15 ns after the edge to the
+project's row `startup_gate` (at most 1 % of the tail current, measured as
+the gate's step for 1 % more reference). The gate charges the same way at
+every code, so code 0 runs 20 ns and the others 9 ns. Code 0 has every bank
+bit off, so it also gives the frequency's settling after the edge: the
+frequency of every run of ten cycles against the settled run's, its error
+15 ns after the edge (`f_error_15ns_pct`) and the time until it stays within
+0.1 % (`f_settle_ns`). The codes are chosen from `make startup-codes`, which
+runs all eight codes (`benches/startup_all.sp`) at the four locked corners
+outside CI.
+
+The measured window's step was chosen by a convergence run. On the ideal LC
+tank (gear, as in every bench) frequency reads 0.033 % low at 0.5 ps and
+0.131 % low at 1 ps, and amplitude 0.07 % and 0.58 % low over 30 cycles of
+free ringing. On the core (`osc`, tt, schematic, with the estimated wiring of
+the time) 1 ps read 0.08 % below 0.5 ps at codes 0, 4 and 7 (10.778 against
+10.787 GHz at code 0) and the tank and buffered amplitudes within 0.04 %. The
+benches therefore run at 1 ps, and the model runs at the same step. The
+start-up bench gave the same t90 within 1 % at 1 ps and 2 ps (tt).
+
+The measurements and the estimator live in `boctune/` and are tested by
+`pytest` with known answers (`tests/`).
