@@ -80,11 +80,23 @@ def corner_header(corner, limits="signoff/boctune.limits.toml"):
     return "\n".join(lines) + "\n"
 
 
+def run_options(config="signoff/boctune.toml"):
+    """The sign-off configuration's simulator options, which its header carries into every deck."""
+    with open(_limits_path(config), "rb") as file:
+        options = tomllib.load(file).get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise ValueError(f"{config}: [spice] options must be a string")
+    return options.strip()
+
+
 def header_for_run(corner=None):
+    """Signoff's header inside a sign-off run, else the corner's with the same options."""
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         return Path(path).read_text()
-    return corner_header(corner or "tt")
+    header = corner_header(corner or "tt")
+    options = run_options()
+    return header + (f".options {options}\n" if options else "")
 
 
 def _spiceinit_source():

@@ -51,10 +51,25 @@ def test_header_for_run_reads_signoff_header(tmp_path, monkeypatch):
     assert spice.header_for_run("tt") == path.read_text()
 
 
-def test_header_for_run_defaults_to_tt(monkeypatch):
+def test_header_for_run_defaults_to_tt_with_the_signoff_options(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert spice.header_for_run() == TT
-    assert spice.header_for_run("ss_hot") == SS_HOT
+    assert spice.header_for_run() == TT + ".options method=gear\n"
+    assert spice.header_for_run("ss_hot") == SS_HOT + ".options method=gear\n"
+
+
+def test_run_options_read_the_configuration(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[spice]\noptions = " method=gear reltol=1e-4 "\n')
+    assert spice.run_options(path) == "method=gear reltol=1e-4"
+    path.write_text('[spice]\ninclude = []\n')
+    assert spice.run_options(path) == ""
+
+
+def test_run_options_refuse_a_list(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[spice]\noptions = ["method=gear"]\n')
+    with pytest.raises(ValueError):
+        spice.run_options(path)
 
 
 def test_header_for_run_missing_file_raises(tmp_path, monkeypatch):
