@@ -31,9 +31,10 @@ def errors(points, model, transistor):
 
 
 def report(params):
-    fit = ["gate_rms", "c_rms", "g_rms", "i_rms", "pair_c_rms"]
+    fit = ["gate_rms", "c_rms", "g_rms", "i_rms", "pair_c_rms", "segment_gate_rms", "varactor_state_rms"]
     for key in fit:
-        print(f"fit {key} = {params[key]:.4g}", file=sys.stderr)
+        if key in params:
+            print(f"fit {key} = {params[key]:.4g}", file=sys.stderr)
     print(f"pair current scales from the driven runs = {params['i_scale']:.4f} (core leg), "
           f"{params['leg_scale']:.4f} (band legs)", file=sys.stderr)
     where = ", ".join(f"code {code} at {vtune} V" for code, vtune in tank_model.CALIBRATION_POINTS)

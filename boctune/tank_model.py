@@ -84,21 +84,26 @@ def _admittance_lines(tag, label, frequency):
             f"echo \"{tag} {label} $&yr $&yi\"", "destroy all"]
 
 
-def core_sweeps(folder, vdd):
-    """Small-signal admittance of the tank circuit over code and Vtune, and its pair sweep.
+def _two_frequency_lines(tag, label, frequency):
+    """Admittance at the code's frequency and at 1 MHz from one .ac and so one operating point.
 
-    Returns (tuning, pair): tuning[code, vtune] = (Y at the code's frequency, Y at 1 MHz),
-    pair[code, v] = (differential DC current into tank_p, Y at the code's frequency).
+    ngspice's lin sweep of two points gives one, so the sweep has three and the middle one
+    is the code's frequency.
     """
+    return [f"ac lin 3 {LOW_FREQUENCY} {2 * frequency - LOW_FREQUENCY}", "let yr = real(-i(vplus))",
+            "let yi = imag(-i(vplus))", "let sweep = real(frequency)", "let f_mid = sweep[1]",
+            "let yr_mid = yr[1]", "let yi_mid = yi[1]", "let yr_low = yr[0]", "let yi_low = yi[0]",
+            f"echo \"{tag} {label} $&f_mid $&yr_mid $&yi_mid $&yr_low $&yi_low\"", "destroy all"]
+
+
+def _sweep_deck(codes, vdd):
     lines = [bench.preamble("tank circuit sweeps"), *tank_circuit(vdd), ".control", f"let high = {vdd}"]
-    for code in CODES:
+    for code in codes:
         frequency = fit_frequency(code)
         lines += bench.code_lines(code, "high")
         for vtune in VTUNES:
             label = f"{code} {vtune}"
-            lines += [f"alter vtune dc = {vtune}", "op", "destroy all",
-                      *_admittance_lines("tuning", label, frequency),
-                      *_admittance_lines("tuning_low", label, LOW_FREQUENCY)]
+            lines += [f"alter vtune dc = {vtune}", *_two_frequency_lines("tuning", label, frequency)]
         lines.append(f"alter vtune dc = {MID_VTUNE}")
         for v in DIFFERENTIAL:
             label = f"{code} {v}"
@@ -107,12 +112,30 @@ def core_sweeps(folder, vdd):
                       "destroy all", *_admittance_lines("pair", label, frequency)]
         lines += [f"alter vplus dc = {vdd}", f"alter vminus dc = {vdd}"]
     lines += [".endc", ".end"]
-    log = spice.run("\n".join(lines), folder, "tank_sweeps.sp")
+    return "\n".join(lines)
+
+
+def core_sweeps(folder, vdd):
+    """Small-signal admittance of the tank circuit over code and Vtune, and its pair sweep.
+
+    Returns (tuning, pair): tuning[code, vtune] = (Y at the code's frequency, Y at 1 MHz),
+    pair[code, v] = (differential DC current into tank_p, Y at the code's frequency).
+    """
+    groups = [list(CODES)[k::bench.WORKERS] for k in range(bench.WORKERS)]
+    logs = bench.side_by_side([(spice.run, (_sweep_deck(group, vdd), folder, f"tank_sweeps_{k}.sp"))
+                               for k, group in enumerate(groups) if group])
+    log = "\n".join(logs)
 
     def table(tag):
         return {(int(row[0]), row[1]): complex(row[2], row[3]) for row in _echoed(log, tag, 4)}
 
-    high, low, pair_ac = table("tuning"), table("tuning_low"), table("pair")
+    high, low = {}, {}
+    for row in _echoed(log, "tuning", 7):
+        code, vtune = int(row[0]), row[1]
+        if abs(row[2] / fit_frequency(code) - 1) > 1e-5:
+            raise waveform.MeasurementError(f"code {code}, Vtune {vtune}: .ac ran at {row[2]:.6g} Hz")
+        high[code, vtune], low[code, vtune] = complex(row[3], row[4]), complex(row[5], row[6])
+    pair_ac = table("pair")
     currents = {(int(row[0]), row[1]): 0.5 * (row[2] - row[3]) for row in _echoed(log, "pair_dc", 4)}
     expected = {(code, vtune) for code in CODES for vtune in VTUNES}
     if set(high) != expected or set(low) != expected:
@@ -125,50 +148,135 @@ def core_sweeps(folder, vdd):
     return tuning, pair
 
 
-def _varactor_parts():
-    """The coupling MIM and the bias rppd of one side, as written in the varactor block."""
-    text = VARACTOR.read_text()
-    couple = re.search(r"^x\S+\s+tank_p\s+gate_p\s+(cap_cmim\s+.*)$", text, re.I | re.M)
-    bias = re.search(r"^x\S+\s+vtune\s+gate_p\s+vss\s+(rppd\s+.*)$", text, re.I | re.M)
-    if not couple or not bias:
-        raise waveform.MeasurementError(f"{VARACTOR}: no coupling MIM or bias rppd on tank_p")
-    return couple.group(1).strip(), bias.group(1).strip()
+def _element_nodes(line):
+    words = line.split()
+    nodes = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        nodes.append(word)
+    return nodes[:-1], nodes[-1], " ".join(words[len(nodes):])
+
+
+def varactor_branches(text=None):
+    """The varactor block's main pair and its band2 segment, each as a cell of its own.
+
+    Returns {"main": branch, "segment": branch or None}, a branch being (cell lines,
+    coupling MIM, bias rppd, bias node): a side's gate is the node that a cap_cmim
+    couples to tank_p, and its bias is the rppd that feeds it. The main gate is fed
+    from vtune. Each cell keeps exactly the elements on its own gates.
+    """
+    text = VARACTOR.read_text() if text is None else text
+    match = re.search(r"^\.subckt\s+vco_varactor\b[^\n]*\n(.*?)^\.ends\b", text, re.I | re.M | re.S)
+    if not match:
+        raise waveform.MeasurementError(f"{VARACTOR}: no vco_varactor cell")
+    elements = [line.strip() for line in match.group(1).splitlines()
+                if line.strip() and not line.strip().startswith(("*", ".", ";"))]
+    parsed = [(line, *_element_nodes(line)) for line in elements]
+    couplings = {nodes[1]: rest for _, nodes, model, rest in parsed
+                 if model.lower() == "cap_cmim" and len(nodes) == 2 and nodes[0] == "tank_p"}
+    feeds = {nodes[1]: (nodes[0], rest) for _, nodes, model, rest in parsed
+             if model.lower() == "rppd" and len(nodes) == 3 and nodes[1] in couplings}
+    branches = {}
+    for gate, coupling in couplings.items():
+        if gate not in feeds or not gate.endswith("_p"):
+            raise waveform.MeasurementError(f"{VARACTOR}: gate {gate} has no bias rppd")
+        bias, resistor = feeds[gate]
+        sides = {gate, gate[:-2] + "_n"}
+        lines = [line for line, nodes, _, _ in parsed if sides & set(nodes)]
+        if not any(_element_nodes(line)[0] == ["tank_n", gate[:-2] + "_n"] for line in lines):
+            raise waveform.MeasurementError(f"{VARACTOR}: gate {gate} has no partner on tank_n")
+        role = "main" if bias == "vtune" else "segment"
+        if role in branches:
+            raise waveform.MeasurementError(f"{VARACTOR}: more than one {role} varactor pair")
+        cell = [f".subckt varactor_{role} tank_p tank_n {bias} vss", *lines, f".ends varactor_{role}"]
+        branches[role] = (cell, coupling, resistor, bias)
+    if "main" not in branches:
+        raise waveform.MeasurementError(f"{VARACTOR}: no coupling MIM and bias rppd fed from vtune on tank_p")
+    branches.setdefault("segment", None)
+    return branches
+
+
+def _block_ports():
+    match = re.search(r"^\.subckt\s+vco_varactor\s+([^\n]*)$", VARACTOR.read_text(), re.I | re.M)
+    return match.group(1).split() if match else []
+
+
+def _side_lines(tag, cell, bias_source, coupling, resistor, vdd):
+    """One branch driven on its own, with its coupling MIM and bias rppd alone beside it."""
+    return [f"x{tag} {tag}_p {tag}_n {tag}_bias 0 varactor_{cell}", f"v{tag}_bias {tag}_bias 0 {bias_source}",
+            f"v{tag}_plus {tag}_p 0 dc {vdd} ac 0.5", f"v{tag}_minus {tag}_n 0 dc {vdd} ac 0.5 180",
+            f"x{tag}_couple {tag}_couple_a 0 {coupling}", f"v{tag}_couple {tag}_couple_a 0 dc 0 ac 1",
+            f"x{tag}_resistor {tag}_resistor_a 0 0 {resistor}", f"v{tag}_resistor {tag}_resistor_a 0 dc 1"]
+
+
+def _echo_admittance(tag, source, label=""):
+    return [f"let yr = real(-i({source}))", f"let yi = imag(-i({source}))", f"echo \"{tag} {label} $&yr $&yi\""]
 
 
 def varactor_sweeps(folder, vdd):
-    """Gate capacitance of one varactor side against gate voltage, and its coupling and bias parts.
+    """Gate capacitance of each varactor pair against gate voltage, with its coupling and bias parts.
 
-    The varactor block is driven at 10 GHz with its Vtune pin swept over the gate's whole
-    swing. The coupling MIM, taken alone, is removed in series, which leaves the bias
-    resistor (real) and the MOS gate in parallel, so Im Y / w of the rest is the gate's
-    capacitance.
+    Each pair of the varactor block is driven at 10 GHz with its bias swept over the
+    gate's whole swing. The coupling MIM, taken alone, is removed in series, which leaves
+    the bias resistor (real) and the MOS gate in parallel, so Im Y / w of the rest is the
+    gate's capacitance. Returns {"main": (coupling, resistance, gate), "segment": ... or
+    None, "states": {(band2, vtune): Y of the whole block}}, the states only with a segment.
     """
-    couple, bias = _varactor_parts()
+    branches = varactor_branches()
     frequency = 10e9
     omega = 2 * math.pi * frequency
-    lines = [bench.preamble("varactor sweeps"), "xvaractor tank_p tank_n vtune 0 vco_varactor",
-             "vtune vtune 0 0", f"vplus tank_p 0 dc {vdd} ac 0.5", f"vminus tank_n 0 dc {vdd} ac 0.5 180",
-             f"xcouple couple_a 0 {couple}", "vcouple couple_a 0 dc 0 ac 1",
-             f"xbias bias_a 0 0 {bias}", "vbias bias_a 0 dc 1",
-             ".control", "op", "let ib = -i(vbias)", "echo \"bias $&ib\"", "destroy all",
-             f"ac lin 1 {frequency} {frequency}", "let yr = real(-i(vcouple))", "let yi = imag(-i(vcouple))",
-             "echo \"couple $&yr $&yi\"", "destroy all"]
+    roles = [role for role in ("main", "segment") if branches[role]]
+    lines = [bench.preamble("varactor sweeps")]
+    for role in roles:
+        cell, coupling, resistor, _ = branches[role]
+        lines += [*cell, *_side_lines(role, role, "0", coupling, resistor, vdd)]
+    ports = _block_ports()
+    states = branches["segment"] is not None
+    if states:
+        if ports != ["tank_p", "tank_n", "vtune", "band2", "vdd", "vss"]:
+            raise waveform.MeasurementError(f"{VARACTOR}: unexpected pins {ports} beside a segment")
+        lines += ["xblock block_p block_n block_tune block_band2 block_vdd 0 vco_varactor",
+                  "vblock_tune block_tune 0 0.55", "vblock_band2 block_band2 0 0", f"vblock_vdd block_vdd 0 {vdd}",
+                  f"vblock_plus block_p 0 dc {vdd} ac 0.5", f"vblock_minus block_n 0 dc {vdd} ac 0.5 180"]
+    lines += [".control", "op"]
+    for role in roles:
+        lines += [f"let ib = -i(v{role}_resistor)", f"echo \"{role}_bias $&ib\""]
+    lines += ["destroy all", f"ac lin 1 {frequency} {frequency}"]
+    for role in roles:
+        lines += _echo_admittance(f"{role}_couple", f"v{role}_couple")
+    lines.append("destroy all")
     for gate in GATE:
-        lines += [f"alter vtune dc = {gate}", "op", "destroy all", *_admittance_lines("gate", gate, frequency)]
+        lines += [*(f"alter v{role}_bias dc = {gate}" for role in roles), f"ac lin 1 {frequency} {frequency}"]
+        for role in roles:
+            lines += _echo_admittance(f"{role}_gate", f"v{role}_plus", gate)
+        lines.append("destroy all")
+    if states:
+        for band2 in (0, 1):
+            lines.append(f"alter vblock_band2 dc = {band2 * vdd}")
+            for vtune in VTUNES:
+                lines += [f"alter vblock_tune dc = {vtune}", f"ac lin 1 {frequency} {frequency}",
+                          *_echo_admittance("state", "vblock_plus", f"{band2} {vtune}"), "destroy all"]
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder, "varactor_sweeps.sp")
 
-    resistance = 1.0 / _echoed(log, "bias", 1)[0][0]
-    couple_y = complex(*_echoed(log, "couple", 2)[0])
-    coupling = couple_y.imag / omega
-    gate = {}
-    for row in _echoed(log, "gate", 3):
-        side = 2 * complex(row[1], row[2])
-        rest = 1 / (1 / side - 1 / couple_y)
-        gate[row[0]] = rest.imag / omega
-    if sorted(gate) != sorted(GATE):
-        raise waveform.MeasurementError("the varactor sweep missed some gate voltages")
-    return coupling, resistance, gate
+    result = {"segment": None, "states": {}}
+    for role in roles:
+        resistance = 1.0 / _echoed(log, f"{role}_bias", 1)[0][0]
+        couple_y = complex(*_echoed(log, f"{role}_couple", 2)[0])
+        gate = {}
+        for row in _echoed(log, f"{role}_gate", 3):
+            side = 2 * complex(row[1], row[2])
+            rest = 1 / (1 / side - 1 / couple_y)
+            gate[row[0]] = rest.imag / omega
+        if sorted(gate) != sorted(GATE):
+            raise waveform.MeasurementError(f"the {role} varactor sweep missed some gate voltages")
+        result[role] = (couple_y.imag / omega, resistance, gate)
+    if states:
+        result["states"] = {(int(row[0]), row[1]): complex(row[2], row[3]) for row in _echoed(log, "state", 4)}
+        if len(result["states"]) != 2 * len(VTUNES):
+            raise waveform.MeasurementError("the varactor block's two states missed some Vtunes")
+    return result
 
 
 # fits
@@ -253,11 +361,30 @@ def least_squares(residual, start, lower, upper, iterations=200):
     return x
 
 
-def varactor_admittance(params, vtune, omega):
-    """Small-signal differential admittance of the model's two varactor sides."""
-    gate = 1 / params["r_bias"] + 1j * omega * gate_capacitance(params, vtune)
+GATE_KEYS = ("c_min", "c_inv", "v_inv", "w_inv", "c_sat", "v_sat", "w_sat", "c_acc", "v_acc", "w_acc")
+SEGMENT_KEYS = {key: key.replace("_", "_seg_", 1) for key in ("c_couple", "r_bias", *GATE_KEYS)}
+# The model's card needs positive widths and bias even where the block has no segment.
+NO_SEGMENT = {**{key: 0.0 for key in SEGMENT_KEYS.values()}, "r_seg_bias": 10e3, "v_seg_inv": 0.4, "w_seg_inv": 0.2,
+              "v_seg_sat": 0.8, "w_seg_sat": 0.4, "v_seg_acc": -0.5, "w_seg_acc": 0.2}
+
+
+def _pair_admittance(params, bias, omega):
+    gate = 1 / params["r_bias"] + 1j * omega * gate_capacitance(params, bias)
     side = 1 / (1 / (1j * omega * params["c_couple"]) + 1 / gate)
     return side / 2
+
+
+def segment_params(params):
+    """The segment's parameters under the main pair's names."""
+    return {key: params[name] for key, name in SEGMENT_KEYS.items()}
+
+
+def varactor_admittance(params, vtune, omega, band2=0):
+    """Small-signal differential admittance of the model's varactor sides, the segment's biased at band2 vtune."""
+    y = _pair_admittance(params, vtune, omega)
+    if params.get("c_seg_couple", 0.0) > 0:
+        y += _pair_admittance(segment_params(params), band2 * vtune, omega)
+    return y
 
 
 def _bits(code):
@@ -266,25 +393,35 @@ def _bits(code):
 
 def fit_tank(tuning, pair, varactor):
     """Capacitance, loss and pair parameters from the sweeps of the tank circuit."""
-    coupling, resistance, gate = varactor
-    params = {"c_couple": coupling, "r_bias": resistance, "v_pair": DIFFERENTIAL[-1], "c_tune": 0.0,
-              **fit_gate(gate)}
+    coupling, resistance, gate = varactor["main"]
+    params = {"c_couple": coupling, "r_bias": resistance, "v_pair": DIFFERENTIAL[-1], "c_tune": 0.0, "c_tune_code": 0.0,
+              **fit_gate(gate), **NO_SEGMENT}
+    if varactor["segment"]:
+        coupling, resistance, gate = varactor["segment"]
+        fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance)
+        params.update({name: fitted[key] for key, name in SEGMENT_KEYS.items()}, segment_gate_rms=fitted["gate_rms"])
+        error = [(y - varactor_admittance(params, vtune, 2 * math.pi * 10e9, band2)).imag / (2 * math.pi * 10e9)
+                 for (band2, vtune), y in varactor["states"].items()]
+        params["varactor_state_rms"] = float(np.sqrt(np.mean(np.square(error))))
 
     # Capacitance at vd = 0 less the model's varactor, then fixed plus binary bits.
-    # Wiring on the drawn gate lines adds to the gate's capacitance, so c_min moves too.
+    # Wiring on the drawn gate lines adds to the gates' capacitance, so c_min moves too,
+    # and the segment's by the same fraction.
     def residual(extra):
-        trial = dict(params, c_min=params["c_min"] + extra)
+        share = 1 + extra / params["c_min"]
+        trial = dict(params, c_min=params["c_min"] + extra, c_seg_min=params["c_seg_min"] * share)
         rows, values = [], []
         for (code, vtune), (y, _) in tuning.items():
             omega = 2 * math.pi * fit_frequency(code)
             rows.append(_bits(code))
-            values.append((y.imag - varactor_admittance(trial, vtune, omega).imag) / omega)
+            values.append((y.imag - varactor_admittance(trial, vtune, omega, code >> 2 & 1).imag) / omega)
         rows, values = np.array(rows), np.array(values)
         solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
         return float(np.sqrt(np.mean((rows @ solution - values) ** 2))), solution
 
     extras = np.arange(-0.3, 0.3001, 0.005) * params["c_min"]
     spread, extra = min((residual(extra)[0], extra) for extra in extras)
+    params["c_seg_min"] *= 1 + extra / params["c_min"]
     params["c_min"] += extra
     params["c_extra"] = extra
     params["c_rms"] = spread
@@ -341,9 +478,9 @@ def fit_tank(tuning, pair, varactor):
     return params
 
 
-MODEL_KEYS = ("c_fixed", "c_bit0", "c_bit1", "c_bit2", "c_tune", "c_pair2", "c_pair4", "c_pair6", "c_pair8", "v_pair",
+MODEL_KEYS = ("c_fixed", "c_bit0", "c_bit1", "c_bit2", "c_tune", "c_tune_code", "c_pair2", "c_pair4", "c_pair6", "c_pair8", "v_pair",
               "c_couple", "r_bias", "c_min", "c_inv", "v_inv", "w_inv", "c_sat", "v_sat", "w_sat",
-              "c_acc", "v_acc", "w_acc", "g_fixed", "g_bit0", "g_bit1",
+              "c_acc", "v_acc", "w_acc", *SEGMENT_KEYS.values(), "g_fixed", "g_bit0", "g_bit1",
               "g_bit2", "g_var", "v_var", "w_var", "i_limit", "i_bit0", "i_bit1", "i_bit2", "v_limit")
 
 
@@ -434,6 +571,7 @@ def write_table(path, runs):
 # driven runs: the fundamental admittance at a given amplitude
 
 DRIVEN_CYCLES = 8
+CIRCUIT_CYCLES = 12
 MEASURED_CYCLES = 4
 
 
@@ -471,12 +609,64 @@ def driven_deck(body, points, vdd):
     return "\n".join(lines)
 
 
+def open_tank_cell():
+    """The top level as a cell whose tank nodes and the lines' tank ends are pins of their own.
+
+    A drive between the tank nodes then leaves their common mode to the coil's centre tap,
+    the supply network and the pair, as in oscillation, and sense sources between the
+    lines and the tank carry the coil's current apart from the core's.
+    """
+    text = bench.TOP.read_text()
+    match = re.search(r"^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends\b", text, re.I | re.M | re.S)
+    if not match:
+        raise waveform.MeasurementError(f"{bench.TOP}: no vco cell")
+    body, count = re.subn(r"^(x\S+\s+line_p\s+line_n\s+)tank_p\s+tank_n(\s+vco_lines\b)", r"\1lines_p lines_n\2",
+                          match.group(2), flags=re.I | re.M)
+    if count != 1:
+        raise waveform.MeasurementError(f"{bench.TOP}: expected one vco_lines instance on the tank")
+    return [f".subckt vco_open {match.group(1).strip()} lines_p lines_n tank_p tank_n", body.strip(), ".ends vco_open"]
+
+
+def open_harness():
+    """The benches' harness around the open cell, the tank driven across by vdrive."""
+    harness, count = re.subn(r"^(xvco\s.*\s)vco\s*$", r"\1lines_p lines_n tank_p tank_n vco_open", bench.harness(),
+                             flags=re.I | re.M)
+    if count != 1:
+        raise waveform.MeasurementError(f"{bench.HARNESS}: expected one vco instance")
+    return [*open_tank_cell(), harness, "vsense_p lines_p tank_p 0", "vsense_n lines_n tank_n 0",
+            "vdrive tank_p tank_n dc 0 sin(0 1 10e9 0 0 0)"]
+
+
+def circuit_deck(points, vdd):
+    """Driven transients of the VCO in its harness, a point being (file, code, vtune, amplitude, frequency).
+
+    The tail node starts lifted as in the oscillating transients, and each run lasts
+    CIRCUIT_CYCLES so that the supply's ring has decayed in the measured cycles.
+    """
+    tail = bench.TAIL_NODE
+    lines = [bench.preamble("tank circuit driven in the harness"), *open_harness(),
+             f".param tail_start={bench.TAIL_START}", f".ic v({tail})={{tail_start}}",
+             f".save v(tank_p) v(tank_n) v({tail}) i(vdrive) i(vsense_p) i(vsense_n)",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, code, vtune, amplitude, frequency in points:
+        state = [*bench.code_lines(code, vdd), f"alter vtune_source dc = {vtune}",
+                 f"alter @vdrive[sin] = [ 0 {amplitude} {frequency} 0 0 0 ]"]
+        lines += ["reset", *state, "op", f"let tail_start = v({tail}) + {bench.TAIL_LIFT}",
+                  "alterparam tail_start = $&tail_start", "destroy all", "reset", *state,
+                  f"tran {bench.STEP} {CIRCUIT_CYCLES / frequency:.4e} 0 {bench.STEP}",
+                  "let vdiff = v(tank_p) - v(tank_n)",
+                  "let idiff = (i(vsense_p) - i(vsense_n)) / 2 - i(vdrive)",
+                  f"wrdata {name} vdiff idiff", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
 def circuit_driven(folder, points, vdd, name="driven"):
-    """Fundamental admittance of the tank circuit at each (code, vtune, amplitude, frequency)."""
-    body = [bench.preamble("tank circuit driven"),
-            *[line for line in tank_circuit(vdd) if not line.startswith(("vplus", "vminus"))]]
+    """Fundamental admittance of everything on the tank but the coil and lines, at each (code, vtune, amplitude, frequency)."""
     named = [(f"{name}_{k}.txt", *point) for k, point in enumerate(points)]
-    spice.run(driven_deck(body, named, vdd), folder, f"{name}.sp")
+    groups = [group for group in (named[k::bench.WORKERS] for k in range(bench.WORKERS)) if group]
+    bench.side_by_side([(spice.run, (circuit_deck(group, vdd), folder, f"{name}_{k}.sp"))
+                        for k, group in enumerate(groups)])
     return {point: fundamental(waveform.read_wrdata(folder / file, ["vdiff", "idiff"]), point[3])
             for file, point in zip((n[0] for n in named), points)}
 
@@ -504,23 +694,42 @@ LONG_CYCLES = 2 * bench.CYCLES
 
 
 def coil_conductance(omega):
-    """Real part of the lumped coil's differential admittance at the run's temperature."""
+    """Real part of the differential admittance of the lumped coil and the lines in series, at the run's temperature."""
     inductance, resistance, tc1 = bench.coil()
-    resistance *= 1 + tc1 * (bench.temperature() - 27)
+    line_inductance, line_resistance, line_tc1 = budget.line_elements()
+    heating = bench.temperature() - 27
+    resistance = resistance * (1 + tc1 * heating) + 2 * line_resistance * (1 + line_tc1 * heating)
+    inductance += 2 * line_inductance
     return resistance / (resistance ** 2 + (omega * inductance) ** 2)
 
 
+def capacitance_surface(shifts):
+    """Offset, per code, per volt and per code and volt of the shift c0 + c1 code + c2 vtune + c3 code vtune.
+
+    shifts holds {(code, vtune): farad} at two codes and two Vtunes, which fix the four terms.
+    """
+    codes = sorted({code for code, _ in shifts})
+    vtunes = sorted({vtune for _, vtune in shifts})
+    if len(codes) != 2 or len(vtunes) != 2 or len(shifts) != 4:
+        raise waveform.MeasurementError(f"the shifts need two codes at two Vtunes each, not {sorted(shifts)}")
+    rows = np.array([[1.0, code, vtune, code * vtune] for code, vtune in shifts])
+    terms = np.linalg.solve(rows, np.array(list(shifts.values())))
+    return tuple(float(x) for x in terms)
+
+
 def calibrate(folder, params, vdd):
-    """Large-signal terms from driven runs of the tank circuit at codes 0 and 7, two Vtunes each.
+    """Large-signal terms from driven runs of the VCO in its harness at codes 0 and 7, two Vtunes each.
 
     The quasi-static charges hold the tail node where the DC sweep leaves it, while in
-    oscillation the tail capacitance holds it near its mean, so the pair's fundamental
-    current and capacitance at a real amplitude differ from the sweep's. Each point of
-    code and Vtune is driven at two amplitudes, at the model's own frequency, and the
-    amplitude where the circuit's conductance cancels the coil's is interpolated. There
+    oscillation the tail capacitance holds it near its mean and the pair's even harmonics
+    move the tank's common mode through the coil's halves, so the fundamental current and
+    capacitance at a real amplitude differ from the sweep's. Each point of code and Vtune
+    is driven across the tank at two amplitudes, at the model's own frequency, and the
+    amplitude where the rest of the tank cancels the conductance of the coil and lines is
+    interpolated. There
     the pair's current limit is scaled to match the in-phase part (code 0 sets the core
-    leg, code 7 the band legs), and the capacitance is shifted by a plane in code and
-    Vtune to match the quadrature part.
+    leg, code 7 the band legs), and the capacitance is shifted by a surface in code and
+    Vtune, bilinear through the four points, to match the quadrature part.
     """
     first = model_runs(folder, CALIBRATION_POINTS, params, vdd, "calibration_start", LONG_CYCLES)
     points = [(code, vtune, amplitude, first[code, vtune][0])
@@ -531,7 +740,7 @@ def calibrate(folder, params, vdd):
                            "model_driven_loss")
 
     low, high = CALIBRATION_AMPLITUDES
-    scales, rows, shifts, balance = {0: [], 7: []}, [], [], {}
+    scales, shifts, balance = {0: [], 7: []}, {}, {}
     for code, vtune in CALIBRATION_POINTS:
         frequency = first[code, vtune][0]
         omega = 2 * math.pi * frequency
@@ -550,20 +759,18 @@ def calibrate(folder, params, vdd):
         # the fundamental is linear in the pair's current limit
         pair, loss = at(with_pair, share).real, at(without, share).real
         scales[code].append((at(circuit, share).real - loss) / (pair - loss))
-        rows.append([1.0, code, vtune])
-        shifts.append((at(circuit, share) - at(with_pair, share)).imag / omega)
+        shifts[code, vtune] = (at(circuit, share) - at(with_pair, share)).imag / omega
 
     core = params["i_limit"]
     legs = params["i_bit0"] + params["i_bit1"] + params["i_bit2"]
     core_scale, all_scale = float(np.mean(scales[0])), float(np.mean(scales[7]))
     leg_scale = (all_scale * (core + legs) - core_scale * core) / legs
-    plane, *_ = np.linalg.lstsq(np.array(rows), np.array(shifts), rcond=None)
-    offset, per_code, per_volt = (float(x) for x in plane)
+    offset, per_code, per_volt, per_code_volt = capacitance_surface(shifts)
     params = dict(params, i_limit=core * core_scale, i_scale=core_scale, leg_scale=leg_scale,
                   **{key: params[key] * leg_scale for key in CURRENT_KEYS[1:]},
-                  c_fixed=params["c_fixed"] + offset, c_tune=per_volt,
+                  c_fixed=params["c_fixed"] + offset, c_tune=per_volt, c_tune_code=per_code_volt,
                   c_bit0=params["c_bit0"] + per_code, c_bit1=params["c_bit1"] + 2 * per_code,
                   c_bit2=params["c_bit2"] + 4 * per_code)
-    params["large_signal_shift"] = shifts
+    params["large_signal_shift"] = [shifts[point] for point in CALIBRATION_POINTS]
     params["balance_amplitude"] = [balance[point] for point in CALIBRATION_POINTS]
     return params

@@ -5,15 +5,16 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     inout tank_p, tank_n;
     input vtune, band0, band1, band2, vdd, vss;
     electrical tank_p, tank_n, vtune, band0, band1, band2, vdd, vss;
-    electrical gate_p, gate_n;
+    electrical gate_p, gate_n, seg_gate_p, seg_gate_n;
 
     // fixed and switched capacitance, differential
     parameter real c_fixed = 300f from [0:inf);
     parameter real c_bit0 = 17f;
     parameter real c_bit1 = 34f;
     parameter real c_bit2 = 68f;
-    // large-signal correction of the capacitance, per volt of vtune
+    // large-signal correction of the capacitance: per volt of vtune, and its change per code
     parameter real c_tune = 0;
+    parameter real c_tune_code = 0;
 
     // pair charge, differential: c_pair(v) = c_pair2 v^2 + c_pair4 v^4 + c_pair6 v^6 + c_pair8 v^8,
     // held at its value at v_pair beyond the fitted range
@@ -39,6 +40,21 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     parameter real v_acc = -0.5;
     parameter real w_acc = 0.2 from (0:inf);
 
+    // band2 segment, per side: its own coupling cap, bias resistor and gate charge of the same form,
+    // the bias at vss + b2 (vtune - vss)
+    parameter real c_seg_couple = 0 from [0:inf);
+    parameter real r_seg_bias = 10k from (0:inf);
+    parameter real c_seg_min = 0 from [0:inf);
+    parameter real c_seg_inv = 0;
+    parameter real v_seg_inv = 0.4;
+    parameter real w_seg_inv = 0.2 from (0:inf);
+    parameter real c_seg_sat = 0;
+    parameter real v_seg_sat = 0.8;
+    parameter real w_seg_sat = 0.4 from (0:inf);
+    parameter real c_seg_acc = 0;
+    parameter real v_seg_acc = -0.5;
+    parameter real w_seg_acc = 0.2 from (0:inf);
+
     // parallel loss, differential: g_loss = g_fixed + bits + a varactor bump in vtune
     parameter real g_fixed = 1m;
     parameter real g_bit0 = 0;
@@ -55,8 +71,8 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     parameter real i_bit2 = 0;
     parameter real v_limit = 0.2 from (0:inf);
 
-    real v, b0, b1, b2, c_bank, g_loss, i_pair, q_pair;
-    real vg_p, vg_n, q_gate_p, q_gate_n;
+    real v, supply, b0, b1, b2, code, c_bank, g_loss, i_pair, q_pair;
+    real vg_p, vg_n, vs_p, vs_n, v_seg_bias;
 
     // ln cosh x without overflow
     analog function real ln_cosh;
@@ -73,6 +89,16 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         real vg, c, v0, w;
         begin
             step_charge = 0.5 * c * (vg + w * (ln_cosh((vg - v0) / w) - ln_cosh(-v0 / w)));
+        end
+    endfunction
+
+    // gate charge of one varactor side: c_min vg and the three steps
+    analog function real gate_charge;
+        input vg, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc;
+        real vg, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc;
+        begin
+            gate_charge = c_min * vg + step_charge(vg, c_inv, v_inv, w_inv) + step_charge(vg, c_sat, v_sat, w_sat)
+                - step_charge(-vg, c_acc, -v_acc, w_acc);
         end
     endfunction
 
@@ -94,12 +120,16 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         v = V(tank_p, tank_n);
 
         // band bits as fractions of the supply
-        b0 = V(band0, vss) / V(vdd, vss);
-        b1 = V(band1, vss) / V(vdd, vss);
-        b2 = V(band2, vss) / V(vdd, vss);
+        // The supply is held above 1 mV in the divisions, because ngspice's first iterations
+        // can start from a dead supply and 0/0 there stalls the segment's bias.
+        supply = max(V(vdd, vss), 1m);
+        b0 = V(band0, vss) / supply;
+        b1 = V(band1, vss) / supply;
+        b2 = V(band2, vss) / supply;
+        code = b0 + 2 * b1 + 4 * b2;
 
         // bank, fixed capacitance and the pair's charge
-        c_bank = c_fixed + b0 * c_bit0 + b1 * c_bit1 + b2 * c_bit2 + c_tune * V(vtune, vss);
+        c_bank = c_fixed + b0 * c_bit0 + b1 * c_bit1 + b2 * c_bit2 + (c_tune + c_tune_code * code) * V(vtune, vss);
         q_pair = pair_charge(v, c_pair2, c_pair4, c_pair6, c_pair8, v_pair);
         I(tank_p, tank_n) <+ ddt(c_bank * v + q_pair);
 
@@ -119,11 +149,20 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         I(tank_n, gate_n) <+ ddt(c_couple * V(tank_n, gate_n));
         I(vtune, gate_p) <+ V(vtune, gate_p) / r_bias;
         I(vtune, gate_n) <+ V(vtune, gate_n) / r_bias;
-        q_gate_p = c_min * vg_p + step_charge(vg_p, c_inv, v_inv, w_inv) + step_charge(vg_p, c_sat, v_sat, w_sat)
-            - step_charge(-vg_p, c_acc, -v_acc, w_acc);
-        q_gate_n = c_min * vg_n + step_charge(vg_n, c_inv, v_inv, w_inv) + step_charge(vg_n, c_sat, v_sat, w_sat)
-            - step_charge(-vg_n, c_acc, -v_acc, w_acc);
-        I(gate_p, vss) <+ ddt(q_gate_p);
-        I(gate_n, vss) <+ ddt(q_gate_n);
+        I(gate_p, vss) <+ ddt(gate_charge(vg_p, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
+        I(gate_n, vss) <+ ddt(gate_charge(vg_n, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
+
+        // band2 segment
+        vs_p = V(seg_gate_p, vss);
+        vs_n = V(seg_gate_n, vss);
+        v_seg_bias = b2 * V(vtune, vss);
+        I(tank_p, seg_gate_p) <+ ddt(c_seg_couple * V(tank_p, seg_gate_p));
+        I(tank_n, seg_gate_n) <+ ddt(c_seg_couple * V(tank_n, seg_gate_n));
+        I(seg_gate_p, vss) <+ (vs_p - v_seg_bias) / r_seg_bias;
+        I(seg_gate_n, vss) <+ (vs_n - v_seg_bias) / r_seg_bias;
+        I(seg_gate_p, vss) <+ ddt(gate_charge(vs_p, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
+            c_seg_sat, v_seg_sat, w_seg_sat, c_seg_acc, v_seg_acc, w_seg_acc));
+        I(seg_gate_n, vss) <+ ddt(gate_charge(vs_n, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
+            c_seg_sat, v_seg_sat, w_seg_sat, c_seg_acc, v_seg_acc, w_seg_acc));
     end
 endmodule

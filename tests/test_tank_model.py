@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -62,11 +63,13 @@ def test_least_squares_finds_a_line_inside_its_bounds():
     assert found == pytest.approx([3.0, -0.5], abs=1e-6)
 
 
-def test_coil_conductance_is_r_over_r2_plus_wl2(monkeypatch):
+def test_coil_conductance_is_r_over_r2_plus_wl2_with_the_lines_in_series(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     omega = 2 * math.pi * 10e9
-    expected = 3.666 / (3.666 ** 2 + (omega * 0.7e-9) ** 2)
-    assert tank_model.coil_conductance(omega) == pytest.approx(expected, rel=1e-3)
+    resistance, inductance = 3.666 + 2 * 0.0895, 0.7e-9 + 2 * 6.146e-12
+    expected = resistance / (resistance ** 2 + (omega * inductance) ** 2)
+    assert tank_model.coil_conductance(omega) == pytest.approx(expected, rel=1e-4)
+    assert tank_model.coil_conductance(omega) > 1.01 * 3.666 / (3.666 ** 2 + (omega * 0.7e-9) ** 2)
 
 
 def test_coil_conductance_rises_with_temperature(monkeypatch):
@@ -99,6 +102,7 @@ def test_table_file_has_its_header_and_rows(tmp_path):
 def plain_tank(capacitance, conductance):
     """Model parameters of a linear tank: one capacitance, one conductance, no pair or varactor."""
     params = {key: 0.0 for key in tank_model.MODEL_KEYS}
+    params.update(tank_model.NO_SEGMENT)
     params.update(c_fixed=capacitance, g_fixed=conductance, v_pair=1.5, c_couple=1e-18, r_bias=1e9,
                   w_inv=0.1, w_sat=0.1, w_acc=0.1, w_var=0.1, v_limit=0.2)
     return params
@@ -158,3 +162,120 @@ def test_model_errors_refuse_a_missing_point(model_bench):
 def test_model_errors_refuse_a_dead_oscillator(model_bench):
     with pytest.raises(waveform.MeasurementError):
         model_bench.errors([(3, 0.5)], {(3, 0.5): (10.0e9, 1.0)}, {(3, 0.5): (0.0, 0.0)})
+
+
+BLOCK = """.subckt vco_varactor tank_p tank_n vtune band2 vdd vss
+XCCP tank_p gate_p cap_cmim w=21.7u l=21.7u
+XCCN tank_n gate_n cap_cmim w=21.7u l=21.7u
+XVP0 vss gate_p vss vss sg13_lv_nmos w=3u l=0.2u ng=1 rfmode=1
+XVN0 vss gate_n vss vss sg13_lv_nmos w=3u l=0.2u ng=1 rfmode=1
+XRGP vtune gate_p vss rppd w=0.5u l=2.9u b=0
+XRGN vtune gate_n vss rppd w=0.5u l=2.9u b=0
+XCSP tank_p seg_p cap_cmim w=11.4u l=11.4u
+XCSN tank_n seg_n cap_cmim w=11.4u l=11.4u
+XSP0 vss seg_p vss vss sg13_lv_nmos w=3u l=0.2u ng=1 rfmode=1
+XSN0 vss seg_n vss vss sg13_lv_nmos w=3u l=0.2u ng=1 rfmode=1
+XRSP seg_bias seg_p vss rppd w=0.5u l=10.4u b=0
+XRSN seg_bias seg_n vss rppd w=0.5u l=10.4u b=0
+XTGN vtune band2 seg_bias vss sg13_lv_nmos w=10u l=0.13u ng=2
+XPARK seg_bias band2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends vco_varactor
+"""
+
+
+def test_varactor_branches_split_the_main_pair_from_the_segment():
+    branches = tank_model.varactor_branches(BLOCK)
+    cell, coupling, resistor, bias = branches["main"]
+    assert cell[0] == ".subckt varactor_main tank_p tank_n vtune vss"
+    assert [line.split()[0] for line in cell[1:-1]] == ["XCCP", "XCCN", "XVP0", "XVN0", "XRGP", "XRGN"]
+    assert (coupling, resistor, bias) == ("cap_cmim w=21.7u l=21.7u", "rppd w=0.5u l=2.9u b=0", "vtune")
+    cell, coupling, resistor, bias = branches["segment"]
+    assert cell[0] == ".subckt varactor_segment tank_p tank_n seg_bias vss"
+    assert [line.split()[0] for line in cell[1:-1]] == ["XCSP", "XCSN", "XSP0", "XSN0", "XRSP", "XRSN"]
+    assert (coupling, resistor, bias) == ("cap_cmim w=11.4u l=11.4u", "rppd w=0.5u l=10.4u b=0", "seg_bias")
+
+
+def test_varactor_branches_without_a_segment():
+    text = "\n".join(line for line in BLOCK.splitlines() if not re.match(r"X(CS|S|RS|TG|PARK)", line))
+    branches = tank_model.varactor_branches(text)
+    assert branches["segment"] is None
+    assert len(branches["main"][0]) == 8
+
+
+def test_varactor_branches_refuse_a_gate_without_bias():
+    text = "\n".join(line for line in BLOCK.splitlines() if not line.startswith("XRSP"))
+    with pytest.raises(waveform.MeasurementError):
+        tank_model.varactor_branches(text)
+
+
+def segment_tank(band2_step):
+    """A linear tank with a segment whose gate steps from 40 to 100 fF at 0.3 V, and no main varactor."""
+    params = plain_tank(300e-15, 2e-3)
+    params.update(c_seg_couple=1e-12, r_seg_bias=1e6, c_seg_min=40e-15, c_seg_inv=band2_step, v_seg_inv=0.3,
+                  w_seg_inv=0.02)
+    return params
+
+
+def series(a, b):
+    return a * b / (a + b)
+
+
+def test_segment_admittance_follows_band2_times_vtune():
+    params = segment_tank(60e-15)
+    omega = 2 * math.pi * 10e9
+    parked = tank_model.varactor_admittance(params, 0.55, omega, 0).imag / omega
+    tuned = tank_model.varactor_admittance(params, 0.55, omega, 1).imag / omega
+    assert parked == pytest.approx(series(1e-12, 40e-15) / 2, rel=1e-3)
+    assert tuned == pytest.approx(series(1e-12, 100e-15) / 2, rel=1e-3)
+
+
+def test_compiled_segment_is_biased_by_band2_times_vtune(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
+    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    parked, tuned = (3, 0.55, 0.02, 10e9), (4, 0.55, 0.02, 10e9)
+    y = tank_model.model_driven(tmp_path, [parked, tuned], segment_tank(60e-15), 1.2)
+    omega = 2 * math.pi * 10e9
+    assert y[parked].imag / omega == pytest.approx(300e-15 + series(1e-12, 40e-15) / 2, rel=0.01)
+    assert y[tuned].imag / omega == pytest.approx(300e-15 + series(1e-12, 100e-15) / 2, rel=0.01)
+
+
+def test_capacitance_surface_recovers_its_four_terms():
+    terms = (-9e-15, 0.2e-15, 1.0e-15, -0.9e-15)
+    shifts = {(code, vtune): terms[0] + terms[1] * code + terms[2] * vtune + terms[3] * code * vtune
+              for code in (0, 7) for vtune in (0.3, 0.8)}
+    assert tank_model.capacitance_surface(shifts) == pytest.approx(terms, abs=1e-20)
+
+
+def test_capacitance_surface_refuses_three_points():
+    with pytest.raises(waveform.MeasurementError):
+        tank_model.capacitance_surface({(0, 0.3): 0.0, (0, 0.8): 0.0, (7, 0.3): 0.0})
+
+
+TOP = """.subckt vco out_p out_n vtune band0 band1 band2 enable iref vdd vss
+xcore tank_p tank_n buffer_tail vtune band0 band1 band2 enable iref vdd vss vco_core
+xcoil line_p line_n vdd vco_coil
+xlines line_p line_n tank_p tank_n vco_lines
+xwire_tank_p tank_p vss cparasitic c=15f
+.ends vco
+"""
+
+
+def test_open_tank_cell_brings_the_lines_out_apart_from_the_tank(tmp_path, monkeypatch):
+    path = tmp_path / "vco.spice"
+    path.write_text(TOP)
+    monkeypatch.setattr(tank_model.bench, "TOP", path)
+    cell = tank_model.open_tank_cell()
+    assert cell[0] == ".subckt vco_open out_p out_n vtune band0 band1 band2 enable iref vdd vss lines_p lines_n tank_p tank_n"
+    assert "xlines line_p line_n lines_p lines_n vco_lines" in cell[1]
+    assert "xcore tank_p tank_n" in cell[1] and cell[-1] == ".ends vco_open"
+
+
+def test_open_tank_cell_refuses_a_top_without_lines(tmp_path, monkeypatch):
+    path = tmp_path / "vco.spice"
+    path.write_text(TOP.replace("xlines line_p line_n tank_p tank_n vco_lines\n", ""))
+    monkeypatch.setattr(tank_model.bench, "TOP", path)
+    with pytest.raises(waveform.MeasurementError):
+        tank_model.open_tank_cell()
