@@ -63,10 +63,23 @@ def test_least_squares_finds_a_line_inside_its_bounds():
     assert found == pytest.approx([3.0, -0.5], abs=1e-6)
 
 
-def test_coil_conductance_is_r_over_r2_plus_wl2_with_the_lines_in_series(monkeypatch):
+LINES = """.subckt vco_lines coil_p coil_n tank_p tank_n
+lline_p coil_p line_p 6.5p
+rline_p line_p tank_p 0.09 tc1=3.9e-3
+lline_n coil_n line_n 6.5p
+rline_n line_n tank_n 0.09 tc1=3.9e-3
+rdamp_p coil_p line_p 100
+rdamp_n coil_n line_n 100
+.ends vco_lines
+"""
+
+
+def test_coil_conductance_is_r_over_r2_plus_wl2_with_the_lines_in_series(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "lines.spice").write_text(LINES)
+    monkeypatch.setattr(tank_model.bench, "LINES", tmp_path / "lines.spice")
     omega = 2 * math.pi * 10e9
-    resistance, inductance = 3.666 + 2 * 0.0895, 0.7e-9 + 2 * 6.146e-12
+    resistance, inductance = 3.666 + 2 * 0.09, 0.7e-9 + 2 * 6.5e-12
     expected = resistance / (resistance ** 2 + (omega * inductance) ** 2)
     assert tank_model.coil_conductance(omega) == pytest.approx(expected, rel=1e-4)
     assert tank_model.coil_conductance(omega) > 1.01 * 3.666 / (3.666 ** 2 + (omega * 0.7e-9) ** 2)
