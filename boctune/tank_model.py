@@ -362,21 +362,34 @@ def least_squares(residual, start, lower, upper, iterations=200):
 
 
 GATE_KEYS = ("c_min", "c_inv", "v_inv", "w_inv", "c_sat", "v_sat", "w_sat", "c_acc", "v_acc", "w_acc")
-SEGMENT_KEYS = {key: key.replace("_", "_seg_", 1) for key in ("c_couple", "r_bias", *GATE_KEYS)}
+SEGMENT_KEYS = {key: key.replace("_", "_seg_", 1) for key in ("c_couple", "r_bias", "g_var", *GATE_KEYS)}
 # The model's card needs positive widths and bias even where the block has no segment.
 NO_SEGMENT = {**{key: 0.0 for key in SEGMENT_KEYS.values()}, "r_seg_bias": 10e3, "v_seg_inv": 0.4, "w_seg_inv": 0.2,
               "v_seg_sat": 0.8, "w_seg_sat": 0.4, "v_seg_acc": -0.5, "w_seg_acc": 0.2}
 
 
+def _gate_admittance(params, bias, omega):
+    bump = params["g_var"] * np.exp(-((bias - params["v_var"]) / params["w_var"]) ** 2)
+    return 1 / params["r_bias"] + bump + 1j * omega * gate_capacitance(params, bias)
+
+
 def _pair_admittance(params, bias, omega):
-    gate = 1 / params["r_bias"] + 1j * omega * gate_capacitance(params, bias)
+    gate = _gate_admittance(params, bias, omega)
     side = 1 / (1 / (1j * omega * params["c_couple"]) + 1 / gate)
     return side / 2
 
 
+def gate_loss_weight(params, bias, omega):
+    """Differential conductance that one pair's sides show for each siemens more on their gates."""
+    gate = _gate_admittance(params, bias, omega)
+    side = 1 / (1 / (1j * omega * params["c_couple"]) + 1 / gate)
+    return float(0.5 * np.real(side ** 2 / gate ** 2))
+
+
 def segment_params(params):
-    """The segment's parameters under the main pair's names."""
-    return {key: params[name] for key, name in SEGMENT_KEYS.items()}
+    """The segment's parameters under the main pair's names, its loss bump centred as the main one's."""
+    return {**{key: params[name] for key, name in SEGMENT_KEYS.items()}, "v_var": params["v_var"],
+            "w_var": params["w_var"]}
 
 
 def varactor_admittance(params, vtune, omega, band2=0):
@@ -395,7 +408,7 @@ def fit_tank(tuning, pair, varactor):
     """Capacitance, loss and pair parameters from the sweeps of the tank circuit."""
     coupling, resistance, gate = varactor["main"]
     params = {"c_couple": coupling, "r_bias": resistance, "v_pair": DIFFERENTIAL[-1], "c_tune": 0.0, "c_tune_code": 0.0,
-              **fit_gate(gate), **NO_SEGMENT}
+              "g_var": 0.0, "v_var": 0.5, "w_var": 0.3, **fit_gate(gate), **NO_SEGMENT}
     if varactor["segment"]:
         coupling, resistance, gate = varactor["segment"]
         fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance)
@@ -428,24 +441,32 @@ def fit_tank(tuning, pair, varactor):
     _, solution = residual(0.0)
     params.update(zip(("c_fixed", "c_bit0", "c_bit1", "c_bit2"), solution))
 
-    # Loss at the code's frequency less the DC conductance, so the pair's gm drops out.
-    rows, values, vtunes = [], [], []
+    # Loss at the code's frequency less the DC conductance, so the pair's gm drops out, and
+    # less what the bias resistors lose through the varactors. The varactors' own bump in
+    # Vtune sits on their gates, so it follows the gates' swing in oscillation.
+    rows, values, vtunes, main, segment = [], [], [], [], []
     for (code, vtune), (y, y_low) in tuning.items():
+        omega = 2 * math.pi * fit_frequency(code)
+        band2 = code >> 2 & 1
         rows.append(_bits(code))
-        values.append(y.real - y_low.real)
+        values.append(y.real - y_low.real - varactor_admittance(params, vtune, omega, band2).real)
         vtunes.append(vtune)
-    rows, values, vtunes = np.array(rows), np.array(values), np.array(vtunes)
+        main.append(gate_loss_weight(params, vtune, omega))
+        segment.append(band2 * gate_loss_weight(segment_params(params), vtune, omega) if varactor["segment"] else 0.0)
+    rows, values, vtunes, main, segment = (np.array(x) for x in (rows, values, vtunes, main, segment))
+    keys = ["g_fixed", "g_bit0", "g_bit1", "g_bit2", "g_var"] + (["g_seg_var"] if varactor["segment"] else [])
     best = None
     for v_var in np.arange(0.0, 1.21, 0.02):
         for w_var in np.arange(0.05, 0.81, 0.025):
             bump = np.exp(-(((vtunes - v_var) / w_var) ** 2))
-            basis = np.column_stack([rows, bump])
+            columns = [*rows.T, main * bump, segment * bump]
+            basis = np.column_stack(columns[:len(keys)])
             solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
             error = float(np.sum((basis @ solution - values) ** 2))
             if best is None or error < best[0]:
                 best = (error, solution, v_var, w_var)
     error, solution, v_var, w_var = best
-    params.update(zip(("g_fixed", "g_bit0", "g_bit1", "g_bit2", "g_var"), solution))
+    params.update(zip(keys, (float(x) for x in solution)))
     params.update(v_var=v_var, w_var=w_var, g_rms=math.sqrt(error / len(values)))
 
     # Pair current: one tanh width for every code, its limit linear in the tail's legs.

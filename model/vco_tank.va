@@ -55,12 +55,16 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     parameter real v_seg_acc = -0.5;
     parameter real w_seg_acc = 0.2 from (0:inf);
 
-    // parallel loss, differential: g_loss = g_fixed + bits + a varactor bump in vtune
+    // parallel loss, differential: g_loss = g_fixed + bits
     parameter real g_fixed = 1m;
     parameter real g_bit0 = 0;
     parameter real g_bit1 = 0;
     parameter real g_bit2 = 0;
+
+    // varactor channel loss, a conductance from each gate to its bias that peaks at v_var:
+    // g(vg) = g_var exp(-((vg - v_var) / w_var)^2), g_seg_var on the segment's gates
     parameter real g_var = 0;
+    parameter real g_seg_var = 0;
     parameter real v_var = 0.5;
     parameter real w_var = 0.3 from (0:inf);
 
@@ -134,8 +138,7 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         I(tank_p, tank_n) <+ ddt(c_bank * v + q_pair);
 
         // losses
-        g_loss = g_fixed + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2
-            + g_var * exp(-pow((V(vtune, vss) - v_var) / w_var, 2));
+        g_loss = g_fixed + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2;
         I(tank_p, tank_n) <+ g_loss * v;
 
         // pair current
@@ -147,8 +150,8 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         vg_n = V(gate_n, vss);
         I(tank_p, gate_p) <+ ddt(c_couple * V(tank_p, gate_p));
         I(tank_n, gate_n) <+ ddt(c_couple * V(tank_n, gate_n));
-        I(vtune, gate_p) <+ V(vtune, gate_p) / r_bias;
-        I(vtune, gate_n) <+ V(vtune, gate_n) / r_bias;
+        I(vtune, gate_p) <+ V(vtune, gate_p) * (1 / r_bias + g_var * exp(-pow((vg_p - v_var) / w_var, 2)));
+        I(vtune, gate_n) <+ V(vtune, gate_n) * (1 / r_bias + g_var * exp(-pow((vg_n - v_var) / w_var, 2)));
         I(gate_p, vss) <+ ddt(gate_charge(vg_p, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
         I(gate_n, vss) <+ ddt(gate_charge(vg_n, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
 
@@ -158,8 +161,8 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         v_seg_bias = b2 * V(vtune, vss);
         I(tank_p, seg_gate_p) <+ ddt(c_seg_couple * V(tank_p, seg_gate_p));
         I(tank_n, seg_gate_n) <+ ddt(c_seg_couple * V(tank_n, seg_gate_n));
-        I(seg_gate_p, vss) <+ (vs_p - v_seg_bias) / r_seg_bias;
-        I(seg_gate_n, vss) <+ (vs_n - v_seg_bias) / r_seg_bias;
+        I(seg_gate_p, vss) <+ (vs_p - v_seg_bias) * (1 / r_seg_bias + g_seg_var * exp(-pow((vs_p - v_var) / w_var, 2)));
+        I(seg_gate_n, vss) <+ (vs_n - v_seg_bias) * (1 / r_seg_bias + g_seg_var * exp(-pow((vs_n - v_var) / w_var, 2)));
         I(seg_gate_p, vss) <+ ddt(gate_charge(vs_p, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
             c_seg_sat, v_seg_sat, w_seg_sat, c_seg_acc, v_seg_acc, w_seg_acc));
         I(seg_gate_n, vss) <+ ddt(gate_charge(vs_n, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,

@@ -292,3 +292,43 @@ def test_open_tank_cell_refuses_a_top_without_lines(tmp_path, monkeypatch):
     monkeypatch.setattr(tank_model.bench, "TOP", path)
     with pytest.raises(waveform.MeasurementError):
         tank_model.open_tank_cell()
+
+
+def gate_loss_tank():
+    """A linear tank with one varactor pair of 100 fF gates on 100 fF couplings and 1 mS of gate loss at 0.55 V."""
+    params = plain_tank(300e-15, 2e-3)
+    params.update(c_couple=100e-15, r_bias=1e9, c_min=100e-15, g_var=1e-3, v_var=0.55, w_var=0.2)
+    return params
+
+
+def test_gate_loss_weight_is_half_the_coupling_share_squared():
+    params = dict(gate_loss_tank(), g_var=0.0)
+    omega = 2 * math.pi * 10e9
+    assert tank_model.gate_loss_weight(params, 0.55, omega) == pytest.approx(0.125, rel=1e-3)
+    wider = dict(params, c_couple=300e-15)
+    assert tank_model.gate_loss_weight(wider, 0.55, omega) == pytest.approx(0.5 * 0.75 ** 2, rel=1e-3)
+
+
+def test_gate_loss_weight_is_the_slope_of_the_admittance():
+    params = gate_loss_tank()
+    omega = 2 * math.pi * 10e9
+    step = dict(params, g_var=params["g_var"] + 1e-6)
+    slope = (tank_model.varactor_admittance(step, 0.55, omega).real
+             - tank_model.varactor_admittance(params, 0.55, omega).real) / 1e-6
+    assert tank_model.gate_loss_weight(params, 0.55, omega) == pytest.approx(slope, rel=1e-3)
+
+
+def test_compiled_gate_loss_follows_the_gate_voltage(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
+    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    omega = 2 * math.pi * 10e9
+    params = gate_loss_tank()
+    at_peak, away = (0, 0.55, 0.02, 10e9), (0, 1.15, 0.02, 10e9)
+    y = tank_model.model_driven(tmp_path, [at_peak, away], params, 1.2)
+    expected = [tank_model.varactor_admittance(params, vtune, omega).real + 2e-3 for vtune in (0.55, 1.15)]
+    assert y[at_peak].real == pytest.approx(expected[0], rel=0.01)
+    assert y[away].real == pytest.approx(expected[1], rel=0.01)
+    assert expected[0] > 2e-3 + 0.12e-3 and expected[1] < 2e-3 + 0.01e-3
