@@ -3,6 +3,6 @@
 xpair tank_p tank_n tail vss vco_pair
 xtail iref enable band0 band1 band2 tail buffer_tail vdd vss vco_tail
 xbank tank_p tank_n band0 band1 band2 enable vdd vss vco_bank
-xvaractor tank_p tank_n vtune vss vco_varactor
+xvaractor tank_p tank_n vtune band2 vdd vss vco_varactor
 
 .ends vco_core
