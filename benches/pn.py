@@ -45,9 +45,10 @@ def printed(log, tag, what):
     return values[0]
 
 
-def bias_resistance(folder, vdd, cell="vco_varactor"):
+def bias_resistance(folder, vdd, band2, cell="vco_varactor"):
+    # The probe reads the main feed alone, whatever the segment's state.
     lines = [bench.preamble("varactor bias resistance"),
-             f"xvaractor tank_p tank_n vtune 0 {cell}",
+             f"xvaractor tank_p tank_n vtune band2 vdd 0 {cell}", f"vdd vdd 0 {vdd}", f"vband2 band2 0 {band2}",
              f"vplus tank_p 0 {vdd}", f"vminus tank_n 0 {vdd}", f"vtune vtune 0 {MID_VTUNE}",
              f"vprobe xvaractor.gate_p 0 {MID_VTUNE - 0.05}",
              ".control", "op", "let r = 0.05 / i(vprobe)", "echo \"rbias $&r\"", ".endc", ".end"]
@@ -209,7 +210,8 @@ def main():
     runs = bench.settled_runs(folder, code, [0.5, MID_VTUNE, 0.6], vdd, "pn")
     f0, amplitude = runs[MID_VTUNE]
     kvco = abs(runs[0.6][0] - runs[0.5][0]) / 0.1
-    rbias = bias_resistance(folder, vdd)
+    band2 = vdd if code >> 2 & 1 else 0
+    rbias = bias_resistance(folder, vdd, band2)
 
     # low-frequency mirror noise through the measured pushing
     pushed = pushed_frequencies(folder, code, MID_VTUNE, vdd)
@@ -272,8 +274,8 @@ def main():
         print("Rg,bias sweep (estimate): rbias_ohm rp_ohm varactor_ohm pn_dbc", file=sys.stderr)
         for value in RBIAS_SWEEP:
             path = varactor_variant(folder, value, rbias)
-            body = [f".include {path}", f"xvaractor tank_p tank_n vtune 0 vco_varactor_{value}",
-                    f"vtune vtune 0 {MID_VTUNE}"]
+            body = [f".include {path}", f"xvaractor tank_p tank_n vtune band2 vdd 0 vco_varactor_{value}",
+                    f"vtune vtune 0 {MID_VTUNE}", f"vdd vdd 0 {vdd}", f"vband2 band2 0 {band2}"]
             y, _ = budget.block_admittance(folder, f"varactor_rbias_{value}", body, w0, vdd)
             rp_value = 1 / (others + y.real + pair_loss)
             estimate = leeson.phase_noise(f0, OFFSET, factor, amplitude * rp_value / rp_design, rp_value,

@@ -16,10 +16,14 @@ STRESS_CODES = (0, 7)
 
 
 def lossiest_vtune(folder, vdd):
-    """Vtune of the varactor's largest loss at 10 GHz, from its own block .ac."""
+    """Vtune of the varactor's largest loss at 10 GHz, from its own block .ac.
+
+    band2 is high, so the segment follows Vtune and its loss peaks with the main cells'.
+    """
     loss = {}
     for step in budget.VTUNE_STEPS:
-        body = ["xvaractor tank_p tank_n vtune 0 vco_varactor", f"vtune vtune 0 {step}"]
+        body = ["xvaractor tank_p tank_n vtune band2 vdd 0 vco_varactor", f"vtune vtune 0 {step}",
+                f"vdd vdd 0 {vdd}", f"vband2 band2 0 {vdd}"]
         loss[step] = budget.block_admittance(folder, f"varactor_{step}", body, 2 * math.pi * 10e9, vdd)[0].real
     return max(loss, key=loss.get), loss
 

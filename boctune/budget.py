@@ -211,7 +211,8 @@ def terms(folder, code, vtune, level, w0, vdd, tail_voltage):
         "xbank tank_p tank_n band0 band1 band2 vdd vdd 0 vco_bank", f"vdd vdd 0 {vdd}",
         *(f"vband{bit} band{bit} 0 {bits[bit]}" for bit in range(3))], w0, vdd)
     result["varactor"] = block_admittance(folder, f"varactor_{code}_{vtune}", [
-        "xvaractor tank_p tank_n vtune 0 vco_varactor", f"vtune vtune 0 {vtune}"], w0, vdd)
+        "xvaractor tank_p tank_n vtune band2 vdd 0 vco_varactor", f"vtune vtune 0 {vtune}",
+        f"vdd vdd 0 {vdd}", f"vband2 band2 0 {bits[2]}"], w0, vdd)
     result["pair"] = block_admittance(folder, f"pair_{code}_{level:.4f}", [
         "xpair tank_p tank_n tail 0 vco_pair", *tail_bias(level, vdd, code)], w0, vdd)
     result["buffer"] = block_admittance(folder, f"buffer_{code}_{level:.4f}", [

@@ -146,7 +146,10 @@ def varactor_sweeps(folder, vdd):
     couple, bias = _varactor_parts()
     frequency = 10e9
     omega = 2 * math.pi * frequency
-    lines = [bench.preamble("varactor sweeps"), "xvaractor tank_p tank_n vtune 0 vco_varactor",
+    # band2 is low, so the segment stays parked at vss through the sweep and its
+    # constant capacitance is read with the main gate's.
+    lines = [bench.preamble("varactor sweeps"), "xvaractor tank_p tank_n vtune band2 vdd 0 vco_varactor",
+             f"vdd vdd 0 {vdd}", "vband2 band2 0 0",
              "vtune vtune 0 0", f"vplus tank_p 0 dc {vdd} ac 0.5", f"vminus tank_n 0 dc {vdd} ac 0.5 180",
              f"xcouple couple_a 0 {couple}", "vcouple couple_a 0 dc 0 ac 1",
              f"xbias bias_a 0 0 {bias}", "vbias bias_a 0 dc 1",
