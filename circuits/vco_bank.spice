@@ -70,12 +70,13 @@ XRDT vdd mid vss rppd w=1u l=25u b=0
 XRDB mid mid_low vss rppd w=1u l=25u b=0
 XRDS mid_low enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* fixed tank capacitance, 15 fF differential
+* fixed tank capacitance, 5.5 fF differential
 * Trimmed on the extracted core with the tank lines' inductance in place, so the
 * band reaches past 9.5 and 10.5 GHz by about the same margin at the passives'
-* crossings, the tightest cases. It is placed across the tank, and the two 7.6 fF
-* halves face opposite ways so the bottom-plate parasitic splits evenly between
-* the sides.
-XCFP tank_p tank_n cap_cmim w=2.2u l=2.2u
-XCFN tank_n tank_p cap_cmim w=2.2u l=2.2u
+* crossings, the tightest cases. It gave up 9.5 fF to the varactor's band2 segment,
+* whose parked cells load the tank at every code. It is placed across the tank,
+* and the two 2.7 fF halves face opposite ways so the bottom-plate parasitic splits
+* evenly between the sides.
+XCFP tank_p tank_n cap_cmim w=1.3u l=1.3u
+XCFN tank_n tank_p cap_cmim w=1.3u l=1.3u
 .ends vco_bank

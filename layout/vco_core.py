@@ -17,7 +17,13 @@ OUT = "build/layout"
 PAIR = {"w": 2.0, "l": 0.13, "units": 6, "rows": 2}  # units of two fingers, per half and row
 VARACTOR = {"w": 3.0, "l": 0.2, "cells": 18, "coupling": 21.7}
 VARACTOR_FEED = {"w": 0.5, "l": 2.9}
-BANK = {"unit": 6.1, "fixed": 2.2, "w": 10.0, "l": 0.13, "fingers": 6, "order": [2, 1, 2, 0, 2, 1, 2]}
+SEGMENT = {"w": 3.0, "l": 0.2, "cells": 5, "coupling": 11.4}
+SEGMENT_FEED = {"w": 0.5, "l": 10.4}
+SEGMENT_X = 33.2  # outboard of the main coupling MIM
+SEGMENT_PARKED = 19.0  # one side's parked cells behind their MIM, fF, for the lines' weighting
+SWITCH = {"tg_n": (5.0, 2), "tg_p": (5.0, 4), "park": (1.0, 1), "inv_n": (1.0, 1), "inv_p": (2.0, 1)}
+SWITCH_Y = 31.0
+BANK = {"unit": 6.1, "fixed": 1.3, "w": 10.0, "l": 0.13, "fingers": 6, "order": [2, 1, 2, 0, 2, 1, 2]}
 BANK_PULLDOWN = {"w": 1.0, "l": 0.13}
 BANK_FEED = {"w": 0.5, "l": 96.0}
 BANK_DIVIDER = {"w": 1.0, "l": 25.0}
@@ -123,7 +129,7 @@ def tie(x, y, width, length=0.78):
 
 # finger rows
 
-def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
+def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False, device="nmos"):
     """One multi-finger nmos PCell, origin at the active's lower left corner.
 
     strips holds the net of every diffusion strip and gates the net of every finger. A gate
@@ -132,7 +138,7 @@ def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
     on each strip of their net. Gate nets in top_nets are contacted above the row.
     """
     pitch = l + 0.38
-    place(pcell("nmos", w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates)), x, y)
+    place(pcell(device, w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates)), x, y)
     strip_x = [x + 0.15 + k * pitch for k in range(len(strips))]
     gate_x = [s + pitch / 2 for s in strip_x[:-1]]
     half = max(l / 2, 0.15)
@@ -175,32 +181,134 @@ def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
 
 # varactors
 
-def varactor(side, y):
+def varactor(side, y, sizes=VARACTOR, feed=VARACTOR_FEED, cx=TANK_X, feed_x=6.0, net=None):
     """One varactor half with its coupling MIM and gate feed, mirrored about the tank axis."""
-    net = "gate_p" if side < 0 else "gate_n"
-    size = VARACTOR["coupling"]
-    cx = side * TANK_X
+    net = net or ("gate_p" if side < 0 else "gate_n")
+    size = sizes["coupling"]
+    cx = side * cx
     place(pcell("cmim", w=f"{size}u", l=f"{size}u"), cx - size / 2, y)
-    cells = VARACTOR["cells"]
-    width = 0.3 + cells * (VARACTOR["l"] + 0.38)
+    cells = sizes["cells"]
+    width = 0.3 + cells * (sizes["l"] + 0.38)
     rx = cx - width / 2
     ry = y + size + 3.0
-    r = row(rx, ry, VARACTOR["w"], VARACTOR["l"], ["vss"] * (cells + 1), [net] * cells, [], {})
+    r = row(rx, ry, sizes["w"], sizes["l"], ["vss"] * (cells + 1), [net] * cells, [], {})
     gate = r["straps"][net][0]
     stack(gate[0], gate[1] - 0.8, gate[2], gate[3], 1, 5)
     box(5, gate[0], y + size, gate[2], gate[3])
 
-    feed_x = side * 6.0 - (VARACTOR_FEED["w"] if side < 0 else 0)
+    feed_x = side * feed_x - (feed["w"] if side < 0 else 0)
     feed_y = gate[1] + 0.43
-    place(pcell("rppd", w=f"{VARACTOR_FEED['w']}u", l=f"{VARACTOR_FEED['l']}u", b="0"), feed_x, feed_y)
+    place(pcell("rppd", w=f"{feed['w']}u", l=f"{feed['l']}u", b="0"), feed_x, feed_y)
     box(1, min(gate[0], feed_x + 0.02), gate[1], max(gate[2], feed_x + 0.48), gate[3])
-    vtune_y = feed_y + VARACTOR_FEED["l"] + 0.13
+    vtune_y = feed_y + feed["l"] + 0.13
 
-    tie_y = ry + VARACTOR["w"] + 0.6
+    tie_y = ry + sizes["w"] + 0.6
     tie_box = tie(rx, tie_y, width)
     for sx in r["strips"]:
-        box(1, sx - 0.08, ry + VARACTOR["w"] - 0.1, sx + 0.08, tie_box[1] + 0.1)
-    return {"tie": tie_box, "vtune": (feed_x, vtune_y)}
+        box(1, sx - 0.08, ry + sizes["w"] - 0.1, sx + 0.08, tie_box[1] + 0.1)
+    return {"tie": tie_box, "vtune": (feed_x, vtune_y), "mim": (cx - size / 2, y, cx + size / 2, y + size)}
+
+
+def segment(side, vss_y):
+    """band2 segment outboard of the main MIM, its top plate joined to the main one on TopMetal1."""
+    half = varactor(side, 0.0, SEGMENT, SEGMENT_FEED, SEGMENT_X, SEGMENT_X - 3.7, "seg_p" if side < 0 else "seg_n")
+    mim = half["mim"]
+    inner = side * (TANK_X + VARACTOR["coupling"] / 2 - 1.0)
+    box(6, inner, 0.5, mim[2] - 1.0 if side < 0 else mim[0] + 1.0, 6.0)
+    tie_box = half["tie"]
+    outer = side * (SEGMENT_X + 2.3)
+    box(1, outer - 0.4, tie_box[1], outer + 0.4, vss_y[1])
+    box(1, side * (TANK_X + 5.0), vss_y[0], outer + side * 0.4, vss_y[1])
+    box(1, min(outer, tie_box[0 if side > 0 else 2]), tie_box[1], max(outer, tie_box[0 if side > 0 else 2]),
+        tie_box[3])
+    return half["vtune"]
+
+
+def segment_switch(vtune_y, band2_y, feeds):
+    """Transmission gate, park device and band2 inverter above the vtune strap."""
+    y = SWITCH_Y
+    w_tg, n_tg = SWITCH["tg_n"]
+    tg_n = row(-4.32, y, w_tg, 0.13, ["vtune", "seg_bias", "vtune"], ["band2"] * n_tg, ["band2"],
+               {"vtune": (0.3, 2.2), "seg_bias": (2.8, 4.7)})
+    w_p, n_p = SWITCH["tg_p"]
+    tg_p = row(3.0, y, w_p, 0.13, ["vtune", "seg_bias", "vtune", "seg_bias", "vtune"], ["band2_n"] * n_p,
+               ["band2_n"], {"vtune": (0.3, 2.2), "seg_bias": (2.8, 4.7)}, device="pmos")
+    park = row(-7.0, y, SWITCH["park"][0], 0.13, ["vss", "seg_bias"], ["band2_n"], ["band2_n"], {})
+    inv_n = row(-10.0, y, SWITCH["inv_n"][0], 0.13, ["band2_n", "vss"], ["band2"], ["band2"], {})
+    inv_p = row(6.3, y, SWITCH["inv_p"][0], 0.13, ["band2_n", "vdd"], ["band2"], ["band2"],
+                {"band2_n": (0.2, 0.8)}, device="pmos")
+
+    # n-well over both PMOS and their tap
+    tap_x = 7.5
+    place(pcell("ntap1", w="0.78u", l=f"{SWITCH['inv_p'][0]}u"), tap_x, y)
+    top.add(gdstk.rectangle((2.69, y - 0.31), (snap(tap_x + 0.78 + 0.24), y + w_p + 0.31), layer=31, datatype=0))
+    vdd_strip = inv_p["strips"][1]
+    box(1, vdd_strip - 0.08, y + 0.5, tap_x + 0.5, y + 1.5)
+
+    # vtune from the main strap up to both gates' outer strips
+    for x, bus in ((-2.95, tg_n["buses"]["vtune"]), (2.95, tg_p["buses"]["vtune"])):
+        box(2, x - 0.15, vtune_y[0], x + 0.15, bus[3])
+        via_box(1, x - 0.095, (vtune_y[0] + vtune_y[1]) / 2 - 0.095, x + 0.095, (vtune_y[0] + vtune_y[1]) / 2 + 0.095)
+
+    # seg_bias: the park's drain on Metal1 below the rows, the gates' buses on Metal4
+    middle = tg_n["strips"][1]
+    park_drain = park["strips"][1]
+    box(1, middle - 0.08, y - 0.7, middle + 0.08, y + 0.1)
+    box(1, park_drain - 0.08, y - 0.7, park_drain + 0.08, y + 0.1)
+    box(1, park_drain - 0.08, y - 0.7, middle + 0.08, y - 0.4)
+    seg_y = (y + 3.4, y + 3.9)
+    for bus in (tg_n["buses"]["seg_bias"], tg_p["buses"]["seg_bias"]):
+        cx = (bus[0] + bus[2]) / 2
+        stack(cx - 0.25, seg_y[0], cx + 0.25, seg_y[1], 2, 4)
+    for feed in feeds:
+        fx = feed[0] + 0.25
+        box(4, fx - 0.25, feed[1], fx + 0.25, seg_y[1])
+        stack(fx - 0.25, feed[1], fx + 0.25, feed[1] + 0.3, 1, 4)
+    box(4, feeds[0][0], seg_y[0], feeds[1][0] + 0.5, seg_y[1])
+
+    # vss of the park device and the inverter onto the main tie strap
+    for device, k in ((park, 0), (inv_n, 1)):
+        sx = device["strips"][k]
+        box(1, sx - 0.08, vtune_y[1] + 0.5, sx + 0.08, y + 0.1)
+
+    # band2: every gate down to the Metal3 line over the switches, and on to the bank's band2 line
+    band2_line = (y + 6.5, y + 6.8)
+    for device in (tg_n, inv_n, inv_p):
+        strap = device["straps"]["band2"][0]
+        cx, cy = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
+        box(1, strap[0], strap[1], strap[2], strap[3] + 0.1)
+        via_box(1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        box(2, cx - 0.15, cy - 0.15, cx + 0.15, band2_line[1])
+        via_box(2, cx - 0.095, band2_line[0] + 0.055, cx + 0.095, band2_line[0] + 0.245)
+    left = (inv_n["straps"]["band2"][0][0] + inv_n["straps"]["band2"][0][2]) / 2
+    right = (inv_p["straps"]["band2"][0][0] + inv_p["straps"]["band2"][0][2]) / 2
+    box(3, left - 0.15, band2_line[0], right + 0.15, band2_line[1])
+    box(3, BAND_X[2] - 0.15, band2_y, BAND_X[2] + 0.15, band2_line[1])
+
+    # band2_n: the inverter's drains to the gate of the park device and the PMOS gate, on Metal4
+    line = (y + 7.4, y + 7.7)
+    drops = []
+    for device in (park, tg_p):
+        strap = device["straps"]["band2_n"][0]
+        cx, cy = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
+        box(1, strap[0], strap[1], strap[2], strap[3] + 0.1)
+        via_box(1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        drops.append((cx, cy - 0.15))
+    n_drain = inv_n["strips"][0]
+    box(1, n_drain - 0.08, y - 0.7, n_drain + 0.08, y + 0.1)
+    box(1, n_drain - 0.6, y - 0.7, n_drain + 0.08, y - 0.4)
+    via_box(1, n_drain - 0.545, y - 0.645, n_drain - 0.355, y - 0.455)
+    drops.append((n_drain - 0.45, y - 0.7))
+    bus = inv_p["buses"]["band2_n"]
+    box(2, 5.75, bus[1], bus[2], bus[3])
+    drops.append((5.9, bus[1]))
+    for cx, low in drops:
+        box(2, cx - 0.15, low, cx + 0.15, line[1])
+        via_box(2, cx - 0.095, line[0] + 0.055, cx + 0.095, line[0] + 0.245)
+        box(3, cx - 0.25, line[0], cx + 0.25, line[1])
+        via_box(3, cx - 0.095, line[0] + 0.055, cx + 0.095, line[0] + 0.245)
+    box(4, min(x for x, _ in drops) - 0.2, line[0], max(x for x, _ in drops) + 0.2, line[1])
+    return {"vdd": (tap_x + 0.1, y + 0.2, tap_x + 0.68, y + 1.8), "top": y + 9.0}
 
 
 # band bank
@@ -341,14 +449,16 @@ def divider_switch(x, end, route):
 def fixed_caps(y):
     """Fixed tank MIM, its two halves facing opposite ways."""
     size = BANK["fixed"]
+    # The two arms share the halves' height, so they narrow with a small MIM.
+    height = min(1.4, size - 0.3)
     for side in (-1, 1):
         # The inner edge stays put, clear of the other half's crossing arm.
         place(pcell("cmim", w=f"{size}u", l=f"{size}u"), side * FIXED_EDGE - (size if side < 0 else 0), y)
-        arm = y - 0.6 if side < 0 else y + size + 0.6 - 1.4
+        arm = y - 0.6 if side < 0 else y + size + 0.6 - height
         inner = side * (FIXED_EDGE - 0.6)
-        box(5, inner, arm, -side * 10.0, arm + 1.4)
-        stack(-side * 10.0, arm, -side * 11.8, arm + 1.4, 5, 6)
-        box(6, -side * 10.0, arm - 0.2, -side * 11.8, arm + 1.6)
+        box(5, inner, arm, -side * 10.0, arm + height)
+        stack(-side * 10.0, arm, -side * 11.8, arm + height, 5, 6)
+        box(6, -side * 10.0, arm - 0.2, -side * 11.8, arm + height + 0.2)
 
 
 # cross-coupled pair
@@ -699,6 +809,18 @@ label(1, "vss", 0, (vss_tie[1] + vss_tie[3]) / 2)
 fixed_caps(FIXED_TOP - BANK["fixed"])
 bank_block = bank()
 bank_rows = bank_block["rows"]
+
+# band2 segment and its bias switch, band2 from the bank's line and vdd from the divider's end
+segment_feeds = [segment(side, (vss_tie[1], vss_tie[3])) for side in (-1, 1)]
+switch = segment_switch((vtune[1], vtune[1] + 0.3), bank_rows[BANK["order"].index(2)]["stack"][1], segment_feeds)
+switch_vdd = switch["vdd"]
+stack(*switch_vdd, 1, 3)
+vdd_left = -(FEED_X + 3 * FEED_PITCH + BANK_DIVIDER["w"] + 6.5)
+vdd_tap = FEED_TOP - BANK_DIVIDER["l"] - 1.0
+box(3, vdd_left, vdd_tap - 0.25, VDD_X + 0.2, vdd_tap + 0.25)
+box(3, vdd_left, vdd_tap - 0.25, vdd_left + 0.5, switch["top"] + 0.5)
+box(3, vdd_left, switch["top"], switch_vdd[2], switch["top"] + 0.5)
+box(3, switch_vdd[0], switch_vdd[1], switch_vdd[2], switch["top"] + 0.5)
 box(2, VDD_X - 0.7, MID_Y, -VDD_X + 0.7, MID_Y + 0.4)
 pair_block = pair()
 tail_block = tail()
@@ -721,8 +843,8 @@ tank_line = tank_lines.Line(pair_block["low"], TANK_TOP, TANK_WIDTH, thickness, 
 def tank_taps(code, vtune):
     """Where the left line's blocks draw their current, and how much (fF)."""
     size = BANK["fixed"]
-    arm = FIXED_TOP + 0.6 - 1.4 + 0.7  # the other half's bottom-plate arm
-    taps = [(TANK_TOP - 0.5, tank_lines.varactor(vtune)),
+    arm = FIXED_TOP + 0.6 - min(1.4, size - 0.3) / 2  # the other half's bottom-plate arm
+    taps = [(TANK_TOP - 0.5, tank_lines.varactor(vtune) + SEGMENT_PARKED),
             (FIXED_TOP - size / 2, tank_lines.FIXED / 2), (arm, tank_lines.FIXED / 2)]
     for r, bit in enumerate(BANK["order"]):
         taps.append((BANK_TOP - BANK_PITCH * r + BANK["unit"] / 2, tank_lines.bank_unit(bit, code)))
