@@ -73,7 +73,7 @@ XRDS mid_low enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * fixed tank capacitance, 5.5 fF differential
 * Trimmed on the extracted core with the tank lines' inductance in place, so the
 * band reaches past 9.5 and 10.5 GHz by about the same margin at the passives'
-* crossings, the tightest cases. It gave up 9.5 fF to the varactor's band2 segment,
+* crossings, the tightest cases. It gave up 9.7 fF to the varactor's band2 segment,
 * whose parked cells load the tank at every code. It is placed across the tank,
 * and the two 2.7 fF halves face opposite ways so the bottom-plate parasitic splits
 * evenly between the sides.

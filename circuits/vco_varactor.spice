@@ -59,10 +59,12 @@ XRGN vtune gate_n vss rppd w=0.5u l=2.9u b=0
 * 539.7, 506.5, 475.7 and 448.5 at codes 4 to 7, which become 689.6, 647.3, 607.9 and
 * 573.2, so the spread falls from 1.589 to 712.6 / 573.2 = 1.24 by that law.
 *
-* Parked at vss the segment still adds about 9.5 fF differential with its wiring at
-* every code. That comes out of the fixed MIM in the bank. Tuned, it adds the rest of
-* its swing-averaged capacitance on top, which band2's MIM gives back, so codes 4 to 7
-* keep their place at mid Vtune.
+* Parked at vss the segment still adds about 8.3 fF differential with its wiring at
+* every code. That came out of the fixed MIM in the bank (15.2 to 5.5 fF), which left
+* the high edge 20 MHz higher at tt, kept for the slow-passives crossing. Tuned, it adds
+* up to its 10 fF range on top at codes 4 to 7. band2's MIM keeps its size, because
+* that only lowers the low edge (by 84 MHz at tt) and the code 3 to 4 overlap stays
+* at 149 MHz (tune bench, tt, extracted core).
 *
 * Parked, the gate swings about +-0.54 V around 0 V against source, drain and bulk at
 * vss. Tuned, it sees what the main cells see. Both stay under 1.6 V at ff_cold over
