@@ -411,7 +411,7 @@ def fit_tank(tuning, pair, varactor):
               "g_var": 0.0, "v_var": 0.5, "w_var": 0.3, **fit_gate(gate), **NO_SEGMENT}
     if varactor["segment"]:
         coupling, resistance, gate = varactor["segment"]
-        fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance)
+        fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance, g_var=0.0)
         params.update({name: fitted[key] for key, name in SEGMENT_KEYS.items()}, segment_gate_rms=fitted["gate_rms"])
         error = [(y - varactor_admittance(params, vtune, 2 * math.pi * 10e9, band2)).imag / (2 * math.pi * 10e9)
                  for (band2, vtune), y in varactor["states"].items()]

@@ -332,3 +332,62 @@ def test_compiled_gate_loss_follows_the_gate_voltage(tmp_path, monkeypatch):
     assert y[at_peak].real == pytest.approx(expected[0], rel=0.01)
     assert y[away].real == pytest.approx(expected[1], rel=0.01)
     assert expected[0] > 2e-3 + 0.12e-3 and expected[1] < 2e-3 + 0.01e-3
+
+
+KNOWN_GATE = {"c_min": 70e-15, "c_inv": 80e-15, "v_inv": 0.4, "w_inv": 0.09, "c_sat": 35e-15, "v_sat": 0.7,
+              "w_sat": 0.38, "c_acc": 200e-15, "v_acc": -1.2, "w_acc": 0.4}
+
+
+def synthetic_sweeps():
+    """Sweeps of a tank whose every part is known: bank, loss, pair, a main pair and a segment."""
+    known = {key: 0.0 for key in tank_model.MODEL_KEYS}
+    known.update(tank_model.NO_SEGMENT)
+    known.update(KNOWN_GATE, c_couple=710e-15, r_bias=1600.0, g_var=0.0, v_var=0.5, w_var=0.3)
+    known.update({tank_model.SEGMENT_KEYS[key]: value * 0.28 for key, value in KNOWN_GATE.items()
+                  if key.startswith("c_")})
+    known.update({tank_model.SEGMENT_KEYS[key]: value for key, value in KNOWN_GATE.items() if not key.startswith("c_")})
+    known.update(c_seg_couple=200e-15, r_seg_bias=5400.0)
+    bank = (240e-15, 14e-15, 28e-15, 57e-15)
+    loss = (0.8e-3, 1e-6, 2e-6, 10e-6)
+    tuning = {}
+    for code in tank_model.CODES:
+        omega = 2 * math.pi * tank_model.fit_frequency(code)
+        bits = tank_model._bits(code)
+        for vtune in tank_model.VTUNES:
+            y = (1e-4 + float(bits @ loss) + 1j * omega * float(bits @ bank)
+                 + tank_model.varactor_admittance(known, vtune, omega, code >> 2 & 1))
+            tuning[code, vtune] = (y, complex(1e-4, 0.0))
+    pair = {}
+    for code in tank_model.CODES:
+        omega = 2 * math.pi * tank_model.fit_frequency(code)
+        for v in tank_model.DIFFERENTIAL:
+            pair[code, v] = (-(2e-3 + 0.2e-3 * code) * math.tanh(v / 0.25), 1j * omega * (-30e-15 * v ** 2))
+    gate = {v: float(tank_model.gate_capacitance(KNOWN_GATE, v)) for v in tank_model.GATE}
+    segment = {v: 0.28 * value for v, value in gate.items()}
+    states = {(band2, vtune): tank_model.varactor_admittance(known, vtune, 2 * math.pi * 10e9, band2)
+              for band2 in (0, 1) for vtune in tank_model.VTUNES}
+    varactor = {"main": (710e-15, 1600.0, gate), "segment": (200e-15, 5400.0, segment), "states": states}
+    return tuning, pair, varactor, bank, loss
+
+
+def test_tank_fit_recovers_the_bank_and_loss_beside_a_segment():
+    tuning, pair, varactor, bank, loss = synthetic_sweeps()
+    params = tank_model.fit_tank(tuning, pair, varactor)
+    assert params["c_seg_couple"] == pytest.approx(200e-15)
+    assert params["c_seg_min"] == pytest.approx(0.28 * 70e-15, rel=0.05)
+    assert params["varactor_state_rms"] < 0.3e-15 and params["c_rms"] < 0.1e-15
+    assert abs(params["c_extra"]) < 0.01 * 70e-15
+    assert abs(params["g_var"]) < 1e-6 and params["g_rms"] < 0.1e-6
+    found = [params[key] for key in ("c_fixed", "c_bit0", "c_bit1", "c_bit2")]
+    assert found == pytest.approx(bank, abs=0.3e-15)
+    assert params["g_fixed"] == pytest.approx(loss[0], abs=5e-6)
+    assert params["g_bit2"] == pytest.approx(loss[3], abs=3e-6)
+    assert params["i_limit"] == pytest.approx(2e-3, rel=0.01)
+    assert params["i_bit2"] == pytest.approx(0.8e-3, rel=0.01)
+
+
+def test_tank_fit_without_the_segment_term_misses_the_band2_bit():
+    tuning, pair, varactor, bank, _ = synthetic_sweeps()
+    params = tank_model.fit_tank(tuning, pair, dict(varactor, segment=None, states={}))
+    assert params["c_seg_couple"] == 0.0
+    assert abs(params["c_bit2"] - bank[3]) > 5e-15 and params["c_rms"] > 1e-15
