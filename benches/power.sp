@@ -37,8 +37,8 @@ echo "supply_v = $&supply"
 destroy all
 
 * standby, enable low, at codes 7 and 0
-* Every band bit high loads the bank's divider with its six bias feeds, so code 7
-* draws the most. The kick is set to zero, but the .ic still holds the tank at
+* Code 7 puts every band bit's pull-downs on the bank's feeds and code 0 none. The
+* kick is set to zero, but the .ic still holds the tank at
 * exactly vdd while the supply node sits lower by the drop on 0.2 ohm. The coil then
 * starts with a common-mode current that rings with the decoupling and the package
 * for about 10 ns, so the post script averages over the second half of 20 ns.

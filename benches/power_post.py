@@ -29,7 +29,8 @@ for code in (7, 0):
     end = time[-1]
     early = measure.mean_over_window(time, current, 0.5 * end, 0.75 * end)
     late = measure.mean_over_window(time, current, 0.75 * end, end)
-    if abs(late - early) > 0.01 * abs(late):
+    # A move under the printed resolution of 0.01 uA is no drift.
+    if abs(late - early) > max(0.01 * abs(late), 5e-9):
         raise waveform.MeasurementError(
             f"standby current of code {code} still moves: {early * 1e6:.3f} uA, then {late * 1e6:.3f} uA")
     standby[code] = measure.mean_over_window(time, current, 0.5 * end, end)

@@ -190,7 +190,7 @@ def lines_term(w0, temperature, coil_inductance):
 def tail_bias(level, vdd, code):
     """Tail mirror alone, fed by the harness's reference at the given level."""
     bits = [vdd if code >> bit & 1 else 0 for bit in range(3)]
-    return ["xtail iref enable band0 band1 band2 tail buffer_tail vdd 0 vco_tail",
+    return ["xtail iref enable band0 band1 band2 tail buffer_tail enable_n mirror_gate vdd 0 vco_tail",
             f"vdd vdd 0 {vdd}", f"venable enable 0 {vdd}",
             f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
             f"bref 0 iref i={level}m*(temper+273.15)/300.15", "riref_source iref 0 1meg"]
@@ -208,7 +208,7 @@ def terms(folder, code, vtune, level, w0, vdd, tail_voltage):
     branch = block_admittance(folder, f"lines_{code}", [*coil, "xlines line_p line_n tank_p tank_n vco_lines"], w0, vdd)
     result["lines"] = tuple(total - alone for total, alone in zip(branch, result["coil"]))
     result["bank"] = block_admittance(folder, f"bank_{code}", [
-        "xbank tank_p tank_n band0 band1 band2 vdd vdd 0 vco_bank", f"vdd vdd 0 {vdd}",
+        "xbank tank_p tank_n band0 band1 band2 vdd 0 vdd 0 vco_bank", f"vdd vdd 0 {vdd}",
         *(f"vband{bit} band{bit} 0 {bits[bit]}" for bit in range(3))], w0, vdd)
     result["varactor"] = block_admittance(folder, f"varactor_{code}_{vtune}", [
         "xvaractor tank_p tank_n vtune 0 vco_varactor", f"vtune vtune 0 {vtune}"], w0, vdd)

@@ -1,5 +1,5 @@
 * Binary-weighted switched MIM band bank for the VCO tank
-.subckt vco_bank tank_p tank_n band0 band1 band2 enable vdd vss
+.subckt vco_bank tank_p tank_n band0 band1 band2 enable enable_n vdd vss
 
 * bit 0, weight 1
 * Unit MIM of 57 fF per side gives a 17 fF differential step once the
@@ -63,11 +63,19 @@ XRBN2 mid sw2_n vss rppd w=0.5u l=96u b=0
 
 * Off switch nodes sit at vdd/2 rather than vdd, because a node at vdd plus
 * the coupled tank swing would exceed 1.6 V on the off switch. 6.5 kohm per
-* leg keeps the divider below 0.2 mA with every bit on. Enable gates the
-* divider, so it draws nothing in standby, when the tank does not swing and
-* the off nodes may rise to vdd.
-XRDT vdd mid vss rppd w=1u l=25u b=0
+* leg keeps the divider below 0.2 mA with every bit on.
+XRDT mid_high mid vss rppd w=1u l=25u b=0
 XRDB mid mid_low vss rppd w=1u l=25u b=0
+
+* divider switches
+* Both legs are gated, because through the upper leg alone every high bit's
+* feeds draw 12 uA each into its pull-downs in standby. The nodes then float:
+* with a bit high they follow its pull-downs to vss, and at code 0 they settle
+* between the switches' leakages (about 0.59 V at tt). Both levels are below
+* the vdd/2 of operation, so at the enable edge an off switch sees at most
+* the swing above vdd/2, and the 1.6 V limit holds at ff_cold. The upper switch
+* matches the lower one's on resistance, so mid keeps its level.
+XRDP mid_high enable_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XRDS mid_low enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fixed tank capacitance, 15 fF differential

@@ -25,7 +25,7 @@ MIRROR = {"xref": (8, 10.0), "xcore": (28, 10.0), "xbuffer": (32, 10.0),  # fing
           "xleg0": (2, 6.0), "xleg1": (4, 6.0), "xleg2": (8, 6.0)}
 MIRROR_L = 1.0
 MIRROR_UNITS = 12  # units of two fingers in one row at most
-MIRROR_DRAINS = {"xref": "iref", "xcore": "tail", "xleg0": "leg0", "xleg1": "leg1", "xleg2": "leg2",
+MIRROR_DRAINS = {"xref": "mirror_gate", "xcore": "tail", "xleg0": "leg0", "xleg1": "leg1", "xleg2": "leg2",
                  "xbuffer": "buffer_tail"}
 TAIL_SWITCH = {"w": 3.0, "l": 0.13, "xswitch0": 1, "xswitch1": 2, "xswitch2": 4}
 STEER = {"w": 10.0, "l": 0.13, "fingers": 2}
@@ -33,6 +33,10 @@ INVERTER = {"w": 1.0, "l": 0.13}
 PULLUP = {"w": 0.5, "l": 46.0}
 TAIL_CAP = 51.6
 DIVIDER_SWITCH = {"w": 2.0, "l": 0.13}
+DIVIDER_TOP = {"w": 3.0, "l": 0.13, "fingers": 2}
+REFERENCE_SWITCH = {"w": 10.0, "l": 0.13, "fingers": 16}
+GATE_PULLDOWN = {"w": 1.0, "l": 0.13}
+ENABLE_N_X = -33.5  # Metal4 line from the enable inverter up to the divider's upper switch
 
 # floorplan, um
 TANK_X = 14.0
@@ -123,8 +127,8 @@ def tie(x, y, width, length=0.78):
 
 # finger rows
 
-def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
-    """One multi-finger nmos PCell, origin at the active's lower left corner.
+def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False, device="nmos"):
+    """One multi-finger MOS PCell, origin at the active's lower left corner.
 
     strips holds the net of every diffusion strip and gates the net of every finger. A gate
     named "dummy" is tied to the outer strip below the row, and with wide_dummy to the inner
@@ -132,7 +136,7 @@ def row(x, y, w, l, strips, gates, top_nets, buses, vias=1, wide_dummy=False):
     on each strip of their net. Gate nets in top_nets are contacted above the row.
     """
     pitch = l + 0.38
-    place(pcell("nmos", w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates)), x, y)
+    place(pcell(device, w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates)), x, y)
     strip_x = [x + 0.15 + k * pitch for k in range(len(strips))]
     gate_x = [s + pitch / 2 for s in strip_x[:-1]]
     half = max(l / 2, 0.15)
@@ -306,14 +310,33 @@ def bank():
         box(2, x - 0.2, FEED_TOP + 0.13, x + width + 0.2, MID_Y + 0.4)
         end = FEED_TOP - length - 0.43
         if net == "vdd":
-            label(1, "vdd", x + width / 2, end + 0.15)
-            stack(x, end, x + width, end + 0.3, 1, 3)
+            box(1, x, end, x + width, end + 0.3)
+            top_switch = divider_top(x, end)
         else:
             route = rows[2]["tie"][1] - 0.7
             enable = divider_switch(x, end, route)
             box(2, VSS_X - 0.5, route - 0.2, x + width + 0.2, route + 0.2)
             stack(VSS_X - 0.5, route - 0.25, VSS_X + 0.5, route + 0.25, 2, 4)
-    return {"rows": rows, "enable": enable}
+    return {"rows": rows, "enable": enable, "top_switch": top_switch}
+
+
+def divider_top(x, end):
+    """Upper divider switch below the divider's vdd end, drain up into it, with its n-well tap."""
+    w, l, fingers = DIVIDER_TOP["w"], DIVIDER_TOP["l"], DIVIDER_TOP["fingers"]
+    sx, active = x + 0.2, end - 1.07 - w
+    switch = row(sx, active, w, l, ["vdd", "mid_high", "vdd"], ["enable_n"] * fingers, [],
+                 {"vdd": (0.3, w - 0.3)}, vias=2, device="pmos")
+    drain = switch["strips"][1]
+    box(1, drain - 0.08, active + w - 0.1, drain + 0.08, end + 0.1)
+    place(pcell("ntap1", w="1u", l="1u"), switch["right"] + 0.5, active + 0.5)
+    bus = switch["buses"]["vdd"]
+    box(2, bus[0], bus[1], switch["right"] + 1.5, bus[3])
+    via_array(1, switch["right"] + 0.6, active + 0.6, switch["right"] + 1.4, active + 1.4)
+    label(2, "vdd", (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
+    strap = switch["straps"]["enable_n"][0]
+    box(1, strap[0], strap[1], ENABLE_N_X + 0.25, strap[3])
+    stack(ENABLE_N_X - 0.25, strap[1] - 0.3, ENABLE_N_X + 0.25, strap[3], 1, 4)
+    return {"vdd": bus, "enable_n": strap[3]}
 
 
 def divider_switch(x, end, route):
@@ -413,7 +436,7 @@ def pair():
 
 PAIR_LOW = PAIR_TOP - PAIR_ROW_PITCH * (PAIR["rows"] - 1) - 0.8
 JOG_Y = {2: PAIR_LOW - 1.1, 1: PAIR_LOW - 2.0, 0: PAIR_LOW - 2.9}
-TRACKS = {"iref": 0.35, "tail": 0.6, "buffer_tail": 0.6, "leg2": 0.35, "leg1": 0.35, "leg0": 0.35}
+TRACKS = {"mirror_gate": 0.35, "tail": 0.6, "buffer_tail": 0.6, "leg2": 0.35, "leg1": 0.35, "leg0": 0.35}
 TRACK_FIELD = 0.45 + sum(w + 0.25 for w in TRACKS.values())
 
 
@@ -467,19 +490,19 @@ def drains_up(result, nets, y, w):
 
 def mirror_row(x, y, w, units, end):
     """The diode's fingers are contacted above the row, onto their own drain strip, and the
-    legs' fingers below it, where a Metal2 line joins their straps. The line is iref too and
+    legs' fingers below it, where a Metal2 line joins their straps. The line is the mirror gate too and
     is joined to it in tail()."""
     strips, gates = ["vss", "vss"], ["dummy"]
     for net in units:
         strips += [net, "vss"]
-        gates += ["iref" if net == "iref" else "legs"] * 2
+        gates += ["mirror_gate" if net == "mirror_gate" else "legs"] * 2
     if end:
         strips += [end, end]
-        gates += ["iref" if end == "iref" else "legs", "dummy"]
+        gates += ["mirror_gate" if end == "mirror_gate" else "legs", "dummy"]
     else:
         strips.append("vss")
         gates.append("dummy")
-    result = row(x, y, w, MIRROR_L, strips, gates, ["iref"], {"vss": (0.3, w - 0.3)}, vias=2)
+    result = row(x, y, w, MIRROR_L, strips, gates, ["mirror_gate"], {"vss": (0.3, w - 0.3)}, vias=2)
     drains_up(result, strips, y, w)
     tie_box = tie(x - 0.2, y - 1.64, result["right"] - x + 0.4)
     for k in (0, len(strips) - 1):
@@ -527,13 +550,9 @@ def control(x, y, w_row, link):
             box(1, sx - 0.08, y - 1.0, sx + 0.08, y + 0.1)
     strap = steer["straps"]["enable_n"][0]
     bus = steer["buses"]["iref"]
-    y0, y1 = track("iref", y, w_row)
-    hook = bus[2] - 0.3
-    ends = ((bus[1] + bus[3]) / 2, (y0 + y1) / 2)
-    for cy in ends:
-        via_box(2, hook - 0.095, cy - 0.095, hook + 0.095, cy + 0.095)
-    box(3, hook - 0.2, min(ends) - 0.2, hook + 0.2, max(ends) + 0.2)
-    box(2, hook - 0.3, y0, link, y1)
+    hook = (bus[2] - 0.3, (bus[1] + bus[3]) / 2)
+    via_box(2, hook[0] - 0.095, hook[1] - 0.095, hook[0] + 0.095, hook[1] + 0.095)
+    label(2, "iref", bus[0] + 0.2, hook[1])
 
     ix = sx0 - 1.5
     inverter = row(ix, y, INVERTER["w"], INVERTER["l"], ["vss", "enable_n"], ["enable"], ["enable"], {})
@@ -557,8 +576,58 @@ def control(x, y, w_row, link):
     via_box(1, strap[0] + 0.1, strap[1] + 0.035, strap[0] + 0.29, strap[1] + 0.225)
     box(2, pad[0], strap[1], strap[0] + 0.4, strap[3])
     vdd_pad = (px - 1.4 - width_r + 0.02, strap[1], px - 1.4 - 0.02, strap[1] + 0.3)
+    pad_stack((pad[0] + pad[2]) / 2, (strap[1] + strap[3]) / 2, 2, 4)
     return {"left": ix - 0.2, "vdd": vdd_pad, "enable": (gate[0] - 0.4, gate[1], gate[2], gate[3]),
-            "enable_n": (drain - 0.2, y + 0.3, drain + 0.2, strap[3])}
+            "enable_n": (drain - 0.2, y + 0.3, drain + 0.2, strap[3]), "iref": hook,
+            "enable_n_pad": ((pad[0] + pad[2]) / 2, (strap[1] + strap[3]) / 2)}
+
+
+def reference_switch(beside, control, vss_tie):
+    """Reference switch left of the mirror, drains up into the mirror gate's track of the row
+    beside it, with the gate's pull-down above that track. The switch's n-well is tapped onto iref."""
+    w, l, fingers = REFERENCE_SWITCH["w"], REFERENCE_SWITCH["l"], REFERENCE_SWITCH["fingers"]
+    x, y = -34.9, beside["y"]
+    strips = ["iref" if k % 2 == 0 else "mirror_gate" for k in range(fingers + 1)]
+    switch = row(x, y, w, l, strips, ["enable_n"] * fingers, [], {"iref": (0.3, w - 0.3)}, vias=2,
+                 device="pmos")
+    drains_up(switch, strips, y, w)
+    y0, y1 = track("mirror_gate", y, w)
+    box(2, switch["strips"][1] - 0.3, y0, beside["tracks"]["mirror_gate"][0] + 0.3, y1)
+
+    # n-well tap on the source side
+    place(pcell("ntap1", w="1u", l="1u"), x - 1.5, y + w / 2 - 0.5)
+    top.add(gdstk.rectangle((snap(x - 1.74), snap(y - 0.31)), (snap(switch["right"] + 0.31), snap(y + w + 0.31)),
+                            layer=31, datatype=0))
+    box(2, x - 1.5, y + 0.3, x, y + w - 0.3)
+    via_array(1, x - 1.4, y + w / 2 - 0.4, x - 0.6, y + w / 2 + 0.4)
+
+    # iref from the steering device's bus, on Metal3 past the pull-up
+    bus = switch["buses"]["iref"]
+    hook = control["iref"]
+    cy = (bus[1] + bus[3]) / 2
+    via_box(2, bus[2] - 0.395, cy - 0.095, bus[2] - 0.205, cy + 0.095)
+    box(3, hook[0] - 0.2, hook[1] - 0.2, hook[0] + 0.2, cy + 0.2)
+    box(3, bus[2] - 0.5, cy - 0.2, hook[0] + 0.2, cy + 0.2)
+
+    strap = switch["straps"]["enable_n"][0]
+    stack(ENABLE_N_X - 0.25, strap[1] - 0.3, ENABLE_N_X + 0.25, strap[3], 1, 4)
+
+    # mirror gate pull-down, drain down onto the track and source onto its own tie
+    px, py = x, y1 + 1.0
+    pulldown = row(px, py, GATE_PULLDOWN["w"], GATE_PULLDOWN["l"], ["vss", "mirror_gate"], ["enable_n"],
+                   ["enable_n"], {})
+    source, drain = pulldown["strips"]
+    box(1, drain - 0.08, y0, drain + 0.08, py + 0.1)
+    box(1, drain - 0.105, y0, drain + 0.105, y1)
+    via_box(1, drain - 0.095, (y0 + y1) / 2 - 0.095, drain + 0.095, (y0 + y1) / 2 + 0.095)
+    tie_box = tie(px - 1.2, py, 0.78, 1.0)
+    box(1, tie_box[2] - 0.1, py + 0.3, source + 0.08, py + 0.7)
+    box(1, tie_box[0], tie_box[1], tie_box[2], vss_tie[3])
+    box(1, tie_box[0], vss_tie[1], vss_tie[0] + 0.2, vss_tie[3])
+    gate = pulldown["straps"]["enable_n"][0]
+    box(1, gate[0], gate[1], ENABLE_N_X + 0.25, gate[3])
+    stack(ENABLE_N_X - 0.25, gate[1], ENABLE_N_X + 0.25, gate[3] + 0.3, 1, 4)
+    return strap[1] - 0.3
 
 
 def tail():
@@ -586,7 +655,7 @@ def tail():
         members = [result] + ([switches] if result is low else [])
         for net in TRACKS:
             xs = [sx for m in members for sx, n in zip(m["strips"], m["nets"]) if n == net]
-            if net in ("iref", "tail"):
+            if net in ("mirror_gate", "tail"):
                 xs += [-TAIL_X, TAIL_X]
             if xs:
                 xs += [result["link"], result["strips"][-1]]
@@ -594,7 +663,7 @@ def tail():
                 box(2, min(xs) - 0.3, y0, max(xs) + 0.3, y1)
                 result.setdefault("tracks", {})[net] = (min(xs) - 0.3, max(xs) + 0.3)
     used = []
-    for net in ("iref", "buffer_tail"):
+    for net in ("mirror_gate", "buffer_tail"):
         mine = [r for r in rows if net in r["tracks"]]
         start = max(r["tracks"][net][0] for r in mine) + 0.3
         stop = min(r["tracks"][net][1] for r in mine) - 0.3
@@ -614,7 +683,8 @@ def tail():
             PAIR_TOP - PAIR_ROW_PITCH + 1.0)
         for result in rows:
             stack(side * VSS_X - 0.5, result["tie"][1], side * VSS_X + 0.5, result["tie"][3], 1, 4)
-    for net in ("iref", "buffer_tail"):
+    reference_switch(rows[1], left, rows[0]["tie"])
+    for net in ("mirror_gate", "buffer_tail"):
         top_row = [r for r in rows if net in r["tracks"]][0]
         y0, y1 = track(net, top_row["y"], top_row["w"])
         label(2, net, top_row["tracks"][net][0] + 0.2, (y0 + y1) / 2)
@@ -629,17 +699,17 @@ def tail():
         box(5, x - 0.15, JOG_Y[bit] - 0.2, gx + 0.15, JOG_Y[bit] + 0.2)
         stack(x - 0.15, JOG_Y[bit] - 0.3, x + 0.15, JOG_Y[bit] + 0.3, 3, 5)
 
-    # legs' gate lines, one Metal3 jumper over every row, and onto iref where its jumper crosses
+    # legs' gate lines, one Metal3 jumper over every row, and onto the mirror gate where its jumper crosses
     spots = [4.0 + 0.25 * k for k in range(40)]
     legs_x = min(x for x in spots if all(abs(x - u) > 1.0 for u in used) and abs(x - TAIL_X) > 0.8
                  and all(r["legs"][0] + 0.3 < x < r["legs"][2] - 0.3 for r in rows))
-    iref_x = used[0]
-    iref_span = (track("iref", low["y"], low["w"])[0], track("iref", rows[0]["y"], rows[0]["w"])[1])
+    jumper_x = used[0]
+    jumper_span = (track("mirror_gate", low["y"], low["w"])[0], track("mirror_gate", rows[0]["y"], rows[0]["w"])[1])
     for r in rows:
         cy = (r["legs"][1] + r["legs"][3]) / 2
         via_box(2, legs_x - 0.095, cy - 0.095, legs_x + 0.095, cy + 0.095)
-        if iref_span[0] < cy < iref_span[1] and r["legs"][0] + 0.3 < iref_x < r["legs"][2] - 0.3:
-            via_box(2, iref_x - 0.095, cy - 0.095, iref_x + 0.095, cy + 0.095)
+        if jumper_span[0] < cy < jumper_span[1] and r["legs"][0] + 0.3 < jumper_x < r["legs"][2] - 0.3:
+            via_box(2, jumper_x - 0.095, cy - 0.095, jumper_x + 0.095, cy + 0.095)
     box(3, legs_x - 0.15, rows[-1]["legs"][1], legs_x + 0.15, rows[0]["legs"][3])
 
     return {"low": min(switches["tie"][1], low["tie"][1]) - 0.2, "vdd": left["vdd"], "control": left}
@@ -754,7 +824,14 @@ stack(vdd[0], vdd[1], vdd[2], vdd[3], 1, 3)
 for level in (2, 3):
     box(level, vdd[0], vdd[1] - 0.15, vdd[2], vdd[3])
 box(3, VDD_X - 0.2, vdd[1] - 0.15, vdd[2], vdd[3])
-box(3, VDD_X - 0.2, vdd[1] - 0.15, VDD_X + 0.2, FEED_TOP - BANK_DIVIDER["l"] - 0.13)
+top_bus = bank_block["top_switch"]["vdd"]
+box(3, VDD_X - 0.2, vdd[1] - 0.15, VDD_X + 0.2, top_bus[3])
+via_array(2, VDD_X - 0.2, top_bus[1], VDD_X + 0.2, top_bus[3])
+
+# enable_n from the enable inverter up to the divider's upper switch
+enable_n = tail_block["control"]["enable_n_pad"]
+box(4, ENABLE_N_X - 0.2, enable_n[1] - 0.2, enable_n[0] + 0.25, enable_n[1] + 0.2)
+box(4, ENABLE_N_X - 0.2, enable_n[1] - 0.2, ENABLE_N_X + 0.2, bank_block["top_switch"]["enable_n"])
 
 os.makedirs(OUT, exist_ok=True)
 library.write_gds(os.path.join(OUT, "vco_core.gds"))

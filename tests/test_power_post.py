@@ -72,3 +72,31 @@ def test_missing_standby_record_is_refused(tmp_path):
     assert result.returncode != 0
     assert "standby_code0.txt" in result.stderr
     assert "standby_ua" not in figures
+
+
+def test_standby_below_resolution_may_drift_a_nanoampere(tmp_path):
+    oscillating(tmp_path)
+    standby(tmp_path, 7, 0.061e-6, ring=0.0, drift=-4e-9)
+    standby(tmp_path, 0, 0.43e-6, ring=0.0)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["standby_code7_ua"] == pytest.approx(0.06, abs=0.01)
+    assert figures["standby_ua"] == pytest.approx(0.43, abs=0.01)
+
+
+def test_standby_worst_code_in_either_order(tmp_path):
+    oscillating(tmp_path)
+    standby(tmp_path, 7, 1.2e-6)
+    standby(tmp_path, 0, 2.5e-6)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["standby_ua"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_small_standby_still_moving_is_refused(tmp_path):
+    oscillating(tmp_path)
+    standby(tmp_path, 7, 1.0e-6, ring=0.0, drift=0.1e-6)
+    standby(tmp_path, 0, 0.5e-6, ring=0.0)
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "still moves" in result.stderr
