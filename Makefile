@@ -77,6 +77,7 @@ crossings:
 	$(call crossing,ss_cold_high$(comma)ff_hot_low$(comma)tt_hot_high$(comma)ff_hot_high$(comma)ss_fast_passives$(comma)ff_slow_passives,nominal)
 	$(call crossing,ff_cold$(comma)ss_cold_high,reference_high) --at iref_scale=1.1
 	$(call crossing,ss_hot$(comma)ss_cold,reference_low) --at iref_scale=0.9
+	-signoff sim crossings/crossings.toml power --samples 0 --corner ff_hot_high --out build/crossings/standby --at iref_scale=1.1
 	$(PYTHON) doc/crossings_table.py build/crossings > doc/crossings.rst
 
 check: test kit-rules $(osdi)
