@@ -29,11 +29,11 @@ for code in (7, 0):
     end = time[-1]
     early = measure.mean_over_window(time, current, 0.5 * end, 0.75 * end)
     late = measure.mean_over_window(time, current, 0.75 * end, end)
-    # A move under the printed resolution of 0.01 uA is no drift.
+    # A move under 5 nA, a thousandth of the standby limit, is no drift.
     if abs(late - early) > max(0.01 * abs(late), 5e-9):
         raise waveform.MeasurementError(
             f"standby current of code {code} still moves: {early * 1e6:.3f} uA, then {late * 1e6:.3f} uA")
     standby[code] = measure.mean_over_window(time, current, 0.5 * end, end)
-    print(f"standby_code{code}_ua = {standby[code] * 1e6:.2f}")
+    print(f"standby_code{code}_ua = {standby[code] * 1e6:.3f}")
 
-print(f"standby_ua = {measure.worst(standby, 'max')[1] * 1e6:.2f}")
+print(f"standby_ua = {measure.worst(standby, 'max')[1] * 1e6:.3f}")

@@ -80,8 +80,8 @@ def test_standby_below_resolution_may_drift_a_nanoampere(tmp_path):
     standby(tmp_path, 0, 0.43e-6, ring=0.0)
     result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["standby_code7_ua"] == pytest.approx(0.06, abs=0.01)
-    assert figures["standby_ua"] == pytest.approx(0.43, abs=0.01)
+    assert figures["standby_code7_ua"] == pytest.approx(0.059, abs=0.002)
+    assert figures["standby_ua"] == pytest.approx(0.43, abs=0.002)
 
 
 def test_standby_worst_code_in_either_order(tmp_path):
