@@ -64,9 +64,16 @@ let current = -i(vsupply)
 wrdata standby_code7.txt current
 destroy all
 
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter vband2 dc = 0
+* The disabled tail node sits elsewhere at code 0, where the legs are parted from it,
+* so its start is taken again from that code's operating point.
+reset
+alter venable dc = 0
+op
+let start = v(xvco.xcore.tail)
+alterparam tail_start = $&start
+destroy all
+reset
+alter venable dc = 0
 tran 10p 20n
 let current = -i(vsupply)
 wrdata standby_code0.txt current
