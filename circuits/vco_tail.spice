@@ -39,9 +39,10 @@ xtail_cap tail vss cap_cmim w=51.6u l=51.6u
 
 * enable inverter
 * The pull-up is a 24 kohm rppd, 50 uA from vdd while enabled. Only the enabling edge
-* must be fast, and that is the pull-down's edge.
+* must be fast, and that is the pull-down's edge. It discharges the reference switch's
+* gate too, so at 4 um enable_n falls within 0.35 ns at ss_cold (1.6 ns at 1 um).
 xpullup vdd enable_n vss rppd w=0.5u l=46u b=0
-xinverter enable_n enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinverter enable_n enable vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference steering while disabled
 * Steering the live 1 mA reference to vss holds iref near 40 mV, so the pin never charges

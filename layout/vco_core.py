@@ -29,7 +29,7 @@ MIRROR_DRAINS = {"xref": "mirror_gate", "xcore": "tail", "xleg0": "leg0", "xleg1
                  "xbuffer": "buffer_tail"}
 TAIL_SWITCH = {"w": 3.0, "l": 0.13, "xswitch0": 1, "xswitch1": 2, "xswitch2": 4}
 STEER = {"w": 10.0, "l": 0.13, "fingers": 2}
-INVERTER = {"w": 1.0, "l": 0.13}
+INVERTER = {"w": 4.0, "l": 0.13}
 PULLUP = {"w": 0.5, "l": 46.0}
 TAIL_CAP = 51.6
 DIVIDER_SWITCH = {"w": 2.0, "l": 0.13}
