@@ -37,8 +37,8 @@ echo "supply_v = $&supply"
 destroy all
 
 * standby, enable low, at codes 7 and 0
-* Every band bit high loads the bank's divider with its six bias feeds, so code 7
-* draws the most. The kick is set to zero, but the .ic still holds the tank at
+* Code 7 puts every band bit's pull-downs on the bank's feeds and code 0 none. The
+* kick is set to zero, but the .ic still holds the tank at
 * exactly vdd while the supply node sits lower by the drop on 0.2 ohm. The coil then
 * starts with a common-mode current that rings with the decoupling and the package
 * for about 10 ns, so the post script averages over the second half of 20 ns.
@@ -64,9 +64,16 @@ let current = -i(vsupply)
 wrdata standby_code7.txt current
 destroy all
 
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter vband2 dc = 0
+* The disabled tail node sits elsewhere at code 0, where the legs are parted from it,
+* so its start is taken again from that code's operating point.
+reset
+alter venable dc = 0
+op
+let start = v(xvco.xcore.tail)
+alterparam tail_start = $&start
+destroy all
+reset
+alter venable dc = 0
 tran 10p 20n
 let current = -i(vsupply)
 wrdata standby_code0.txt current
