@@ -947,7 +947,8 @@ for level in (2, 3):
     box(level, vdd[0], vdd[1] - 0.15, vdd[2], vdd[3])
 box(3, VDD_X - 0.2, vdd[1] - 0.15, vdd[2], vdd[3])
 top_bus = bank_block["top_switch"]["vdd"]
-box(3, VDD_X - 0.2, vdd[1] - 0.15, VDD_X + 0.2, top_bus[3])
+# on up to the segment switch's vdd line
+box(3, VDD_X - 0.2, vdd[1] - 0.15, VDD_X + 0.2, max(top_bus[3], vdd_tap + 0.25))
 via_array(2, VDD_X - 0.2, top_bus[1], VDD_X + 0.2, top_bus[3])
 
 # enable_n from the enable inverter up to the divider's upper switch
