@@ -6,30 +6,40 @@ boctune oscillation at band codes 0, 4 and 7, Vtune 0.55 V
 * start near a 0.95 V amplitude
 * The operating point holds the tank at the .ic, so the coil's series resistance
 * carries kick / R, and that current stores the energy. 79 mV is 0.95 V over the
-* coil's Q at 10 GHz and 27 C. The cold and hot corners start within 25 %.
+* coil's Q at 10 GHz and 27 C. Each run scales it to its code's frequency and to
+* the coil's resistance at the corner's temperature, read from a B-source, because
+* a cold start 35 % too high takes ten cycles to settle.
 .param kick=0.079 tail_start=0.5 supply_start=1.2
+btemperature temperature 0 v=temper
 .ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2} v(xvco.xcore.tail)={tail_start} v(vdd)={supply_start}
-.save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n) v(xvco.xcore.tail) v(vdd)
-* The tail capacitor holds the tail node near its swinging level, 0.11 V above
-* the operating point, so each run starts it there after an operating point at
-* its code. The lift starves the pair at the starting point, so the supply node is
-* held at its operating level too, or the package rings for 15 cycles. A reset
+.save v(xvco.tank_p) v(xvco.tank_n) v(out_p) v(out_n) v(xvco.xcore.tail) v(vdd) v(temperature)
+* The tail capacitor holds the tail node near its swinging level, 0.10 to 0.15 V
+* above the operating point, so each run starts it there after an operating point
+* at its code. The first run starts 0.11 V up and runs 40 cycles, and each run's
+* settled tail over its last ten cycles sets the next run's lift. The lift starves
+* the pair at the starting point, so the supply node is held at its operating
+* level too, or the package rings for 15 cycles. A reset
 * drops every alter, so the code is set again after it.
 
 .control
 set wr_singlescale
 set wr_vecnames
 let high = @vsupply[dc]
+set tail_lift = 0.11
 
-* 30 cycles at the lowest frequency each code reaches over the corners
-* 1 ps steps, chosen by the convergence run in the README
+* 30 cycles (40 for the first) at the lowest frequency each code reaches over the corners
+* 1 ps steps, from the convergence run in the bench notes
 
 * code 0, at least 10.2 GHz
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
 op
-let start = v(xvco.xcore.tail) + 0.11
+let kick_run = 0.079 * 0.949 * (1 + 3.9e-3 * (v(temperature) - 27))
+alterparam kick = $&kick_run
+let start = v(xvco.xcore.tail) + $tail_lift
+let tail_operating = v(xvco.xcore.tail)
+set tail_operating = "$&tail_operating"
 alterparam tail_start = $&start
 let supply = v(vdd)
 alterparam supply_start = $&supply
@@ -38,7 +48,10 @@ reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
-tran 1p 2.94n 0 1p
+tran 1p 3.92n 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=2.94n to=3.92n
+let tail_lift = tail_settled - $tail_operating
+set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code0.txt tank out
@@ -49,7 +62,11 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
 op
-let start = v(xvco.xcore.tail) + 0.11
+let kick_run = 0.079 * 1.042 * (1 + 3.9e-3 * (v(temperature) - 27))
+alterparam kick = $&kick_run
+let start = v(xvco.xcore.tail) + $tail_lift
+let tail_operating = v(xvco.xcore.tail)
+set tail_operating = "$&tail_operating"
 alterparam tail_start = $&start
 let supply = v(vdd)
 alterparam supply_start = $&supply
@@ -59,17 +76,24 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
 tran 1p 3.16n 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=2.11n to=3.16n
+let tail_lift = tail_settled - $tail_operating
+set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
 destroy all
 
-* code 7, at least 9.0 GHz
+* code 7, at least 9.0 GHz, 32 cycles because its varactors relax for 1 ns at ss_cold
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
 op
-let start = v(xvco.xcore.tail) + 0.11
+let kick_run = 0.079 * 1.096 * (1 + 3.9e-3 * (v(temperature) - 27))
+alterparam kick = $&kick_run
+let start = v(xvco.xcore.tail) + $tail_lift
+let tail_operating = v(xvco.xcore.tail)
+set tail_operating = "$&tail_operating"
 alterparam tail_start = $&start
 let supply = v(vdd)
 alterparam supply_start = $&supply
@@ -78,7 +102,10 @@ reset
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
-tran 1p 3.33n 0 1p
+tran 1p 3.55n 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=2.44n to=3.55n
+let tail_lift = tail_settled - $tail_operating
+set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 let out = v(out_p) - v(out_n)
 wrdata osc_code7.txt tank out

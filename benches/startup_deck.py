@@ -16,6 +16,8 @@ LONG_CODE = 0
 LONG_RUN = "20n"
 EDGE_SHORT = "9n"
 SETTLED_RUN = "3.2n"
+FIRST_SETTLED_RUN = "4.2n"
+LIFT_WINDOW = "1n"
 TAIL_LIFT = 0.11
 GATE = "v(xvco.xcore.mirror_gate)"
 
@@ -36,8 +38,10 @@ gnoise xvco.tank_p xvco.tank_n noise 0 1
 
 * starting state of each run
 * A settled run starts from the operating point with 0.95 V over the coil's Q of
-* kick in the coil and the tail node {TAIL_LIFT} V above its operating point, where
-* the tail capacitor holds it once the pair swings, with the supply node held at its
+* kick in the coil and the tail node above its operating point, where the tail
+* capacitor holds it once the pair swings. The first settled run lifts it {TAIL_LIFT} V
+* and runs 1 ns longer, and each settled run's tail over its last nanosecond sets
+* the next one's lift, because the lift grows to 0.15 V at ss_cold. The supply node is held at its
 * operating level so the package carries the pair's current from the start. A run
 * from the enable edge starts from the disabled operating point.
 .param kick=0 tail_start=0.5 supply_start=1.2
@@ -47,6 +51,7 @@ gnoise xvco.tank_p xvco.tank_n noise 0 1
 set wr_singlescale
 set wr_vecnames
 let high = @vsupply[dc]
+set tail_lift = {TAIL_LIFT}
 
 * legs' gate at the operating point and with 1 % more reference
 let base = @vref_level[dc]
@@ -80,23 +85,32 @@ def bands(code):
     return [f"alter vband{bit} dc = {'$&high' if code >> bit & 1 else '0'}" for bit in range(3)]
 
 
-def run(code, kind):
+def run(code, kind, first=False):
     """One transient. A reset drops every alter, so the state is set again after it."""
     if kind == "edge":
         enable = ["alter venable dc = 0", "alter @venable[pwl] = [ 0 0 0.5n 0 0.55n $&high ]"]
         kick, lift, stop = 0, 0, LONG_RUN if code == LONG_CODE else EDGE_SHORT
         saved, written = f" v(iref) {GATE}", f"startup_code{code}.txt tank gate v(iref)"
     else:
-        enable, kick, lift, stop = [], 0.079, TAIL_LIFT, SETTLED_RUN
-        saved, written = "", f"startup_settled{code}.txt tank"
+        enable, kick, lift, stop = [], 0.079, "$tail_lift", FIRST_SETTLED_RUN if first else SETTLED_RUN
+        saved, written = " v(xvco.xcore.tail)", f"startup_settled{code}.txt tank"
     state = [*bands(code), *enable]
     return [f"\n* code {code}, {'from the enable edge' if kind == 'edge' else 'settled'}",
             "reset", "save v(xvco.xcore.tail) v(vdd)", *state, "op", f"let start = v(xvco.xcore.tail) + {lift}",
-            "alterparam tail_start = $&start", "let supply = v(vdd)", "alterparam supply_start = $&supply",
+            "alterparam tail_start = $&start", "let tail_operating = v(xvco.xcore.tail)",
+            'set tail_operating = "$&tail_operating"', "let supply = v(vdd)", "alterparam supply_start = $&supply",
             f"alterparam kick = {kick}", "destroy all", "reset",
             f"save v(xvco.tank_p) v(xvco.tank_n){saved}", "alter @gnoise[gain] = $noise_gain", *state,
-            f"tran 2p {stop} 0 2p", "let tank = v(xvco.tank_p) - v(xvco.tank_n)", *gate_line(kind),
-            f"wrdata {written}", "destroy all"]
+            f"tran 2p {stop} 0 2p", *lift_lines(kind, stop), "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
+            *gate_line(kind), f"wrdata {written}", "destroy all"]
+
+
+def lift_lines(kind, stop):
+    if kind == "edge":
+        return []
+    end = float(stop[:-1])
+    return [f"meas tran tail_settled avg v(xvco.xcore.tail) from={end - float(LIFT_WINDOW[:-1]):g}n to={stop}",
+            "let tail_lift = tail_settled - $tail_operating", 'set tail_lift = "$&tail_lift"']
 
 
 def gate_line(kind):
@@ -110,7 +124,7 @@ def deck(codes, name):
     for code in codes:
         lines += run(code, "edge")
     for code in codes:
-        lines += run(code, "settled")
+        lines += run(code, "settled", code == codes[0])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

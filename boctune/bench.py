@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import os
+import sys
 import re
 from pathlib import Path
 
@@ -26,8 +27,11 @@ STEP = "1p"
 AMPLITUDE_STEP = "2p"
 # 20 measured cycles after at most 10 of settling. Started with the tail node and the
 # supply's package current where the oscillation holds them, the envelope settles
-# within about 4 cycles.
+# within about 4 cycles. At ss_cold the varactors' gates still relax through their
+# feeds for about 1 ns at codes 6 and 7, so a point that settles later runs again.
 CYCLES = 30
+MEASURED_CYCLES = 20
+RERUN_CYCLES = 14
 AMPLITUDE_CYCLES = 10
 AMPLITUDE_RUN_CYCLES = 20
 AMPLITUDE = 0.95
@@ -40,9 +44,15 @@ FREQUENCY_MARGIN = 0.05
 # also starves the pair at the starting operating point, and the package's 0.5 nH then
 # rings at 2.2 GHz for 15 cycles, unless the supply node is held where it sat
 # before the lift, so that the package carries the oscillator's own current.
+# The lift is 0.10 to 0.11 V at tt, ss_hot and ff_cold but 0.14 to 0.15 V at ss_cold,
+# where the envelope then takes 15 cycles to settle. So a deck's first transient runs
+# FIRST_EXTRA_CYCLES more, and each transient's settled tail level over its last
+# LIFT_CYCLES cycles sets the lift of the next one.
 TAIL_NODE = "xvco.xcore.tail"
 TAIL_START = 0.5
 TAIL_LIFT = 0.11
+FIRST_EXTRA_CYCLES = 10
+LIFT_CYCLES = 10
 
 HARNESS = ROOT / "benches" / "harness.spice"
 REFERENCE = ROOT / "benches" / "reference.spice"
@@ -282,15 +292,20 @@ def oscillator_deck(title, points, vdd, nets=(), elements=()):
     lines = [preamble(title), harness(), *elements, f".param kick=0.1 tail_start={TAIL_START} supply_start={vdd}",
              f".ic v(xvco.tank_p)={{vdd+kick/2}} v(xvco.tank_n)={{vdd-kick/2}} v({TAIL_NODE})={{tail_start}}"
              " v(vdd)={supply_start}",
-             f".save {probes}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for name, code, vtune, step, cycles, *setup in points:
+             f".save {probes}", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"set tail_lift = {TAIL_LIFT}"]
+    for index, (name, code, vtune, step, cycles, *setup) in enumerate(points):
         frequency = expected_frequency(code, vtune)
+        stop = (cycles + (FIRST_EXTRA_CYCLES if index == 0 else 0)) / frequency
         state = [*code_lines(code, vdd), f"alter vtune_source dc = {vtune}", *(setup[0] if setup else ())]
         lines += [f"alterparam kick={kick(frequency / (1 - FREQUENCY_MARGIN)):.5f}", "reset", *state, "op",
-                  f"let tail_start = v({TAIL_NODE}) + {TAIL_LIFT}", "alterparam tail_start = $&tail_start",
+                  f"let tail_start = v({TAIL_NODE}) + $tail_lift", "alterparam tail_start = $&tail_start",
+                  f"let tail_operating = v({TAIL_NODE})", 'set tail_operating = "$&tail_operating"',
                   "let supply_start = v(vdd)", "alterparam supply_start = $&supply_start",
                   "destroy all", "reset", *state,
-                  f"tran {step} {cycles / frequency:.4e} 0 {step}",
+                  f"tran {step} {stop:.4e} 0 {step}",
+                  f"meas tran tail_settled avg v({TAIL_NODE}) from={stop - LIFT_CYCLES / frequency:.4e} to={stop:.4e}",
+                  "let tail_lift = tail_settled - $tail_operating", 'set tail_lift = "$&tail_lift"',
                   "let tank = v(xvco.tank_p) - v(xvco.tank_n)",
                   *write_lines(name, nets, ["tank"]), "destroy all"]
     lines += [".endc", ".end"]
@@ -313,16 +328,39 @@ def side_by_side(calls):
 
 
 def run_points(folder, title, points, vdd, name, nets=(), elements=()):
-    """The points' transients in up to WORKERS decks, name_0.sp and on, with their points interleaved."""
+    """The points' transients in up to WORKERS decks, name_0.sp and on, with their points interleaved.
+
+    A frequency point whose envelope settled too late to leave MEASURED_CYCLES runs
+    again, RERUN_CYCLES longer, in name_rerun.sp.
+    """
     groups = [group for group in (points[k::WORKERS] for k in range(WORKERS)) if group]
     side_by_side([(spice.run, (oscillator_deck(title, group, vdd, nets, elements), folder, f"{name}_{k}.sp"))
                   for k, group in enumerate(groups)])
+    rerun_late(folder, title, points, vdd, name, nets, elements)
+
+
+def rerun_late(folder, title, points, vdd, name, nets=(), elements=()):
+    late = [(file, code, vtune, step, cycles + RERUN_CYCLES, *setup)
+            for file, code, vtune, step, cycles, *setup in points
+            if cycles >= CYCLES and settled_cycles(folder / file) < MEASURED_CYCLES]
+    if late:
+        print(f"{title}: {len(late)} points settled late and run again, {RERUN_CYCLES} cycles longer: "
+              + ", ".join(file for file, *_ in late), file=sys.stderr)
+        spice.run(oscillator_deck(f"{title}, settled late", late, vdd, nets, elements), folder, f"{name}_rerun.sp")
+
+
+def settled_cycles(path):
+    """Full cycles of a transient's tank after its envelope settled."""
+    data = waveform.read_wrdata(path, ["tank"])
+    time, signal = data["time"], data["tank"]
+    return measure.cycles_after(time, signal, measure.settle_time(time, signal))
 
 
 def settled_runs(folder, code, vtunes, vdd, tag):
     """Settled frequency and amplitude at each Vtune for one code, one transient each."""
     points = [(f"{tag}_{code}_{vtune}.txt", code, vtune, STEP, CYCLES) for vtune in vtunes]
     spice.run(oscillator_deck(f"{tag} transients", points, vdd), folder, f"{tag}_{code}.sp")
+    rerun_late(folder, f"{tag} transients", points, vdd, f"{tag}_{code}")
     result = {}
     for name, _, vtune, _, _ in points:
         data = waveform.read_wrdata(folder / name, ["tank"])

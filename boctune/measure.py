@@ -100,6 +100,14 @@ def settle_time(t, v, tol=0.01, cycles=10):
     return float(starts[first])
 
 
+def cycles_after(t, v, t_start):
+    """Full cycles of v, between rising zero crossings, after t_start."""
+    t, v = _signal(t, v)
+    t, v = _window(t, v, t_start)
+    _, times = _crossings(t, v, 0.0, "rising")
+    return max(len(times) - 1, 0)
+
+
 def frequency(t, v, t_start, min_cycles=20):
     """Frequency from the rising zero crossings of v after t_start."""
     t, v = _signal(t, v)

@@ -7,7 +7,9 @@ and the plan was changed before the first circuit was drawn. A second review
 of the plan added cases R2-1 to R2-3, and a review of the revised plan, after
 the first circuit had been measured, added R3-1 to R3-5. A review of the
 landed IP added R4-1 to R4-6, and a review of the plan for the fixes that
-followed added R5-1 to R5-3. The last column gives the run that
+followed added R5-1 to R5-3. A review of the landed IP with every noise path
+counted added R6-1 to R6-6, and a review of the plan for the tank's last
+changes added R7-1 to R7-5. The last column gives the run that
 covers each case and what it showed so far. Unless a run is named, the
 figures are from the CI run whose table is in the README, on the extracted
 core.
@@ -305,3 +307,92 @@ core.
      - One lines subcircuit between the coil and the tank in the top level
        and in the model's deck, with the fit at the core's pins.
      - ``model`` at every corner, as R4-4.
+   * - R6-1
+     - CI cost. 458.5 CPU minutes and 63.5 minutes on 8 cores, before the
+       divider and two more drawn cells add about 60 CPU minutes. The long
+       poles were start-up (one process, 16 transients), the model bench,
+       tune's five mismatch samples at all 24 points, and 40-cycle settled
+       transients.
+     - high
+     - Each bench runs the points its rows need, with the reason in its
+       header. Start-up at codes 0, 3, 4 and 7. Tune's mismatch samples at
+       the Vtune ends only. Settled transients start with the supply node at
+       its operating level and the tail at its learned lift, and run 30
+       cycles. kvco runs its 16 points in three processes.
+     - «CI_LINE»
+   * - R6-2
+     - KVCO spread of 1.537 to 1.589 with no change of the tank tried.
+     - medium
+     - A band2 varactor segment of 5 cells a side (a share of 0.28) on
+       coupling MIMs of its own, biased from vtune through a transmission
+       gate at codes 4 to 7 and parked at vss otherwise. Its parked
+       capacitance came out of the fixed MIM (15.2 to 5.5 fF).
+     - «KVCO_LINE»
+   * - R6-3
+     - Standby of 82 to 100 uA with every band bit high, measured at tt only.
+     - medium
+     - Both legs of the bank's divider gated by enable. Row ``standby``
+       (at most 5 uA, codes 0 and 7) at every corner.
+     - «STANDBY_LINE»
+   * - R6-4
+     - Model agreement fell to 0.70 to 1.08 % with the tail capacitor, its
+       amplitude 8 to 9.5 % high, and no term for the segment.
+     - medium
+     - A capacitance term in code times Vtune, a segment varactor term of
+       its own biased by band2 and vtune, both fitted on points the
+       comparison does not use.
+     - «MODEL_LINE»
+   * - R6-5
+     - The README ran to 585 lines and reported a run that ended SIGNOFF
+       FAIL.
+     - low
+     - The README gives the IP, its diagram, the landing run's table and how
+       to run it. Method notes, bench time and run history are in their own
+       documents.
+     - The landing run's table in the README.
+   * - R6-6
+     - Phase-noise stretch row, whose third attempt was judged from block
+       runs only.
+     - for later
+     - A faster reference path or source degeneration in the mirror,
+       budgeted at the slow corners. Planned after the divide-by-two stage,
+       not built.
+     - Not run. The stretch row stays on the pending list.
+   * - R7-1
+     - Gating the divider alone leaves the mirror legs' subthreshold leakage,
+       4.3 uA at ss_hot and 31.9 uA at ff, 85 C, 1.32 V, because their gate
+       was the iref pin at 38 to 57 mV.
+     - high
+     - The legs' gate is parted from the iref pin by a PMOS switch and
+       pulled to vss by a switch of its own in standby.
+     - «R71_LINE»
+   * - R7-2
+     - A parked segment still adds about 9 fF at codes 0 to 3, which would
+       pull the high edge to about 10.46 GHz at the slow-passives crossing.
+     - high
+     - The parked capacitance came out of the fixed MIM, and band2's MIM
+       kept its size.
+     - «R72_LINE»
+   * - R7-3
+     - An NMOS pass switch cannot pass Vtune above about 0.6 V at ss_cold,
+       and every bench's operating point would hide it.
+     - medium
+     - A CMOS transmission gate and an NMOS park device. Row
+       ``segment_tracking`` from an .ac of vtune to the segment's gate at
+       ss_cold, codes 4 and 7, over Vtune 0.15 V to vdd.
+     - «R73_LINE»
+   * - R7-4
+     - The cuts listed could not reach 280 CPU minutes.
+     - medium
+     - A budget of 360 CPU minutes and 50 minutes on 8 cores before the
+       divider, with the benches' names kept.
+     - «CI_LINE»
+   * - R7-5
+     - Start-up's binding code changes with the corner, and after the enable
+       edge the frequency at code 0 settles for about 60 ns.
+     - low
+     - Start-up at codes 0, 3, 4 and 7. The bench prints the frequency error
+       15 ns after the edge and the time to settle within 0.1 %. The band
+       search waits 32 reference cycles (640 ns) after enable and after each
+       band change.
+     - «R75_LINE»

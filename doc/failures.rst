@@ -450,3 +450,42 @@ then settles within 3 to 4 cycles, and the settled transients run 30 cycles.
 On the same points the frequency moved by at most 0.001 % and the amplitude
 by 0.13 %, and ``osc`` at tt gave 9.6652 GHz and 0.6061 V against 9.6645 GHz
 and 0.605 V with 40 cycles.
+
+Settled transients short of cycles at ss_cold
+---------------------------------------------
+
+With 30 cycles a run, every kvco point at ss_cold stopped with 14 to 19
+measured cycles after its envelope settled, where 20 are needed, and ``osc``
+failed there the same way (kvco and osc benches, ss_cold, extracted core).
+Three causes added up. The tail node's lift once the pair swings is 0.10 to
+0.11 V at tt, ss_hot and ff_cold but 0.14 to 0.15 V at ss_cold, so a run
+started 0.11 V up overshot by 5 % and took 1.5 ns to settle. The osc deck's
+fixed kick of 79 mV, sized at 27 C, starts the colder and lower-loss coil
+about 18 % high. And at codes 6 and 7 at ss_cold the envelope still creeps by
+about 1 % for 1 ns while the varactors' gates relax through their feeds.
+
+Each deck's first run now starts 0.11 V up and runs 10 cycles longer, and
+every run's settled tail level over its last ten cycles sets the lift of the
+next one. The osc deck scales its kick to each code's frequency and to the
+coil's resistance at the corner's temperature, read from a B-source, and runs
+code 7 for 32 cycles. A point of a command bench that still leaves fewer than
+20 measured cycles runs once more, 14 cycles longer (2 of 16 points in kvco
+at ss_cold). At ss_cold the second run of code 0 then settled within 0.33 ns
+instead of 1.47 ns.
+
+Segment switch's n-well left floating
+-------------------------------------
+
+Once the varactor segment and the gated bank divider were drawn on the same
+core, LVS found the segment switch's PMOS n-well and source on a vdd line of
+their own, not joined to vdd. The Metal3 vdd spine stopped at the bank's top
+switch, below the segment switch's vdd line. The spine now runs on up to that
+line, and DRC, LVS, extraction and the project's kit-rule script pass.
+
+Start-up gate probe on the wrong node
+-------------------------------------
+
+With the legs' gate parted from the iref pin by its own switch, the start-up
+bench still timed ``v(iref)`` as the legs' gate, which is the reference
+diode's node ahead of the switch and not what the legs see. The decks now
+probe the legs' own gate, ``xvco.xcore.mirror_gate``.

@@ -30,6 +30,16 @@ def test_frequency_of_sine():
         measure.frequency(t, v, 3e-9)
 
 
+def test_cycles_after():
+    # 4 ns of 10 GHz with phase 0.3 rad: rising zero crossings fall 4.8 ps before
+    # each 0.1 ns, so 2.5 ns leaves those from 2.595 to 3.995 ns, 15 crossings and
+    # 14 full cycles
+    t, v = sine(points=37)
+    assert measure.cycles_after(t, v, 2.5e-9) == 14
+    assert measure.cycles_after(t, v, 0.0) == 39
+    assert measure.cycles_after(t, v, 3.95e-9) == 0
+
+
 def test_peak_and_half_pp_with_offset():
     t, v = sine(amplitude=0.3, offset=0.6, points=25)
     assert measure.peak(t, v, 0.5e-9) == pytest.approx(0.9, rel=1e-4)
