@@ -8,13 +8,14 @@ from pathlib import Path
 CODES = (0, 3, 4, 7)
 ALL_CODES = tuple(range(8))
 # The legs' gate charges the same way at every code, so only code 0 runs past the
-# 15 ns limit, to read the gate's error and the frequency's settling there. Code 0
-# has every bank bit off, and so the most off-bit nodes to recharge through their
-# feeds after the edge. The other codes stop at 9 ns, which holds their t90 with
-# room. A settled run holds 20 cycles after its envelope settles.
+# 15 ns limit, to read the gate's error and the frequency's settling there, with
+# the ten cycles around 15 ns inside the record. Code 0 has every bank bit off, and
+# so the most off-bit nodes to recharge through their feeds after the edge. The
+# other codes stop at 7.5 ns, 1.9 ns after the slowest t90 at any crossing. A
+# settled run holds 20 cycles after its envelope settles.
 LONG_CODE = 0
-LONG_RUN = "20n"
-EDGE_SHORT = "9n"
+LONG_RUN = "16n"
+EDGE_SHORT = "7.5n"
 SETTLED_RUN = "3.2n"
 FIRST_SETTLED_RUN = "4.2n"
 LIFT_WINDOW = "1n"
