@@ -353,10 +353,15 @@ filter resistor of tens of megohms, was not tried.
 KVCO spread
 -----------
 
-The kvco_spread stretch row (at most 1.5) stayed at 1.589 (CI run, kvco).
-No change of the tank for it, such as a varactor segment switched with the
-band's most significant bit, was made in this version, so no attempt is on
-record.
+The kvco_spread stretch row (at most 1.5) stood at 1.537 to 1.589 in the
+version before the varactor segment, with no change of the tank made for it.
+KVCO there fell from 712.6 MHz/V at code 0 to 448.5 at code 7 (kvco, tt),
+close to the f^3 law of a fixed varactor. The first attempt, a band2 segment
+of 5 cells a side on coupling MIMs of its own, tuned at codes 4 to 7 and
+parked at vss otherwise, meets it at every corner: 1.253 at tt, 1.219 at
+ss_hot, 1.216 at ss_cold and 1.242 at ff_cold (kvco bench at each corner,
+extracted core, before the tail's lift was learned from run to run). The
+f^3 law predicted 1.24 at tt.
 
 Crossings stopped by a row set at tt only
 -----------------------------------------
@@ -393,10 +398,13 @@ Gating the bottom of the bank's divider with enable took the standby current
 at code 0 from 93 to 1.1 uA (power bench, tt), but with every band bit high
 it is still 82 uA. A bit that is high turns on its pull-down devices, which
 hold its switch nodes at vss, and the two 50 kohm feeds then draw current
-from the divider's mid node through its upper 6.5 kohm leg. Gating that
-current needs the pull-downs or the upper leg switched by enable as well,
-which was not done in this version. Holding the band pins low in standby
-avoids it.
+from the divider's mid node through its upper 6.5 kohm leg. A PMOS on
+enable_n now gates the upper leg as well. That left the mirror legs'
+subthreshold leakage, because their shared gate was the iref pin, held at
+38 to 57 mV while the steering device sinks the live reference. The legs'
+gate is now parted from the pin by a PMOS switch and pulled to vss by a
+switch of its own, and standby is 0.395 uA at code 0 and 0.433 uA at code 7
+(power bench, tt, extracted core).
 
 Model less accurate with the tail capacitor
 -------------------------------------------
