@@ -2,6 +2,7 @@
 after the edge, and the reference pin while disabled."""
 import os
 import re
+import sys
 from pathlib import Path
 
 import project_path  # noqa: F401
@@ -61,12 +62,21 @@ for code in deck_codes():
         error[code] = abs(level - nominal) / percent
         print(f"gate_error_code{code}_pct = {error[code]:.3f}")
 
+        # At ss_cold the off-bit nodes of the bank take longer than the sign-off record to
+        # recharge, so there only the error at its end is printed, and the all-code
+        # run outside CI, which runs code 0 for 80 ns, gives the settling time.
         final = measure.frequency(reference["time"], reference["tank"], start)
         offset, settling = measure.frequency_settling(time, data["tank"], EDGE + settle[code], final,
-                                                      LIMIT, FREQUENCY_TOLERANCE)
+                                                      LIMIT, FREQUENCY_TOLERANCE, require_settled=False)
         print(f"f_settled_code{code}_ghz = {final / 1e9:.5f}")
         print(f"f_error_15ns_pct = {100 * offset:.3f}")
-        print(f"f_settle_ns = {(settling + settle[code]) * 1e9:.2f}")
+        if settling is None:
+            _, frequencies = measure.window_frequencies(time, data["tank"], EDGE + settle[code])
+            print(f"f_error_end_pct = {100 * (frequencies[-1] / final - 1):.3f}")
+            print(f"frequency not within {100 * FREQUENCY_TOLERANCE:g} % by the end of the record, "
+                  f"{time[-1] * 1e9:.1f} ns", file=sys.stderr)
+        else:
+            print(f"f_settle_ns = {(settling + settle[code]) * 1e9:.2f}")
     iref_low[code] = measure.mean_over_window(time, iref, 0.1e-9, EDGE)
     iref_peak[code] = float(iref.max())
     print(f"settled_code{code}_v = {settled[code]:.4f}")

@@ -332,12 +332,12 @@ def window_frequencies(t, v, t_start, cycles=10):
     return 0.5 * (first + last), cycles / (last - first)
 
 
-def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10):
+def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10, require_settled=True):
     """Relative frequency error at time `when` and the time from t0 until it stays within tol.
 
     The error is that of the run of `cycles` cycles centred nearest `when`, against a
-    settled frequency taken from another run. The record must end inside tol, or the
-    settling time is not known.
+    settled frequency taken from another run. A record that ends outside tol leaves
+    the settling time unknown: an error, or None with require_settled False.
     """
     if not final > 0:
         raise MeasurementError(f"settled frequency {final} is not positive")
@@ -348,6 +348,8 @@ def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10):
     at_when = float(error[int(np.argmin(np.abs(middles - when)))])
     outside = np.flatnonzero(np.abs(error) > tol)
     if outside.size and outside[-1] == len(error) - 1:
-        raise MeasurementError(f"frequency is still {error[-1]:+.2e} off at the end of the record")
+        if require_settled:
+            raise MeasurementError(f"frequency is still {error[-1]:+.2e} off at the end of the record")
+        return at_when, None
     settled = 0.0 if outside.size == 0 else float(middles[outside[-1] + 1] - t0)
     return at_when, settled

@@ -4,10 +4,15 @@ boctune datasheet
 boctune is an LC VCO for the 9.5 to 10.5 GHz local oscillator of a microwave
 transceiver on IHP SG13G2. A cross-coupled NMOS pair drives a centre-tapped
 coil whose tap is the supply. A 3-bit binary MIM bank picks one of eight bands,
-and two inversion-mode MOS varactors tune within the band from Vtune. The pair
-runs from an NMOS mirror fed by a reference current proportional to absolute
-temperature, and the mirror adds tail current code by code as the bank's loss
-grows. A differential common-source buffer drives the divider that follows.
+and two inversion-mode MOS varactors tune within the band from Vtune. At codes
+4 to 7, where a fixed varactor would give the least tuning gain, a segment of
+five more varactor cells a side tunes with them. Its gates follow Vtune through
+a transmission gate while band2 is high and are parked at vss while it is low,
+so no switch sits in the tank. The pair runs from an NMOS mirror fed by a
+reference current proportional to absolute temperature, and the mirror adds
+tail current code by code as the bank's loss grows. A differential
+common-source buffer drives the divider that follows. With enable low the IP
+draws under 5 uA at every band code.
 
 The drawn cell is ``vco_core``, which holds the pair, the tail mirror, the bank
 and the varactors with their wiring. The buffer exists as a schematic, and the

@@ -167,6 +167,11 @@ def test_frequency_settling_needs_a_settled_end():
     t, v = settling_chirp(tau=30e-9)
     with pytest.raises(MeasurementError):
         measure.frequency_settling(t, v, 0.0, F0, 15e-9)
+    # the same record may be read for its error alone: 0.7 % decaying with 30 ns
+    # is 0.425 % at 15 ns, and its settling time is not known
+    error, settled = measure.frequency_settling(t, v, 0.0, F0, 15e-9, require_settled=False)
+    assert error == pytest.approx(7e-3 * math.exp(-0.5), rel=0.05)
+    assert settled is None
     t, v = settling_chirp(length=12e-9)
     with pytest.raises(MeasurementError):
         measure.frequency_settling(t, v, 0.0, F0, 15e-9)
