@@ -98,7 +98,7 @@ def preamble(title):
     scale = os.environ.get("SIGNOFF_IREF_SCALE")
     tolerance = f".param iref_scale={float(scale)}\n" if scale else ""
     levels = "".join(f".include {path}\n" for path in [*block_files(), *upper_levels()])
-    return f"{title}\n{header}\n.options method=gear\n{cells}{own}{tolerance}{levels}"
+    return f"{title}\n{header}\n.options method=gear klu\n{cells}{own}{tolerance}{levels}"
 
 
 def cell_files():
