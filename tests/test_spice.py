@@ -53,8 +53,8 @@ def test_header_for_run_reads_signoff_header(tmp_path, monkeypatch):
 
 def test_header_for_run_defaults_to_tt_with_the_signoff_options(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert spice.header_for_run() == TT + ".options method=gear\n"
-    assert spice.header_for_run("ss_hot") == SS_HOT + ".options method=gear\n"
+    assert spice.header_for_run() == TT + ".options method=gear klu\n"
+    assert spice.header_for_run("ss_hot") == SS_HOT + ".options method=gear klu\n"
 
 
 def test_run_options_read_the_configuration(tmp_path):
