@@ -24,9 +24,10 @@ RBIAS_SWEEP = [500, 1000, 2000, 5000, 10000, 20000, 40000, 80000]
 
 def sensed_noise(folder, name, body, frequency):
     """Noise current density (A^2/Hz) of a differential or single sense, read at one frequency."""
+    # KLU has no noise analysis
     lines = [bench.preamble(f"{name} noise"), *body,
              "vinput input 0 dc 0 ac 1", "rinput input 0 1k",
-             ".control", f"noise v(sense) vinput lin 1 {frequency} {frequency}",
+             ".control", "option sparse", f"noise v(sense) vinput lin 1 {frequency} {frequency}",
              "let density = onoise_spectrum", "echo \"density $&density\"", ".endc", ".end"]
     log = spice.run("\n".join(lines), folder, f"{name}.sp")
     values = [float(line.split()[1]) for line in log.splitlines()
@@ -118,7 +119,8 @@ def frequency_noise(folder, code, vdd, tail_voltage, buffer_voltage, k_tail, k_b
     for name, (gain_tail, gain_buffer) in senses.items():
         lines += [f"hsense_tail_{name} partial_{name} 0 vhold {gain_tail}",
                   f"hsense_buffer_{name} sense_{name} partial_{name} vhold_buffer {gain_buffer}"]
-    lines += [".control"]
+    # KLU has no noise analysis
+    lines += [".control", "option sparse"]
     for name in senses:
         lines += [f"noise v(sense_{name}) vinput dec 1 {start} {stop}", "setplot noise1",
                   "let density = onoise_spectrum", f"echo \"noise {name} $&density\"", "destroy all"]

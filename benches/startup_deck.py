@@ -75,6 +75,8 @@ alter vref_level dc = $&base
 * An operating point takes a source's dc value, not its waveform's, so enable is
 * held low by its dc value wherever the VCO must start disabled.
 alter venable dc = 0
+* KLU has no noise analysis, so the sparse solver runs it
+option sparse
 noise v(xvco.tank_p, xvco.tank_n) vnoise lin 1 10g 10g
 let density = inoise_spectrum
 * held samples roll off as sinc(f T), 0.935 at 10 GHz
@@ -82,6 +84,7 @@ let gain = density * sqrt(1 / (2 * 20e-12)) / 0.935
 echo "tank_noise_density_a = $&density"
 set noise_gain = "$&gain"
 destroy all
+option klu
 """
 
 

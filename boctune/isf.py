@@ -388,7 +388,7 @@ def tail_noise(folder, level, vdd, code, tail_voltage, frequencies):
     lines = [bench.preamble("tail mirror noise"), *bias,
              "vhold tail_source tail 0", f"vtail_bias tail_source 0 {tail_voltage}",
              "vbuffer_hold buffer_tail 0 0.5", "hsense sense 0 vhold 1",
-             "vinput input 0 dc 0 ac 1", "rinput input 0 1k", ".control"]
+             "vinput input 0 dc 0 ac 1", "rinput input 0 1k", ".control", "option sparse"]
     for index, frequency in enumerate(frequencies):
         lines += [f"noise v(sense) vinput lin 1 {frequency:.6e} {frequency:.6e}",
                   "let density = onoise_spectrum", f"echo \"density {index} $&density\"", "destroy all"]
