@@ -31,12 +31,16 @@ def errors(points, model, transistor):
 
 
 def report(params):
-    fit = ["gate_rms", "c_rms", "g_rms", "i_rms", "pair_c_rms", "segment_gate_rms", "varactor_state_rms"]
+    fit = ["gate_rms", "c_rms", "g_rms", "i_rms", "pair_c_rms", "segment_gate_rms", "varactor_state_rms", "common_c_rms"]
     for key in fit:
         if key in params:
             print(f"fit {key} = {params[key]:.4g}", file=sys.stderr)
     print(f"pair current scales from the driven runs = {params['i_scale']:.4f} (core leg), "
           f"{params['leg_scale']:.4f} (band legs)", file=sys.stderr)
+    print(f"loss slope in Vtune from the driven runs (uS/V) = {params['g_tune'] * 1e6:.1f} at code 0, "
+          f"{(params['g_tune'] + 7 * params['g_tune_code']) * 1e6:.1f} at code 7", file=sys.stderr)
+    print(f"common mode of each tank line beyond the varactors = {params['c_common'] * 1e15:.1f} fF, "
+          f"{params['g_common'] * 1e3:.2f} mS", file=sys.stderr)
     where = ", ".join(f"code {code} at {vtune} V" for code, vtune in tank_model.CALIBRATION_POINTS)
     shifts = ", ".join(f"{shift * 1e15:.2f}" for shift in params["large_signal_shift"])
     print(f"large-signal capacitance shifts (fF) at {where} = {shifts}", file=sys.stderr)

@@ -17,6 +17,8 @@ VARACTOR = bench.ROOT / "circuits" / "vco_varactor.spice"
 
 CODES = range(8)
 VTUNES = [round(0.15 + 0.1 * k, 2) for k in range(9)]
+# The varactors' loss bump is about 0.1 V wide, so the tuning sweep steps finer than the table.
+SWEEP_VTUNES = [round(0.15 + 0.05 * k, 2) for k in range(17)]
 # The pair's sweep reaches past the largest amplitude (1.15 V at the crossings).
 DIFFERENTIAL = [round(0.1 * k, 1) for k in range(16)]
 # The varactor gate swings about 0.45 V either side of Vtune, and further at ff_cold.
@@ -101,9 +103,14 @@ def _sweep_deck(codes, vdd):
     for code in codes:
         frequency = fit_frequency(code)
         lines += bench.code_lines(code, "high")
-        for vtune in VTUNES:
+        for vtune in SWEEP_VTUNES:
             label = f"{code} {vtune}"
             lines += [f"alter vtune dc = {vtune}", *_two_frequency_lines("tuning", label, frequency)]
+        lines.append("alter @vminus[acphase] = 0")
+        for vtune in VTUNES:
+            label = f"{code} {vtune}"
+            lines += [f"alter vtune dc = {vtune}", *_admittance_lines("common", label, 2 * frequency)]
+        lines.append("alter @vminus[acphase] = 180")
         lines.append(f"alter vtune dc = {MID_VTUNE}")
         for v in DIFFERENTIAL:
             label = f"{code} {v}"
@@ -118,8 +125,10 @@ def _sweep_deck(codes, vdd):
 def core_sweeps(folder, vdd):
     """Small-signal admittance of the tank circuit over code and Vtune, and its pair sweep.
 
-    Returns (tuning, pair): tuning[code, vtune] = (Y at the code's frequency, Y at 1 MHz),
-    pair[code, v] = (differential DC current into tank_p, Y at the code's frequency).
+    Returns (tuning, pair, common): tuning[code, vtune] = (Y at the code's frequency,
+    Y at 1 MHz), pair[code, v] = (differential DC current into tank_p, Y at the code's
+    frequency), common[code, vtune] = one tank line's Y at twice the code's frequency
+    with both lines driven in phase.
     """
     groups = [list(CODES)[k::bench.WORKERS] for k in range(bench.WORKERS)]
     logs = bench.side_by_side([(spice.run, (_sweep_deck(group, vdd), folder, f"tank_sweeps_{k}.sp"))
@@ -136,16 +145,21 @@ def core_sweeps(folder, vdd):
             raise waveform.MeasurementError(f"code {code}, Vtune {vtune}: .ac ran at {row[2]:.6g} Hz")
         high[code, vtune], low[code, vtune] = complex(row[3], row[4]), complex(row[5], row[6])
     pair_ac = table("pair")
+    common = table("common")
     currents = {(int(row[0]), row[1]): 0.5 * (row[2] - row[3]) for row in _echoed(log, "pair_dc", 4)}
-    expected = {(code, vtune) for code in CODES for vtune in VTUNES}
+    expected = {(code, vtune) for code in CODES for vtune in SWEEP_VTUNES}
     if set(high) != expected or set(low) != expected:
         raise waveform.MeasurementError("the tuning sweep missed some code and Vtune points")
+    if set(common) != {(code, vtune) for code in CODES for vtune in VTUNES}:
+        raise waveform.MeasurementError("the common-mode sweep missed some code and Vtune points")
     expected = {(code, v) for code in CODES for v in DIFFERENTIAL}
     if set(pair_ac) != expected or set(currents) != expected:
         raise waveform.MeasurementError("the pair sweep missed some points")
     tuning = {key: (high[key], low[key]) for key in high}
     pair = {key: (currents[key], pair_ac[key]) for key in currents}
-    return tuning, pair
+    # each line is driven with 0.5 V
+    common = {key: 2 * value for key, value in common.items()}
+    return tuning, pair, common
 
 
 def _element_nodes(line):
@@ -362,15 +376,36 @@ def least_squares(residual, start, lower, upper, iterations=200):
 
 
 GATE_KEYS = ("c_min", "c_inv", "v_inv", "w_inv", "c_sat", "v_sat", "w_sat", "c_acc", "v_acc", "w_acc")
-SEGMENT_KEYS = {key: key.replace("_", "_seg_", 1) for key in ("c_couple", "r_bias", "g_var", *GATE_KEYS)}
+SEGMENT_KEYS = {key: key.replace("_", "_seg_", 1) for key in ("c_couple", "r_bias", "g_chan", "g_var", *GATE_KEYS)}
+LOSS_SHAPE = ("v_chan", "w_chan", "v_var", "w_var")
+NO_GATE_LOSS = {"g_chan": 0.0, "g_var": 0.0, "v_chan": 0.35, "w_chan": 0.05, "v_var": 0.45, "w_var": 0.15, "f_loss": 10e9}
 # The model's card needs positive widths and bias even where the block has no segment.
 NO_SEGMENT = {**{key: 0.0 for key in SEGMENT_KEYS.values()}, "r_seg_bias": 10e3, "v_seg_inv": 0.4, "w_seg_inv": 0.2,
               "v_seg_sat": 0.8, "w_seg_sat": 0.4, "v_seg_acc": -0.5, "w_seg_acc": 0.2}
 
 
+def loss_shapes(params, voltage):
+    """The channel's step and the bump near the transition, each of unit height, at a gate voltage."""
+    voltage = np.asarray(voltage, dtype=float)
+    return (_smooth_step((voltage - params["v_chan"]) / params["w_chan"]),
+            np.exp(-((voltage - params["v_var"]) / params["w_var"]) ** 2))
+
+
+def gate_conductance(params, voltage):
+    """The gate's channel loss at f_loss, as a conductance in parallel with it."""
+    step, bump = loss_shapes(params, voltage)
+    return params["g_chan"] * step + params["g_var"] * bump
+
+
+def channel_resistance(params, voltage):
+    """The resistance in series with the gate charge that shows the channel loss at f_loss, as the model has it."""
+    reactance = 2 * math.pi * params["f_loss"] * gate_capacitance(params, voltage)
+    return 1e-3 + gate_conductance(params, voltage) / (reactance ** 2 + 1e-30)
+
+
 def _gate_admittance(params, bias, omega):
-    bump = params["g_var"] * np.exp(-((bias - params["v_var"]) / params["w_var"]) ** 2)
-    return 1 / params["r_bias"] + bump + 1j * omega * gate_capacitance(params, bias)
+    charge = 1j * omega * gate_capacitance(params, bias)
+    return 1 / params["r_bias"] + charge / (1 + charge * channel_resistance(params, bias))
 
 
 def _pair_admittance(params, bias, omega):
@@ -387,9 +422,9 @@ def gate_loss_weight(params, bias, omega):
 
 
 def segment_params(params):
-    """The segment's parameters under the main pair's names, its loss bump centred as the main one's."""
-    return {**{key: params[name] for key, name in SEGMENT_KEYS.items()}, "v_var": params["v_var"],
-            "w_var": params["w_var"]}
+    """The segment's parameters under the main pair's names, its loss shaped as the main one's."""
+    return {**{key: params[name] for key, name in SEGMENT_KEYS.items()},
+            **{key: params[key] for key in (*LOSS_SHAPE, "f_loss")}}
 
 
 def varactor_admittance(params, vtune, omega, band2=0):
@@ -404,14 +439,15 @@ def _bits(code):
     return np.array([1.0, code & 1, code >> 1 & 1, code >> 2 & 1])
 
 
-def fit_tank(tuning, pair, varactor):
+def fit_tank(tuning, pair, varactor, common=None):
     """Capacitance, loss and pair parameters from the sweeps of the tank circuit."""
     coupling, resistance, gate = varactor["main"]
     params = {"c_couple": coupling, "r_bias": resistance, "v_pair": DIFFERENTIAL[-1], "c_tune": 0.0, "c_tune_code": 0.0,
-              "g_var": 0.0, "v_var": 0.5, "w_var": 0.3, **fit_gate(gate), **NO_SEGMENT}
+              "g_tune": 0.0, "g_tune_code": 0.0,
+              **NO_GATE_LOSS, **fit_gate(gate), **NO_SEGMENT}
     if varactor["segment"]:
         coupling, resistance, gate = varactor["segment"]
-        fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance, g_var=0.0)
+        fitted = dict(fit_gate(gate), c_couple=coupling, r_bias=resistance, g_chan=0.0, g_var=0.0)
         params.update({name: fitted[key] for key, name in SEGMENT_KEYS.items()}, segment_gate_rms=fitted["gate_rms"])
         error = [(y - varactor_admittance(params, vtune, 2 * math.pi * 10e9, band2)).imag / (2 * math.pi * 10e9)
                  for (band2, vtune), y in varactor["states"].items()]
@@ -441,33 +477,7 @@ def fit_tank(tuning, pair, varactor):
     _, solution = residual(0.0)
     params.update(zip(("c_fixed", "c_bit0", "c_bit1", "c_bit2"), solution))
 
-    # Loss at the code's frequency less the DC conductance, so the pair's gm drops out, and
-    # less what the bias resistors lose through the varactors. The varactors' own bump in
-    # Vtune sits on their gates, so it follows the gates' swing in oscillation.
-    rows, values, vtunes, main, segment = [], [], [], [], []
-    for (code, vtune), (y, y_low) in tuning.items():
-        omega = 2 * math.pi * fit_frequency(code)
-        band2 = code >> 2 & 1
-        rows.append(_bits(code))
-        values.append(y.real - y_low.real - varactor_admittance(params, vtune, omega, band2).real)
-        vtunes.append(vtune)
-        main.append(gate_loss_weight(params, vtune, omega))
-        segment.append(band2 * gate_loss_weight(segment_params(params), vtune, omega) if varactor["segment"] else 0.0)
-    rows, values, vtunes, main, segment = (np.array(x) for x in (rows, values, vtunes, main, segment))
-    keys = ["g_fixed", "g_bit0", "g_bit1", "g_bit2", "g_var"] + (["g_seg_var"] if varactor["segment"] else [])
-    best = None
-    for v_var in np.arange(0.0, 1.21, 0.02):
-        for w_var in np.arange(0.05, 0.81, 0.025):
-            bump = np.exp(-(((vtunes - v_var) / w_var) ** 2))
-            columns = [*rows.T, main * bump, segment * bump]
-            basis = np.column_stack(columns[:len(keys)])
-            solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
-            error = float(np.sum((basis @ solution - values) ** 2))
-            if best is None or error < best[0]:
-                best = (error, solution, v_var, w_var)
-    error, solution, v_var, w_var = best
-    params.update(zip(keys, (float(x) for x in solution)))
-    params.update(v_var=v_var, w_var=w_var, g_rms=math.sqrt(error / len(values)))
+    params.update(fit_loss(params, tuning, varactor["segment"] is not None))
 
     # Pair current: one tanh width for every code, its limit linear in the tail's legs.
     voltage = np.array(DIFFERENTIAL)
@@ -496,13 +506,93 @@ def fit_tank(tuning, pair, varactor):
     solution, *_ = np.linalg.lstsq(np.array(squares), np.array(shift), rcond=None)
     params.update(zip(("c_pair2", "c_pair4", "c_pair6", "c_pair8"), solution))
     params["pair_c_rms"] = float(np.sqrt(np.mean((np.array(squares) @ solution - np.array(shift)) ** 2)))
+    params.update(fit_common(params, common) if common else {"c_common": 0.0, "g_common": 0.0})
     return params
+
+
+def fit_common(params, common):
+    """Capacitance and conductance that each tank line shows to the common mode, beyond the model's varactors.
+
+    The model's bank, pair and loss are differential, so without these its tank lines
+    float in common mode on the varactors alone, which resonate with the coil's halves
+    near twice the oscillation frequency at the top codes.
+    """
+    capacitance, conductance = [], []
+    for (code, vtune), y in common.items():
+        omega = 4 * math.pi * fit_frequency(code)
+        rest = y - 2 * varactor_admittance(params, vtune, omega, code >> 2 & 1)
+        capacitance.append(rest.imag / omega)
+        conductance.append(rest.real)
+    c_common, g_common = float(np.mean(capacitance)), float(np.mean(conductance))
+    spread = np.sqrt(np.mean((np.array(capacitance) - c_common) ** 2))
+    return {"c_common": c_common, "g_common": g_common, "common_c_rms": float(spread)}
+
+
+def fit_loss(params, tuning, segment):
+    """Fixed and bit losses, and the varactors' channel loss in Vtune, from the tuning sweep.
+
+    The loss at the code's frequency less the DC conductance drops the pair's gm, and less
+    what the bias resistors lose through the varactors. The rest varies with Vtune as a
+    step where the channel forms and a bump near the transition, both on the gates so that
+    they follow the gates' swing in oscillation. The model holds that loss as a channel
+    resistance in series with the gate charge, so it grows as f squared from code 0's
+    frequency, where it is given.
+
+    The heights come by least squares for given centres and widths, which a grid and then
+    the damped search set. The bump's centre is held at or above the step's.
+    """
+    f_loss = fit_frequency(0)
+    rows, values, vtunes, main, seg, scale = [], [], [], [], [], []
+    for (code, vtune), (y, y_low) in tuning.items():
+        omega = 2 * math.pi * fit_frequency(code)
+        band2 = code >> 2 & 1
+        rows.append(_bits(code))
+        values.append(y.real - y_low.real - varactor_admittance(params, vtune, omega, band2).real)
+        vtunes.append(vtune)
+        main.append(gate_loss_weight(params, vtune, omega))
+        seg.append(band2 * gate_loss_weight(segment_params(params), vtune, omega) if segment else 0.0)
+        scale.append((fit_frequency(code) / f_loss) ** 2)
+    rows, values, vtunes, main, seg, scale = (np.array(x) for x in (rows, values, vtunes, main, seg, scale))
+    keys = ["g_fixed", "g_bit0", "g_bit1", "g_bit2", "g_chan", "g_var"] + (["g_seg_chan", "g_seg_var"] if segment else [])
+    size = float(np.max(np.abs(values)))
+
+    # A gate loss below zero would trade against the bits, so such a height is dropped.
+    def residual(shape):
+        v_chan, w_chan, above, w_var = shape
+        step, bump = loss_shapes({"v_chan": v_chan, "w_chan": w_chan, "v_var": v_chan + above, "w_var": w_var}, vtunes)
+        columns = [*rows.T, main * scale * step, main * scale * bump, seg * scale * step, seg * scale * bump]
+        basis = np.column_stack(columns[:len(keys)])
+        kept = np.ones(len(keys), dtype=bool)
+        solution = np.zeros(len(keys))
+        for _ in range(len(keys)):
+            solution[:] = 0.0
+            solution[kept], *_ = np.linalg.lstsq(basis[:, kept], values / size, rcond=None)
+            negative = kept & (solution < 0) & (np.arange(len(keys)) >= 4)
+            if not negative.any():
+                break
+            kept &= ~negative
+        return basis @ solution - values / size, solution * size
+
+    # The step sits near the gates' inversion step, the bump at or above the step.
+    lower = np.array([params["v_inv"] - 0.25, 0.01, 0.0, 0.03])
+    upper = np.array([params["v_inv"] + 0.15, 0.15, 0.4, 0.4])
+    grid = [(v_chan, w_chan, above, w_var) for v_chan in np.arange(lower[0], upper[0] + 1e-6, 0.02)
+            for w_chan in (0.01, 0.03, 0.06, 0.1) for above in np.arange(0.0, 0.41, 0.05)
+            for w_var in (0.05, 0.1, 0.15, 0.2, 0.3)]
+    start = min(grid, key=lambda shape: float(np.sum(residual(shape)[0] ** 2)))
+    shape = least_squares(lambda x: residual(x)[0], np.array(start), lower=lower, upper=upper)
+    error, solution = residual(shape)
+    v_chan, w_chan, above, w_var = (float(x) for x in shape)
+    return {**dict(zip(keys, (float(x) for x in solution))), "v_chan": v_chan, "w_chan": w_chan,
+            "v_var": v_chan + above, "w_var": w_var, "f_loss": f_loss,
+            "g_rms": float(np.sqrt(np.mean(error ** 2))) * size}
 
 
 MODEL_KEYS = ("c_fixed", "c_bit0", "c_bit1", "c_bit2", "c_tune", "c_tune_code", "c_pair2", "c_pair4", "c_pair6", "c_pair8", "v_pair",
               "c_couple", "r_bias", "c_min", "c_inv", "v_inv", "w_inv", "c_sat", "v_sat", "w_sat",
               "c_acc", "v_acc", "w_acc", *SEGMENT_KEYS.values(), "g_fixed", "g_bit0", "g_bit1",
-              "g_bit2", "g_var", "v_var", "w_var", "i_limit", "i_bit0", "i_bit1", "i_bit2", "v_limit")
+              "g_bit2", "g_tune", "g_tune_code", "g_chan", "v_chan", "w_chan", "g_var", "v_var", "w_var", "f_loss",
+              "i_limit", "i_bit0", "i_bit1", "i_bit2", "v_limit", "c_common", "g_common")
 
 
 def model_card(params, name="tank"):
@@ -512,9 +602,9 @@ def model_card(params, name="tank"):
 
 def fit(folder, vdd):
     """Every block sweep and the fit, at the run's corner."""
-    tuning, pair = core_sweeps(folder, vdd)
+    tuning, pair, common = core_sweeps(folder, vdd)
     varactor = varactor_sweeps(folder, vdd)
-    return calibrate(folder, fit_tank(tuning, pair, varactor), vdd)
+    return calibrate(folder, fit_tank(tuning, pair, varactor, common), vdd)
 
 
 # transients of the model, as the transistors run them
@@ -738,6 +828,18 @@ def capacitance_surface(shifts):
     return tuple(float(x) for x in terms)
 
 
+def pair_scale_and_slope(in_phase):
+    """Scale of the pair's current and slope of the loss in Vtune about MID_VTUNE that meet the circuit at two Vtunes.
+
+    in_phase holds {vtune: (the model pair's in-phase part, the circuit's less the model's loss)}.
+    """
+    if len(in_phase) != 2:
+        raise waveform.MeasurementError(f"the loss slope needs two Vtunes, not {sorted(in_phase)}")
+    rows = np.array([[pair, vtune - MID_VTUNE] for vtune, (pair, _) in in_phase.items()])
+    scale, slope = np.linalg.solve(rows, np.array([rest for _, rest in in_phase.values()]))
+    return float(scale), float(slope)
+
+
 def calibrate(folder, params, vdd):
     """Large-signal terms from driven runs of the VCO in its harness at codes 0 and 7, two Vtunes each.
 
@@ -747,10 +849,11 @@ def calibrate(folder, params, vdd):
     capacitance at a real amplitude differ from the sweep's. Each point of code and Vtune
     is driven across the tank at two amplitudes, at the model's own frequency, and the
     amplitude where the rest of the tank cancels the conductance of the coil and lines is
-    interpolated. There
-    the pair's current limit is scaled to match the in-phase part (code 0 sets the core
-    leg, code 7 the band legs), and the capacitance is shifted by a surface in code and
-    Vtune, bilinear through the four points, to match the quadrature part.
+    interpolated. There the pair's current limit is scaled and the loss given a slope in
+    Vtune to match the in-phase part at both Vtunes (code 0 sets the core leg, code 7 the
+    band legs and the slope's change with code), and the capacitance is shifted by a
+    surface in code and Vtune, bilinear through the four points, to match the quadrature
+    part.
     """
     first = model_runs(folder, CALIBRATION_POINTS, params, vdd, "calibration_start", LONG_CYCLES)
     points = [(code, vtune, amplitude, first[code, vtune][0])
@@ -761,7 +864,7 @@ def calibrate(folder, params, vdd):
                            "model_driven_loss")
 
     low, high = CALIBRATION_AMPLITUDES
-    scales, shifts, balance = {0: [], 7: []}, {}, {}
+    in_phase, shifts, balance = {0: {}, 7: {}}, {}, {}
     for code, vtune in CALIBRATION_POINTS:
         frequency = first[code, vtune][0]
         omega = 2 * math.pi * frequency
@@ -779,19 +882,23 @@ def calibrate(folder, params, vdd):
 
         # the fundamental is linear in the pair's current limit
         pair, loss = at(with_pair, share).real, at(without, share).real
-        scales[code].append((at(circuit, share).real - loss) / (pair - loss))
+        in_phase[code][vtune] = (pair - loss, at(circuit, share).real - loss)
         shifts[code, vtune] = (at(circuit, share) - at(with_pair, share)).imag / omega
 
     core = params["i_limit"]
     legs = params["i_bit0"] + params["i_bit1"] + params["i_bit2"]
-    core_scale, all_scale = float(np.mean(scales[0])), float(np.mean(scales[7]))
+    core_scale, core_slope = pair_scale_and_slope(in_phase[0])
+    all_scale, all_slope = pair_scale_and_slope(in_phase[7])
     leg_scale = (all_scale * (core + legs) - core_scale * core) / legs
+    slope_code = (all_slope - core_slope) / 7
     offset, per_code, per_volt, per_code_volt = capacitance_surface(shifts)
     params = dict(params, i_limit=core * core_scale, i_scale=core_scale, leg_scale=leg_scale,
                   **{key: params[key] * leg_scale for key in CURRENT_KEYS[1:]},
                   c_fixed=params["c_fixed"] + offset, c_tune=per_volt, c_tune_code=per_code_volt,
                   c_bit0=params["c_bit0"] + per_code, c_bit1=params["c_bit1"] + 2 * per_code,
-                  c_bit2=params["c_bit2"] + 4 * per_code)
+                  c_bit2=params["c_bit2"] + 4 * per_code,
+                  g_tune=core_slope, g_tune_code=slope_code, g_fixed=params["g_fixed"] - MID_VTUNE * core_slope,
+                  **{f"g_bit{bit}": params[f"g_bit{bit}"] - MID_VTUNE * slope_code * 2 ** bit for bit in range(3)})
     params["large_signal_shift"] = [shifts[point] for point in CALIBRATION_POINTS]
     params["balance_amplitude"] = [balance[point] for point in CALIBRATION_POINTS]
     return params

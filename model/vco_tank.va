@@ -1,11 +1,12 @@
 // boctune tank model: nonlinear charge, parallel loss and a tanh-limited pair
 `include "disciplines.vams"
+`include "constants.vams"
 
 module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     inout tank_p, tank_n;
     input vtune, band0, band1, band2, vdd, vss;
     electrical tank_p, tank_n, vtune, band0, band1, band2, vdd, vss;
-    electrical gate_p, gate_n, seg_gate_p, seg_gate_n;
+    electrical gate_p, gate_n, seg_gate_p, seg_gate_n, inner_p, inner_n, seg_inner_p, seg_inner_n;
 
     // fixed and switched capacitance, differential
     parameter real c_fixed = 300f from [0:inf);
@@ -55,18 +56,31 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     parameter real v_seg_acc = -0.5;
     parameter real w_seg_acc = 0.2 from (0:inf);
 
-    // parallel loss, differential: g_loss = g_fixed + bits
+    // parallel loss, differential: g_loss = g_fixed + bits + its large-signal slope in vtune
     parameter real g_fixed = 1m;
     parameter real g_bit0 = 0;
     parameter real g_bit1 = 0;
     parameter real g_bit2 = 0;
+    parameter real g_tune = 0;
+    parameter real g_tune_code = 0;
 
-    // varactor channel loss, a conductance from each gate to its bias that peaks at v_var:
-    // g(vg) = g_var exp(-((vg - v_var) / w_var)^2), g_seg_var on the segment's gates
+    // varactor channel loss, a resistance in series with each gate's charge that shows at f_loss
+    // as a parallel conductance g(vg) = g_chan s((vg - v_chan) / w_chan) + g_var exp(-((vg - v_var) / w_var)^2),
+    // a step where the channel forms and a bump near the transition (g_seg_chan and g_seg_var on
+    // the segment's gates); r = g / (2 pi f_loss c_mos)^2, so the loss grows as f squared
+    parameter real g_chan = 0;
+    parameter real g_seg_chan = 0;
+    parameter real v_chan = 0.35;
+    parameter real w_chan = 0.05 from (0:inf);
     parameter real g_var = 0;
     parameter real g_seg_var = 0;
     parameter real v_var = 0.5;
     parameter real w_var = 0.3 from (0:inf);
+    parameter real f_loss = 10G from (0:inf);
+
+    // common mode of the tank lines beyond the varactors, on each line to vdd
+    parameter real c_common = 0 from [0:inf);
+    parameter real g_common = 0 from [0:inf);
 
     // cross-coupled pair: i = -(i_limit) tanh(v / v_limit), i_limit rising with the tail legs
     parameter real i_limit = 1.75m;
@@ -76,7 +90,7 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
     parameter real v_limit = 0.2 from (0:inf);
 
     real v, supply, b0, b1, b2, code, c_bank, g_loss, i_pair, q_pair;
-    real vg_p, vg_n, vs_p, vs_n, v_seg_bias;
+    real vs_p, vs_n, v_seg_bias, v_common, vi_p, vi_n, vsi_p, vsi_n;
 
     // ln cosh x without overflow
     analog function real ln_cosh;
@@ -103,6 +117,36 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         begin
             gate_charge = c_min * vg + step_charge(vg, c_inv, v_inv, w_inv) + step_charge(vg, c_sat, v_sat, w_sat)
                 - step_charge(-vg, c_acc, -v_acc, w_acc);
+        end
+    endfunction
+
+    // channel loss of one gate at f_loss
+    analog function real gate_loss;
+        input vg, g_chan, v_chan, w_chan, g_var, v_var, w_var;
+        real vg, g_chan, v_chan, w_chan, g_var, v_var, w_var;
+        begin
+            gate_loss = g_chan * 0.5 * (1 + tanh((vg - v_chan) / w_chan)) + g_var * exp(-pow((vg - v_var) / w_var, 2));
+        end
+    endfunction
+
+    // gate capacitance, the derivative of gate_charge
+    analog function real gate_capacitance;
+        input vg, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc;
+        real vg, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc;
+        begin
+            gate_capacitance = c_min + 0.5 * c_inv * (1 + tanh((vg - v_inv) / w_inv))
+                + 0.5 * c_sat * (1 + tanh((vg - v_sat) / w_sat)) + 0.5 * c_acc * (1 + tanh((v_acc - vg) / w_acc));
+        end
+    endfunction
+
+    // channel resistance from the loss at f_loss and the gate capacitance
+    // The 1 mohm floor keeps the series branch finite where the channel has no loss, and the
+    // 1e-30 keeps a gate without capacitance (a card with no varactor) from dividing by zero.
+    analog function real channel_resistance;
+        input loss, capacitance, f_loss;
+        real loss, capacitance, f_loss;
+        begin
+            channel_resistance = 1m + loss / (pow(2 * `M_PI * f_loss * capacitance, 2) + 1e-30);
         end
     endfunction
 
@@ -138,34 +182,53 @@ module vco_tank(tank_p, tank_n, vtune, band0, band1, band2, vdd, vss);
         I(tank_p, tank_n) <+ ddt(c_bank * v + q_pair);
 
         // losses
-        g_loss = g_fixed + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2;
+        g_loss = g_fixed + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2 + (g_tune + g_tune_code * code) * V(vtune, vss);
         I(tank_p, tank_n) <+ g_loss * v;
+
+        // common mode, the same current into each line
+        v_common = (V(tank_p, vdd) + V(tank_n, vdd)) / 2;
+        I(tank_p, vdd) <+ g_common * v_common + ddt(c_common * v_common);
+        I(tank_n, vdd) <+ g_common * v_common + ddt(c_common * v_common);
 
         // pair current
         i_pair = (i_limit + b0 * i_bit0 + b1 * i_bit1 + b2 * i_bit2) * tanh(v / v_limit);
         I(tank_p, tank_n) <+ -i_pair;
 
-        // varactors
-        vg_p = V(gate_p, vss);
-        vg_n = V(gate_n, vss);
+        // varactors, the channel's resistance in series with the gate charge
+        vi_p = V(inner_p, vss);
+        vi_n = V(inner_n, vss);
         I(tank_p, gate_p) <+ ddt(c_couple * V(tank_p, gate_p));
         I(tank_n, gate_n) <+ ddt(c_couple * V(tank_n, gate_n));
-        I(vtune, gate_p) <+ V(vtune, gate_p) * (1 / r_bias + g_var * exp(-pow((vg_p - v_var) / w_var, 2)));
-        I(vtune, gate_n) <+ V(vtune, gate_n) * (1 / r_bias + g_var * exp(-pow((vg_n - v_var) / w_var, 2)));
-        I(gate_p, vss) <+ ddt(gate_charge(vg_p, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
-        I(gate_n, vss) <+ ddt(gate_charge(vg_n, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
+        I(vtune, gate_p) <+ V(vtune, gate_p) / r_bias;
+        I(vtune, gate_n) <+ V(vtune, gate_n) / r_bias;
+        I(gate_p, inner_p) <+ V(gate_p, inner_p) / channel_resistance(gate_loss(vi_p, g_chan, v_chan, w_chan, g_var, v_var, w_var),
+            gate_capacitance(vi_p, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc), f_loss);
+        I(gate_n, inner_n) <+ V(gate_n, inner_n) / channel_resistance(gate_loss(vi_n, g_chan, v_chan, w_chan, g_var, v_var, w_var),
+            gate_capacitance(vi_n, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc), f_loss);
+        I(inner_p, vss) <+ ddt(gate_charge(vi_p, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
+        I(inner_n, vss) <+ ddt(gate_charge(vi_n, c_min, c_inv, v_inv, w_inv, c_sat, v_sat, w_sat, c_acc, v_acc, w_acc));
 
         // band2 segment
         vs_p = V(seg_gate_p, vss);
         vs_n = V(seg_gate_n, vss);
+        vsi_p = V(seg_inner_p, vss);
+        vsi_n = V(seg_inner_n, vss);
         v_seg_bias = b2 * V(vtune, vss);
         I(tank_p, seg_gate_p) <+ ddt(c_seg_couple * V(tank_p, seg_gate_p));
         I(tank_n, seg_gate_n) <+ ddt(c_seg_couple * V(tank_n, seg_gate_n));
-        I(seg_gate_p, vss) <+ (vs_p - v_seg_bias) * (1 / r_seg_bias + g_seg_var * exp(-pow((vs_p - v_var) / w_var, 2)));
-        I(seg_gate_n, vss) <+ (vs_n - v_seg_bias) * (1 / r_seg_bias + g_seg_var * exp(-pow((vs_n - v_var) / w_var, 2)));
-        I(seg_gate_p, vss) <+ ddt(gate_charge(vs_p, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
+        I(seg_gate_p, vss) <+ (vs_p - v_seg_bias) / r_seg_bias;
+        I(seg_gate_n, vss) <+ (vs_n - v_seg_bias) / r_seg_bias;
+        I(seg_gate_p, seg_inner_p) <+ V(seg_gate_p, seg_inner_p)
+            / channel_resistance(gate_loss(vsi_p, g_seg_chan, v_chan, w_chan, g_seg_var, v_var, w_var),
+            gate_capacitance(vsi_p, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv, c_seg_sat, v_seg_sat, w_seg_sat,
+            c_seg_acc, v_seg_acc, w_seg_acc), f_loss);
+        I(seg_gate_n, seg_inner_n) <+ V(seg_gate_n, seg_inner_n)
+            / channel_resistance(gate_loss(vsi_n, g_seg_chan, v_chan, w_chan, g_seg_var, v_var, w_var),
+            gate_capacitance(vsi_n, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv, c_seg_sat, v_seg_sat, w_seg_sat,
+            c_seg_acc, v_seg_acc, w_seg_acc), f_loss);
+        I(seg_inner_p, vss) <+ ddt(gate_charge(vsi_p, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
             c_seg_sat, v_seg_sat, w_seg_sat, c_seg_acc, v_seg_acc, w_seg_acc));
-        I(seg_gate_n, vss) <+ ddt(gate_charge(vs_n, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
+        I(seg_inner_n, vss) <+ ddt(gate_charge(vsi_n, c_seg_min, c_seg_inv, v_seg_inv, w_seg_inv,
             c_seg_sat, v_seg_sat, w_seg_sat, c_seg_acc, v_seg_acc, w_seg_acc));
     end
 endmodule

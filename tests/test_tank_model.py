@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boctune import tank_model, waveform
+from boctune import budget, spice, tank_model, waveform
 
 
 def sine_record(frequency, conductance, capacitance, cycles=8, points=400):
@@ -117,7 +117,7 @@ def plain_tank(capacitance, conductance):
     params = {key: 0.0 for key in tank_model.MODEL_KEYS}
     params.update(tank_model.NO_SEGMENT)
     params.update(c_fixed=capacitance, g_fixed=conductance, v_pair=1.5, c_couple=1e-18, r_bias=1e9,
-                  w_inv=0.1, w_sat=0.1, w_acc=0.1, w_var=0.1, v_limit=0.2)
+                  w_inv=0.1, w_sat=0.1, w_acc=0.1, w_chan=0.1, w_var=0.1, f_loss=10e9, v_limit=0.2)
     return params
 
 
@@ -310,7 +310,7 @@ def test_gate_loss_weight_is_half_the_coupling_share_squared():
 
 
 def test_gate_loss_weight_is_the_slope_of_the_admittance():
-    params = gate_loss_tank()
+    params = dict(gate_loss_tank(), g_var=0.0)
     omega = 2 * math.pi * 10e9
     step = dict(params, g_var=params["g_var"] + 1e-6)
     slope = (tank_model.varactor_admittance(step, 0.55, omega).real
@@ -338,11 +338,13 @@ KNOWN_GATE = {"c_min": 70e-15, "c_inv": 80e-15, "v_inv": 0.4, "w_inv": 0.09, "c_
               "w_sat": 0.38, "c_acc": 200e-15, "v_acc": -1.2, "w_acc": 0.4}
 
 
-def synthetic_sweeps():
+def synthetic_sweeps(channel=None):
     """Sweeps of a tank whose every part is known: bank, loss, pair, a main pair and a segment."""
     known = {key: 0.0 for key in tank_model.MODEL_KEYS}
     known.update(tank_model.NO_SEGMENT)
-    known.update(KNOWN_GATE, c_couple=710e-15, r_bias=1600.0, g_var=0.0, v_var=0.5, w_var=0.3)
+    known.update(tank_model.NO_GATE_LOSS)
+    known.update(KNOWN_GATE, c_couple=710e-15, r_bias=1600.0)
+    known.update(channel or {})
     known.update({tank_model.SEGMENT_KEYS[key]: value * 0.28 for key, value in KNOWN_GATE.items()
                   if key.startswith("c_")})
     known.update({tank_model.SEGMENT_KEYS[key]: value for key, value in KNOWN_GATE.items() if not key.startswith("c_")})
@@ -353,7 +355,7 @@ def synthetic_sweeps():
     for code in tank_model.CODES:
         omega = 2 * math.pi * tank_model.fit_frequency(code)
         bits = tank_model._bits(code)
-        for vtune in tank_model.VTUNES:
+        for vtune in tank_model.SWEEP_VTUNES:
             y = (1e-4 + float(bits @ loss) + 1j * omega * float(bits @ bank)
                  + tank_model.varactor_admittance(known, vtune, omega, code >> 2 & 1))
             tuning[code, vtune] = (y, complex(1e-4, 0.0))
@@ -391,3 +393,85 @@ def test_tank_fit_without_the_segment_term_misses_the_band2_bit():
     params = tank_model.fit_tank(tuning, pair, dict(varactor, segment=None, states={}))
     assert params["c_seg_couple"] == 0.0
     assert abs(params["c_bit2"] - bank[3]) > 5e-15 and params["c_rms"] > 1e-15
+
+
+CHANNEL = {"g_chan": 3e-4, "v_chan": 0.34, "w_chan": 0.05, "g_var": 9e-5, "v_var": 0.42, "w_var": 0.16,
+           "g_seg_chan": 1e-4, "g_seg_var": 3e-5, "f_loss": tank_model.fit_frequency(0)}
+
+
+def test_loss_fit_recovers_the_channel_step_and_bump():
+    tuning, pair, varactor, _, loss = synthetic_sweeps(CHANNEL)
+    params = tank_model.fit_tank(tuning, pair, varactor)
+    assert params["f_loss"] == tank_model.fit_frequency(0)
+    assert params["g_chan"] == pytest.approx(3e-4, rel=0.03)
+    assert params["g_var"] == pytest.approx(9e-5, rel=0.1)
+    assert params["v_chan"] == pytest.approx(0.34, abs=0.005)
+    assert params["v_var"] == pytest.approx(0.42, abs=0.02)
+    assert params["g_seg_chan"] == pytest.approx(1e-4, rel=0.1)
+    assert params["g_fixed"] == pytest.approx(loss[0], abs=3e-6)
+    assert params["g_rms"] < 0.3e-6
+
+
+def test_gate_loss_grows_as_frequency_squared():
+    params = dict(gate_loss_tank(), g_var=1e-4)
+    at_reference = tank_model.varactor_admittance(params, 0.55, 2 * math.pi * 10e9).real
+    at_half = tank_model.varactor_admittance(params, 0.55, 2 * math.pi * 5e9).real
+    assert at_reference == pytest.approx(0.125 * 1e-4, rel=0.01)
+    assert at_half == pytest.approx(at_reference / 4, rel=0.01)
+
+
+def test_compiled_gate_loss_grows_as_frequency_squared(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
+    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    params = dict(gate_loss_tank(), g_fixed=0.0)
+    at_reference, at_half = (0, 0.55, 0.02, 10e9), (0, 0.55, 0.02, 5e9)
+    y = tank_model.model_driven(tmp_path, [at_reference, at_half], params, 1.2)
+    assert y[at_reference].real == pytest.approx(0.125e-3, rel=0.02)
+    assert y[at_half].real == pytest.approx(y[at_reference].real / 4, rel=0.03)
+
+
+def test_common_fit_takes_the_varactors_out():
+    params = gate_loss_tank()
+    common = {}
+    for code in tank_model.CODES:
+        omega = 4 * math.pi * tank_model.fit_frequency(code)
+        for vtune in tank_model.VTUNES:
+            common[code, vtune] = 2 * tank_model.varactor_admittance(params, vtune, omega) + 15e-3 + 1j * omega * 300e-15
+    fitted = tank_model.fit_common(params, common)
+    assert fitted["c_common"] == pytest.approx(300e-15, rel=1e-6)
+    assert fitted["g_common"] == pytest.approx(15e-3, rel=1e-6)
+
+
+def test_compiled_common_mode_sits_on_each_line_and_leaves_the_differential(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
+    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    params = dict(plain_tank(300e-15, 2e-3), c_common=400e-15, g_common=15e-3)
+    deck = ["tank model common mode", spice.header_for_run("tt"),
+            "ntank tank_p tank_n vtune band0 band1 band2 vdd 0 tank", tank_model.model_card(params),
+            "vdd vdd 0 1.2", "vtune vtune 0 0.55", "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
+            "vplus tank_p 0 dc 1.2 ac 1", "vminus tank_n 0 dc 1.2 ac 1",
+            ".control", "ac lin 1 20e9 20e9", "let yr = real(-i(vplus))", "let yi = imag(-i(vplus))",
+            'echo "common $&yr $&yi"', ".endc", ".end"]
+    tank_model.load_model(tmp_path)
+    log = spice.run("\n".join(deck), tmp_path, "common.sp")
+    y = complex(*budget.echoed_rows(log, "common", 2)[0])
+    assert y.real == pytest.approx(15e-3, rel=0.01)
+    assert y.imag / (2 * math.pi * 20e9) == pytest.approx(400e-15, rel=0.01)
+    point = (0, 0.55, 1.0, 10e9)
+    differential = tank_model.model_driven(tmp_path, [point], params, 1.2)[point]
+    assert differential.real == pytest.approx(2e-3, rel=0.01)
+    assert differential.imag / (2 * math.pi * 10e9) == pytest.approx(300e-15, rel=0.01)
+
+
+def test_pair_scale_and_slope_meet_both_vtunes():
+    pair = {0.3: -2.30e-3, 0.8: -2.28e-3}
+    in_phase = {vtune: (value, 1.2 * value - 2e-4 * (vtune - tank_model.MID_VTUNE)) for vtune, value in pair.items()}
+    scale, slope = tank_model.pair_scale_and_slope(in_phase)
+    assert scale == pytest.approx(1.2, rel=1e-9)
+    assert slope == pytest.approx(-2e-4, rel=1e-6)
