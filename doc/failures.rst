@@ -450,3 +450,45 @@ then settles within 3 to 4 cycles, and the settled transients run 30 cycles.
 On the same points the frequency moved by at most 0.001 % and the amplitude
 by 0.13 %, and ``osc`` at tt gave 9.6652 GHz and 0.6061 V against 9.6645 GHz
 and 0.605 V with 40 cycles.
+
+Model's tank lines free in common mode
+--------------------------------------
+
+The model bench at tt read 0.854 % slow and 8.1 % low in amplitude at code 0,
+Vtune 0.5 V, and 0.55 % and 4.4 % at code 1, while every other point was
+within 0.35 % and 3.4 % (model bench, tt, extracted core, before this fix).
+The model's table showed code 0 stalling between Vtune 0.55 and 0.75 V
+with its amplitude down to 0.87 V. The model's bank, pair and loss are all
+differential, so its tank lines saw only the varactor sides to common mode,
+and with the coil's halves those resonate between 19 and 26 GHz, across
+twice the frequency of codes 0 and 1. The varactors' even harmonic drove
+that resonance, and the model's tank common mode swung 0.55 to 0.66 V peak
+to peak at code 0 between Vtune 0.5 and 0.65 V. The tank circuit shows each
+line 406 to 531 fF and 16 to 19 mS to common mode at twice the frequency,
+which damps it. The driven calibration runs hold the common mode with their
+sources, so they never showed the fault. The tank sweep now also drives both
+lines in phase at twice each code's frequency, and the model puts what its
+varactors do not show on each line as a capacitance and a conductance that
+carry the lines' mean alone. With the old loss fit and calibration this
+alone brought the 24 points within 0.24 % and 3.3 % at tt (the model rerun
+on the same fit, not a bench run).
+
+Varactor loss fitted as a dip
+-----------------------------
+
+The loss fit took the varactors' loss in Vtune as one Gaussian on their
+gates and found -0.30 mS at 0.2 V, 0.1 V wide, a negative bump that stood in
+for the low loss below the channel's step. After the bias resistors' share
+the loss is a step of about 90 uS where the channel forms (0.34 V at tt) with
+a bump above it near 0.42 V, on a sweep of 0.1 V steps that barely resolved
+either. The step also grows from code to
+code as f squared (90 uS at code 0, 80 uS at code 3), which the old term,
+one conductance at every code, could not follow. The tuning sweep now steps
+0.05 V, the fit takes a step and a bump with heights that may not go
+negative, and the model holds the loss as a channel resistance in series with
+each gate's charge. A conductance beside the gate would dissipate most at the
+swing's peaks, where the channel carries no current. The driven runs also
+set a loss slope in Vtune, because the pair's scale they gave differed by 4
+to 5 % between Vtune 0.3 and 0.8 V and the mean missed both. The
+model bench at tt then gave 0.136 % and 2.89 % (model bench, tt, extracted
+core).
