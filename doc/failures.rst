@@ -469,7 +469,8 @@ which damps it. The driven calibration runs hold the common mode with their
 sources, so they never showed the fault. The tank sweep now also drives both
 lines in phase at twice each code's frequency, and the model puts what its
 varactors do not show on each line as a capacitance and a conductance that
-carry the lines' mean alone. With the old loss fit and calibration this
+carry the lines' mean alone, and the model's common mode at code 0, Vtune
+0.5 V now swings 0.04 V peak to peak. With the old loss fit and calibration this
 alone brought the 24 points within 0.24 % and 3.3 % at tt (the model rerun
 on the same fit, not a bench run).
 

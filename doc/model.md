@@ -91,13 +91,17 @@ that table (`band_search_range`).
 | run | f_err_max_pct | worst frequency point | amp_err_max_pct | worst amplitude point |
 |---|---|---|---|---|
 | model bench, tt, extracted core | 0.136 | code 4, 0.15 V | 2.89 | code 7, 0.15 V |
+| model bench, ss_hot, extracted core | 0.218 | code 3, 0.95 V | 2.82 | code 7, 0.15 V |
+| model bench, ff_cold, extracted core | 0.189 | code 3, 0.95 V | 3.02 | code 7, 0.15 V |
 
 Every frequency error at tt is within 0.14 %, and the amplitude errors are
 -1.4 to -2.9 % at Vtune 0.15 V, -0.7 to +0.1 % at 0.5 V and +0.1 to +1.1 %
-at 0.95 V. The Vtune ends lie outside the calibration's two Vtunes, and the
-loss slope found between them over-corrects a little when carried out to
-the ends. The band search on the model's table ends without failures and
-leaves no target outside its code's range. The fit's own figures are in
+at 0.95 V. The other corners show the same pattern, with the amplitude low
+at 0.15 V and high at 0.95 V (up to +2.2 % at ff_cold). The Vtune ends lie
+outside the calibration's two Vtunes, and the loss slope found between them
+over-corrects a little when carried out to the ends. At every corner run the
+band search on the model's table ends without failures and leaves no target
+outside its code's range. The fit's own figures are in
 the bench's log: the varactor's gate capacitance fits within 1.0 fF rms, the
 tank circuit's capacitance over code and Vtune within 1.0 fF rms, its loss
 within 7.8 uS rms and the pair's charge within 1.5 fF rms, and the driven
