@@ -3,9 +3,10 @@ benches/startup_all.sp with every code, run outside CI to choose the codes."""
 import sys
 from pathlib import Path
 
-# The slowest code moves with the corner (code 4 at ss_cold, code 7 elsewhere in the
-# all-code run), and the segment switches in at code 4, so codes 0, 3, 4 and 7 run.
-CODES = (0, 3, 4, 7)
+# The slowest code moves with the corner. In the all-code run code 7 is slowest at
+# tt, ss_hot and ss_cold, and code 5 at ff_cold, 9 ps ahead of code 4, where the
+# segment switches in. Code 0 reads the gate and the frequency at 15 ns.
+CODES = (0, 4, 5, 7)
 ALL_CODES = tuple(range(8))
 # The legs' gate charges the same way at every code, so only code 0 runs past the
 # 15 ns limit, to read the gate's error and the frequency's settling there, with

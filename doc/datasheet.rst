@@ -511,12 +511,13 @@ difference of its table.
 KVCO against Vtune
 ~~~~~~~~~~~~~~~~~~
 
-At Vtune 0.55 V the KVCO of code 0 is 1.59 times that of code 7. The
-varactor's capacitance slope is nearly the same in every band, and with a
-fixed slope KVCO scales with the cube of the frequency. The cube of the ratio
-of the two codes' mid-range frequencies is 1.51. A PLL's loop gain
-therefore changes by this much across the bands unless its charge pump
-follows the code.
+With a fixed varactor KVCO scales with the cube of the frequency, so the
+slowest codes would tune least (1.59:1 from code 0 to code 7 without the
+segment). The band2 segment adds five cells a side, a share of 0.28 of the
+varactor, to the tuning at codes 4 to 7, so KVCO steps up at code 4 and
+falls again to code 7. The spread across the eight codes at Vtune 0.55 V is
+«KVCO_SPREAD», against the specification's stretch row of 1.5. A PLL's
+loop gain therefore changes by at most this much across the bands.
 
 The model's KVCO (right panel above) peaks near Vtune 0.45 V, where the
 varactors' inversion sets in, at 791 MHz/V for code 0 and 525 MHz/V for
@@ -529,8 +530,10 @@ Sensitivities
 
 ``make sensitivity`` runs settled transients of the extracted core at tt,
 code 2 and Vtune 0.55 V (10.063 GHz), with one quantity moved at a time, and
-the Vtune port's .ac and operating point. The table is from its run of this
-version (``make sensitivity``, tt, outside CI).
+the Vtune port's .ac and operating point. The table is from its run on the
+version before the varactor segment and the standby switches (``make
+sensitivity``, tt, outside CI). It was not run again on this version, where
+code 2 has the segment parked.
 
 .. list-table::
    :header-rows: 1
@@ -724,16 +727,43 @@ Start-up
 --------
 
 After enable rises, the tank reaches and holds 90 % of its settled amplitude
-within 5.22 ns at worst (``startup``, CI run, ss_cold, worst code at Vtune
-0.55 V), against the specification's 15 ns, and within 5.60 ns at ss_cold
-with the reference 10 % low (crossings). At tt it takes 4.13 to 4.73 ns. The
-settled amplitude comes from a second run of each code started from the
-operating point. The mirror legs' gate covers 90 % of its step within 2.72 ns
-at worst (ss_hot), and at 15 ns its mean sits within 0.007 % of the tail
-current's operating point (``startup_gate``, CI records, post script of this
-version, ff_cold). The bench starts every code from the enable edge with a
-seeded noise current across the tank sized from the disabled tank's own
-noise.
+within «T90_WORST» at worst (``startup``, CI run, «T90_CORNER», worst of codes 0, 4,
+5 and 7 at Vtune 0.55 V), against the specification's 15 ns. At tt it takes
+«T90_TT». The settled amplitude comes from a second run of each code
+started from the operating point. The mirror legs' gate covers 90 % of its
+step within «GATE_T90» at worst, and at 15 ns its mean sits within «GATE_ERR»
+of the tail current's operating point (``startup_gate``, CI run). The bench
+starts every code from the enable edge with a seeded noise current across
+the tank sized from the disabled tank's own noise.
+
+The frequency settles more slowly than the amplitude, because the bank's
+off-bit switch nodes float in standby and return to vdd/2 through their
+50 kohm feeds after the edge. Code 0, which has every bit off, shows it most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency error 15 ns after the edge
+     - Within 0.1 % after
+   * - tt
+     - -0.070 %
+     - 4.39 ns
+   * - ss_hot
+     - -0.029 %
+     - 4.63 ns
+   * - ss_cold
+     - -0.182 %
+     - 33.79 ns
+   * - ff_cold
+     - -0.089 %
+     - 11.46 ns
+
+The figures come from ``make startup-codes`` (outside CI), whose ss_cold
+record holds code 0 for 80 ns. The CI bench holds code 0 for 16 ns, so at
+ss_cold it prints the error at the end of its record instead of the settling
+time. The band search's first window waits 640 ns after ``start``, which
+covers this at every corner.
 
 Power
 -----
@@ -747,20 +777,27 @@ it from the same supply. The IP alone draws 8.633 mA from vdd.
 Standby
 ~~~~~~~
 
-With enable low the IP draws 1.11 uA from vdd at code 0 and 82.0 uA with
-every band bit high, at tt and 1.2 V on the extracted core (same run). The
-figure is the average supply current over the second half of a 20 ns
-transient. The reference is still driven during it, but the steering device
-sinks it to vss, so none of it comes from vdd. If the transceiver turns its
-reference off in standby, it saves that 1 mA from its own supply as well.
+With enable low the IP draws at most 5 uA from vdd at every band code and
+every corner (the project's row ``standby``). The power bench takes the
+average supply current over the second half of a 20 ns transient with enable
+low, at codes 0 and 7, while the reference is still driven.
 
-Enable now gates the bottom of the bank's vdd/2 divider, which drew 93 uA at
-code 0 before. A band bit that is high still draws current in standby,
-through the divider's upper 6.5 kohm leg, the bit's two 50 kohm bias feeds
-and its on pull-down devices, about 82 uA with every bit high. Holding the
-band pins low in standby removes it. The enable inverter's 24 kohm pull-up
-draws 50 uA while enabled and nothing in standby. The standby current at the
-other corners was not run in this version.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (uA)
+     - Code 7 (uA)
+     - Run
+«STANDBY_ROWS»
+
+Enable low turns off both legs of the bank's vdd/2 divider, so a high band
+bit draws nothing through its bias feeds, and it parts the mirror legs'
+shared gate from the iref pin and pulls it to vss, so the 684 um of legs
+stop leaking. The steering device sinks the live reference to vss, so none of
+it comes from vdd. If the transceiver turns its reference off in standby, it
+saves that 1 mA from its own supply as well. The enable inverter's 24 kohm
+pull-up draws 50 uA while enabled and nothing in standby.
 
 Device stress
 -------------
@@ -846,8 +883,10 @@ with no events, compiled by OpenVAF (``make model`` writes
 are tank_p, tank_n, vtune, band0 to band2, vdd and vss, and it runs on the
 same lumped coil (or a coil of your own) with the supply on the centre tap.
 It holds the bank's and the pair's charge, the two varactor sides with their
-coupling MIMs and bias resistors, a parallel loss and the pair's
-tanh-limited current. The band bits are read as fractions of vdd.
+coupling MIMs, bias resistors and channel loss, the band2 segment as a
+varactor pair of its own biased from vtune while band2 is high, the tank
+lines' common-mode load, a parallel loss and the pair's tanh-limited
+current. The band bits are read as fractions of vdd.
 
 Its parameters are fitted at each corner from block runs of the extracted
 core with the buffer and its load, never from the oscillating transient it is
@@ -859,11 +898,7 @@ with the transistors.
 The model bench compares the model with the transistors at every code at
 Vtune 0.15, 0.5 and 0.95 V, with the same 1 ps step and cycle count, and
 calibrates its large-signal terms at Vtune 0.3 and 0.8 V, which it does not
-compare. The largest frequency error is 0.860 % at tt, 0.892 % at ss_hot,
-1.081 % at ss_cold and 0.702 % at ff_cold, and the largest amplitude error
-8.3 to 9.5 % (the model reads high), from the CI run. The model reads slow
-at nearly every point, worst at code 0 and low Vtune, so a PLL model should
-allow for about 1 % of frequency offset.
+compare. «MODEL_FIGURES»
 
 Band selection
 --------------
@@ -940,7 +975,10 @@ search.
 
 Every step waits SETTLE = 32 reference cycles (640 ns) for the bank after the
 code changes, because an off bit's switch nodes return to vdd/2 through
-50 kohm against about 0.4 pF. It then counts over WINDOW = 256 cycles
+50 kohm against about 0.4 pF. The first step waits the same after ``start``,
+so ``start`` may be raised together with ``enable``: after the enable edge
+the frequency settles within 0.1 % in at most 34 ns (see Start-up), well
+inside the first wait. It then counts over WINDOW = 256 cycles
 (5.12 us) and reads the count 4 cycles after the window closes, so a step
 takes 293 cycles. A search takes three steps and at most one more window,
 880 to 1173 cycles, which is 17.6 to 23.5 us at 50 MHz.

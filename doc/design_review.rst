@@ -315,7 +315,7 @@ core.
        transients.
      - high
      - Each bench runs the points its rows need, with the reason in its
-       header. Start-up at codes 0, 3, 4 and 7. Tune's mismatch samples at
+       header. Start-up at codes 0, 4, 5 and 7. Tune's mismatch samples at
        the Vtune ends only. Settled transients start with the supply node at
        its operating level and the tail at its learned lift, and run 30
        cycles. kvco runs its 16 points in three processes.
@@ -380,7 +380,9 @@ core.
      - A CMOS transmission gate and an NMOS park device. Row
        ``segment_tracking`` from an .ac of vtune to the segment's gate at
        ss_cold, codes 4 and 7, over Vtune 0.15 V to vdd.
-     - «R73_LINE»
+     - ``track`` at ss_cold (CI run): the slowest time constant from the
+       vtune pin to the segment's gate over Vtune 0.15 V to vdd is 5.22 ns at
+       codes 4 and 7 (a pole at 30.5 MHz), against the project's 16 ns.
    * - R7-4
      - The cuts listed could not reach 280 CPU minutes.
      - medium
@@ -391,8 +393,13 @@ core.
      - Start-up's binding code changes with the corner, and after the enable
        edge the frequency at code 0 settles for about 60 ns.
      - low
-     - Start-up at codes 0, 3, 4 and 7. The bench prints the frequency error
+     - Start-up at codes 0, 4, 5 and 7, chosen from the all-code run of this
+       tank. The bench prints the frequency error
        15 ns after the edge and the time to settle within 0.1 %. The band
        search waits 32 reference cycles (640 ns) after enable and after each
        band change.
-     - «R75_LINE»
+     - ``make startup-codes`` (outside CI): code 7 binds at tt, ss_hot and
+       ss_cold and code 5 at ff_cold, and code 3 never does. Code 0's
+       frequency is within 0.1 % 4.39 ns after the edge at tt, 4.63 ns at
+       ss_hot, 11.46 ns at ff_cold and 33.79 ns at ss_cold, and 0.182 % off
+       at 15 ns at ss_cold. The search's first window waits 640 ns.

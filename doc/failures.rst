@@ -540,3 +540,12 @@ set a loss slope in Vtune, because the pair's scale they gave differed by 4
 to 5 % between Vtune 0.3 and 0.8 V and the mean missed both. The
 model bench at tt then gave 0.136 % and 2.89 % (model bench, tt, extracted
 core).
+
+Noise analysis refused by the KLU solver
+----------------------------------------
+
+With KLU as the benches' solver, the first all-code start-up run at ss_cold
+stopped at its ``.noise`` run, which sizes the tank's noise source, because
+ngspice has no noise analysis with KLU. The decks with a noise analysis (the
+start-up decks and the pn bench's) now switch to the sparse solver for it and
+back to KLU after it.

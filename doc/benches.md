@@ -25,6 +25,15 @@ transient runs a length set in cycles of a lower estimate of its frequency:
 within 1 % over ten cycles and over at least 20 cycles, and 20 cycles at
 2 ps for the amplitude-only points at the lossiest Vtune.
 
+The tail's lift is not the same at every corner (0.10 to 0.11 V at tt,
+ss_hot and ff_cold, 0.14 to 0.15 V at ss_cold), so each deck's first run
+starts 0.11 V up and runs 10 cycles longer, and every run's settled tail over
+its last ten cycles sets the lift of the next run in the deck. The kick
+follows the coil's resistance at the corner's temperature. At ss_cold the
+varactors' gates still relax through their feeds for about 1 ns at the
+higher codes, so a frequency point of a command bench that leaves fewer than
+20 measured cycles runs once more, 14 cycles longer.
+
 Each bench runs the points that its rows need, and says so in its header.
 The tune bench runs every code at both Vtune ends and at the lossiest
 Vtune, but its five mismatch samples run the Vtune ends only, because
@@ -33,7 +42,7 @@ every code at Vtune 0.5 and 0.6 V, and the model bench every code at 0.15,
 0.5 and 0.95 V.
 
 The start-up bench (`benches/startup.sp`, written by
-`benches/startup_deck.py`) starts codes 0, 3, 4 and 7 from the enable edge,
+`benches/startup_deck.py`) starts codes 0, 4, 5 and 7 from the enable edge,
 with a seeded noise current across the tank sized from the disabled tank's
 own `.noise` density, at 2 ps steps. It times t90 against the settled
 amplitude of a second run of the same code started from the operating
@@ -41,13 +50,26 @@ point, so a slow creep at the end of the record cannot pass for settling,
 and it holds the mirror legs' gate error 15 ns after the edge to the
 project's row `startup_gate` (at most 1 % of the tail current, measured as
 the gate's step for 1 % more reference). The gate charges the same way at
-every code, so code 0 runs 20 ns and the others 9 ns. Code 0 has every bank
+every code, so code 0 runs 16 ns and the others 7.5 ns. Code 0 has every bank
 bit off, so it also gives the frequency's settling after the edge: the
 frequency of every run of ten cycles against the settled run's, its error
 15 ns after the edge (`f_error_15ns_pct`) and the time until it stays within
-0.1 % (`f_settle_ns`). The codes are chosen from `make startup-codes`, which
-runs all eight codes (`benches/startup_all.sp`) at the four locked corners
-outside CI.
+0.1 % (`f_settle_ns`). Where the record ends before that (ss_cold, where the
+off-bit nodes recharge through their 50 kohm feeds for about 34 ns), the
+bench prints the error at its end instead (`f_error_end_pct`).
+
+The codes are chosen from `make startup-codes`, which runs all eight codes
+(`benches/startup_all.sp`, code 0 for 80 ns) at the four locked corners
+outside CI. In its run of this tank code 7 was slowest at tt, ss_hot and
+ss_cold (4.839, 5.488 and 5.601 ns) and code 5 at ff_cold (4.868 ns, with
+code 4 at 4.859 ns), and code 3 never bound. The tt, ss_hot and ff_cold
+records of that run held code 0 for 16 ns, and the ss_cold record, run
+again, for 80 ns.
+
+Every deck runs on ngspice's KLU solver, which ran a settled transient of
+the extracted core at tt about 1.7 times faster than the sparse solver with
+the same frequency and amplitude to six digits. KLU has no noise analysis,
+so the decks with `.noise` switch to the sparse solver for it.
 
 The measured window's step was chosen by a convergence run. On the ideal LC
 tank (gear, as in every bench) frequency reads 0.033 % low at 0.5 ps and

@@ -1,0 +1,56 @@
+CI time
+=======
+
+CI runs `make check` on a fresh clone: pytest, the layout with its DRC, LVS
+and extraction, the kit-rule script, then `signoff run` on
+`signoff/vco_core.toml` and `signoff/boctune.toml` with eight jobs. The
+budget for this version is 360 CPU minutes and 50 minutes on 8 cores, which
+leaves the divide-by-two stage 60 CPU minutes and 10 minutes.
+
+## Landing run
+
+LANDING
+
+## Bench CPU time a corner
+
+Each figure is the user and system time of one `signoff sim` of the bench at
+one corner, on the extracted core, with other runs sharing the machine, so
+the figures run a little high. Three of the command benches run their
+transients in three ngspice processes side by side, one thread each.
+
+BENCH_TABLE
+
+The cold slow corner costs about 1.6 times as much as tt in every transient
+bench, because the simulator takes smaller steps there. A frequency point
+that settles too late to leave 20 measured cycles runs once more, 14 cycles
+longer. At ss_cold that was 2 of 16 points in kvco and 1 of 24 in tune, and
+none at the other corners.
+
+## What each bench runs
+
+| bench | runs | why |
+|---|---|---|
+| osc | codes 0, 4 and 7 at Vtune 0.55 V, 30 cycles (40 for the first, 32 for code 7) | oscillates_typical and drives_load read code 4 and the least buffered swing, and the mismatch rows read the three codes' tank amplitude |
+| tune | every code at both Vtune ends (30 cycles) and at the lossiest Vtune (20 cycles at 2 ps); each of five mismatch samples at the Vtune ends only | band_overlap and both band edges read the ends, the amplitude rows the lossiest Vtune, and band_overlap_mismatch only the ends |
+| kvco | every code at Vtune 0.5 and 0.6 V | kvco_spread |
+| startup | codes 0, 4, 5 and 7 from the enable edge (code 0 for 16 ns, the others 7.5 ns) and settled, 2 ps steps | the binding code changes with the corner, and the segment switches in at code 4; code 0 alone reads the gate and frequency at 15 ns |
+| model | block sweeps, the fit, driven calibration runs, every code at Vtune 0.15, 0.5 and 0.95 V on transistors and on the model, the model's table and the band search | model_agreement at both Vtune ends and at the search Vtune, band_search_range |
+| rp | block .ac runs and the critical-current search at every code | tail_margin at every corner, rp_agreement at tt |
+| power | one settled transient at code 7 and standby transients at codes 0 and 7 | power and standby |
+| pn | code search, Rp terms, .noise runs, pushing transients | phase_noise |
+| track | an .ac from vtune to the segment's gate at codes 4 and 7 over Vtune | segment_tracking at ss_cold |
+| bandsel, flow | Icarus benches on the model's table, the OpenROAD flow | the band-select rows |
+
+## Earlier runs
+
+| version | wall time on 8 cores | CPU time |
+|---|---|---|
+| tail mirror at L 1 um with the tail capacitor, before its benches were split into processes | 140 min | 518 CPU min |
+| every mirror noise path counted, tank lines in every bench | 63.5 min | 458.5 CPU min |
+| this version | LANDING_SHORT | |
+
+The cuts from the version before: start-up at four codes instead of eight
+and shorter edge runs, tune's mismatch samples at the Vtune ends only,
+settled transients of 30 cycles instead of 40, started with the supply node
+at its operating level and the tail node at the lift learned from the run
+before, and kvco in three processes.
