@@ -27,7 +27,8 @@ set wr_vecnames
 let high = @vsupply[dc]
 set tail_lift = 0.11
 
-* 30 cycles (40 for the first) at the lowest frequency each code reaches over the corners
+* 34 cycles (40 for the first) at the lowest frequency each code reaches over the corners,
+* so a run that takes 1.2 ns to settle still measures 20 cycles
 * 1 ps steps, from the convergence run in the bench notes
 
 * code 0, at least 10.2 GHz
@@ -75,8 +76,8 @@ reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
-tran 1p 3.16n 0 1p
-meas tran tail_settled avg v(xvco.xcore.tail) from=2.11n to=3.16n
+tran 1p 3.6n 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=2.55n to=3.6n
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
@@ -84,7 +85,7 @@ let out = v(out_p) - v(out_n)
 wrdata osc_code4.txt tank out
 destroy all
 
-* code 7, at least 9.0 GHz, 32 cycles because its varactors relax for 1 ns at ss_cold
+* code 7, at least 9.0 GHz
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
@@ -102,8 +103,8 @@ reset
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
-tran 1p 3.55n 0 1p
-meas tran tail_settled avg v(xvco.xcore.tail) from=2.44n to=3.55n
+tran 1p 3.8n 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=2.69n to=3.8n
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)

@@ -12,7 +12,7 @@ ALL_CODES = tuple(range(8))
 # 15 ns limit, to read the gate's error and the frequency's settling there, with
 # the ten cycles around 15 ns inside the record. Code 0 has every bank bit off, and
 # so the most off-bit nodes to recharge through their feeds after the edge. The
-# other codes stop at 7.5 ns, 1.9 ns after the slowest t90 at any crossing. A
+# other codes stop at 7.5 ns, 1.3 ns after the slowest t90 at any crossing. A
 # settled run holds 20 cycles after its envelope settles.
 LONG_CODE = 0
 LONG_RUN = "16n"

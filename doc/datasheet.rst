@@ -149,13 +149,15 @@ source that follows absolute temperature, with 1 Mohm in parallel.
 The crossings of the ranges beyond these corners (slow and cold at high
 supply, fast and hot at low supply, hot at high supply, transistors against
 passives, and the reference 10 % off at its worst corners) are run outside CI
-by ``make crossings``, and every row holds at every crossing where it was
-measured. The band's high edge is lowest at ff, -40 C, 1.32 V with the slow
-passives (10.610 GHz), its low edge highest at ss, 85 C, 1.08 V with the fast
-passives (9.364 GHz), and the largest amplitude is 1.157 V with the
-reference 10 % high at ss, -40 C, 1.32 V. The crossings table gives every
-figure with its run, and the README says which tune figures of the
-reference-low batch come from logs and a rerun.
+by ``make crossings``. Every row set at every corner holds there but one. The
+band's high edge is lowest at ff, -40 C, 1.32 V with the slow passives
+(10.642 GHz, 1.3 % above 10.5 GHz), its low edge highest at ss, 85 C,
+1.08 V with the fast passives (9.268 GHz, 2.4 % below 9.5 GHz), the least
+overlap is 124.1 MHz at tt, 85 C, 1.32 V, the amplitude stays within 0.821
+and 1.135 V, and start-up takes at most 6.19 ns (ss_cold with the reference
+10 % low). The one miss is standby at ff, 85 C, 1.32 V with the reference
+10 % high, 13.5 uA against the 5 uA that every locked corner holds (see
+Standby). The crossings table gives every figure with its run.
 
 Results
 -------
@@ -660,7 +662,7 @@ The coil lands in the middle of the two TopMetal1 tank lines, 8 um wide and
 capacitance only, so the layout script computes the lines' inductance and
 resistance from the drawing and weights each stretch by the tank current it
 carries. At code 0 and Vtune 0.15 V, where the band's high edge lies, that is
-6.15 pH and 0.090 ohm a side (4.9 to 7.6 pH over the other ends of the band),
+6.48 pH and 0.093 ohm a side (5.0 to 7.7 pH over the other ends of the band),
 and these values sit between the coil and the core in every bench. A coil of
 your own lands on the same two points (``tank_p`` and ``tank_n`` on
 TopMetal1), and its leads from there belong to the coil.
@@ -854,10 +856,11 @@ differential inductance.
 A coil of your own must provide the following.
 
 - A differential inductance of 0.7 nH at 10 GHz, landing on the tank lines'
-  middle, where the IP's own 6.15 pH a side of line follows. The band's low
-  edge keeps 250 MHz below 9.5 GHz at ff_cold, about 5 % of inductance. Its
-  high edge keeps 214 MHz above 10.5 GHz at ss_hot and 110 MHz at the
-  tightest crossing, which about 2 % more inductance would use up. A coil
+  middle, where the IP's own 6.48 pH a side of line follows. The band's low
+  edge keeps «LOW_MARGIN» below 9.5 GHz at «LOW_CORNER», about «LOW_PCT» of
+  inductance. Its high edge keeps «HIGH_MARGIN» above 10.5 GHz at «HIGH_CORNER» and
+  142 MHz at the tightest crossing, which about 2.7 % more inductance would
+  use up. A coil
   that differs from the model needs the bank's fixed MIM trimmed again.
 - A differential Q of at least 12 at 10 GHz and 27 C that falls with
   temperature no faster than aluminium's. The coil sets most of the tank's
@@ -998,11 +1001,11 @@ Layout
 .. image:: plots/vco_core_layout.png
    :alt: layout of vco_core
 
-The core covers 15329 um^2, and extraction adds 912 fF of wiring capacitance
-(CI run). The pair is a common-centroid array (ABAB over BABA) with a dummy
-at each end. The bank's unit MIMs sit under the TopMetal1 tank lines,
-symmetric about the tank axis, and the two varactor halves are mirrored about
-the same axis. The 4 pF tail capacitor sits over the mirror's upper rows.
+The core covers 82.8 by 218.5 um (18095 um^2), and extraction adds 1012 fF
+of wiring capacitance (CI run). The pair is a common-centroid array (ABAB over
+BABA) with a dummy at each end. The bank's unit MIMs sit under the TopMetal1
+tank lines, symmetric about the tank axis, and the two varactor halves are
+mirrored about the same axis, with the band2 segment outboard of them. The 4 pF tail capacitor sits over the mirror's upper rows.
 Every port is labelled on metal in the top cell, the tank pins in the middle
 of the tank lines where the coil lands. Every N+ area
 of the core lies within 10.9 um of a substrate tie, against the 20 um of the

@@ -365,14 +365,19 @@ core.
      - high
      - The legs' gate is parted from the iref pin by a PMOS switch and
        pulled to vss by a switch of its own in standby.
-     - «R71_LINE»
+     - ``power`` at every corner (CI run): standby at most «STANDBY_MAX».
+       ``make crossings`` at ff, 85 C, 1.32 V with the reference 10 % high:
+       13.5 uA, a miss, listed as not met (failure notes).
    * - R7-2
      - A parked segment still adds about 9 fF at codes 0 to 3, which would
        pull the high edge to about 10.46 GHz at the slow-passives crossing.
      - high
      - The parked capacitance came out of the fixed MIM, and band2's MIM
        kept its size.
-     - «R72_LINE»
+     - ``tune`` at every corner (CI run) and ``make crossings``: the high edge
+       is least at «HIGH_EDGE_LOCKED» among the locked corners and 10.642 GHz at ff,
+       -40 C, 1.32 V with the slow passives, 1.3 % above 10.5 GHz. The code
+       3 to 4 overlap is «OVERLAP34» at tt.
    * - R7-3
      - An NMOS pass switch cannot pass Vtune above about 0.6 V at ss_cold,
        and every bench's operating point would hide it.

@@ -415,8 +415,10 @@ at most 0.47 % over the Vtune ends before, and its amplitude reads 8 to 9.5 %
 high. The driven runs' capacitance shifts now change with Vtune differently
 at codes 0 and 7, which the plane of the model's large-signal capacitance
 cannot follow, and the model reads slow at nearly every point. The row holds
-with 0.4 % to spare. A term in code times Vtune in the plane, fitted from the
-four calibration points, would take up the first part; it was not added.
+with 0.4 % to spare. A term in code times Vtune was then added to the plane,
+fitted from the four calibration points, with a varactor term of the
+segment's own. That left code 0 and 1 at mid Vtune, whose cause was the
+model's tank lines being free in common mode (below).
 
 Impulse-sensitivity linearity check
 -----------------------------------
@@ -549,3 +551,16 @@ stopped at its ``.noise`` run, which sizes the tank's noise source, because
 ngspice has no noise analysis with KLU. The decks with a noise analysis (the
 start-up decks and the pn bench's) now switch to the sparse solver for it and
 back to KLU after it.
+
+Standby over 5 uA at ff, 85 C, 1.32 V
+-------------------------------------
+
+With the legs' gate at vss and the bank's divider gated, standby is well
+under 5 uA at every locked corner (0.43 uA at tt, 0.002 uA at ss_cold, power
+bench, extracted core), but the crossing at ff, 85 C, 1.32 V with the
+reference 10 % high gave 13.5 uA at code 7 and 12.3 uA at code 0 (make
+crossings, power, extracted core). It is the subthreshold leakage of the
+684 um of mirror legs with their gate at vss, which the tail node's voltage
+and the fast, hot devices set. Only a switch in series with the tail path
+would stop it, and that would take the tail's headroom at the slow corners.
+The case is listed as not met.

@@ -17,7 +17,7 @@ supply over -40 to 85 C and draws under 5 uA with enable low.
                   |
           +---- coil ----+          lumped, 0.7 nH, Q 12 at 10 GHz
           |              |
-        lines          lines        6.15 pH and 0.090 ohm a side (vco_lines)
+        lines          lines        6.48 pH and 0.093 ohm a side (vco_lines)
           |              |
        tank_p         tank_n ---------------------------------------+
           |  \        /  |                                           |
@@ -111,7 +111,7 @@ coil's loss over temperature.
 | `vco_core` | the drawn cell: pair, tail, bank and varactors with the tank, tail and control wiring |
 | `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads (schematic) |
 | `vco_coil` | lumped coil, 2 x 0.35 nH, series R for Q 12 with 3.9e-3 /K, 15 fF |
-| `vco_lines` | the tank lines, 6.15 pH and 0.090 ohm a side from the layout script |
+| `vco_lines` | the tank lines, 6.48 pH and 0.093 ohm a side from the layout script |
 | `vco` | top level, 10 pF decoupling, estimated wire loads outside the core |
 
 ![vco_core layout](doc/plots/vco_core_layout.png)

@@ -18,7 +18,8 @@ side for code 0 and code 7 at both Vtune ends.
 | feed, width | L a side, code 0 at 0.15 V | R a side | L, code 7 at 0.95 V |
 |---|---|---|---|
 | varactor end, 5 um (version before this one) | 17.5 pH | 0.290 ohm | 13.8 pH |
-| middle (y = -71.5 um), 8 um | 6.15 pH | 0.090 ohm | 6.04 pH |
+| middle (y = -71.5 um), 8 um, before the varactor segment | 6.15 pH | 0.090 ohm | 6.04 pH |
+| middle (y = -67.5 um), 8 um, with the segment outboard of the varactor | 6.48 pH | 0.093 ohm | 5.94 pH |
 
 The coil's feed now sits where the weighted inductance is least, between the
 bank's fourth and fifth rows, and the lines are as wide as the bank's MIMs
@@ -30,4 +31,6 @@ runs with it, and the Rp budget counts the lines' resistance as a term of
 its own. With the lines in, code 4 at tt fell from 9.673 to 9.554 GHz
 (`osc`, tt, extracted core, before the fixed MIM was retrimmed), of which
 0.44 % came from the wider lines' capacitance and 0.80 % from their
-inductance and resistance. The fixed MIM was then cut from 28 to 15 fF.
+inductance and resistance. The fixed MIM was then cut from 28 to 15 fF, and
+to 5.5 fF when the parked varactor segment took its place (`make layout`
+prints the figures above).
