@@ -86,5 +86,7 @@ crossings:
 	$(PYTHON) doc/crossings_table.py build/crossings > doc/crossings.rst
 
 check: test kit-rules $(osdi)
+	@echo "signoff/pending, the figures and parts not met yet:"
+	@cat signoff/pending
 	signoff run -j $(JOBS) signoff/vco_core.toml
 	signoff run -j $(JOBS) signoff/boctune.toml

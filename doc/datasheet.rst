@@ -23,9 +23,7 @@ layout script, and the lumped coil.
 
 Unless another run is named, a figure comes from the CI run of this
 version's circuits whose table is in the README (``signoff run
-signoff/boctune.toml`` on a fresh clone), in which every row was met but two
-that its benches failed to measure, the power at tt and the legs' gate error
-at 15 ns, both mended since and given from the runs named in the table. We
+signoff/boctune.toml`` on a fresh clone, SIGNOFF PASS with every row met). We
 write its source as (CI run, bench, corner).
 
 Pins
@@ -41,7 +39,7 @@ Pins
      - Description
    * - out_p, out_n
      - output
-     - at least 0.4 V differential amplitude into 40 fF a side (0.516 V at
+     - at least 0.4 V differential amplitude into 40 fF a side (0.515 V at
        ff_cold, CI run, osc)
      - buffered differential output, DC-coupled from 150 ohm loads to vdd,
        so the common mode sits about 0.3 V below vdd
@@ -57,12 +55,14 @@ Pins
    * - enable
      - input
      - vss or vdd
-     - high to run, low stops the tail and steers the reference to vss
+     - high to run. Low parts the mirror legs' gate from iref and pulls it
+       to vss, steers the reference to vss and turns off the bank's bias
+       divider, so the IP draws under 5 uA
    * - iref
      - input
      - current sunk by the IP, 1 mA at 27 C proportional to absolute
        temperature (0.78 mA at -40 C, 1.19 mA at 85 C), within 10 %
-     - reference from the transceiver, the pin reaches at most 0.58 V
+     - reference from the transceiver, the pin reaches at most 0.89 V
        (``iref_stress``, CI run, startup, ss_hot) and at most 52 mV while
        disabled (``iref_disabled``, CI run, startup, ss_hot)
    * - tank_p, tank_n
@@ -183,7 +183,7 @@ figures miss their limit.
      - osc.f_ghz
      - 9.5 to 10.5 GHz
      - extracted core
-     - 9.6645
+     - 9.6026
      -  
      -  
      -  
@@ -192,88 +192,88 @@ figures miss their limit.
      - osc.out_v
      - at least 0.4 V
      - extracted core
-     - 0.605
-     - 0.6502
-     - 0.5234
-     - 0.5162
+     - 0.6037
+     - 0.6474
+     - 0.5218
+     - 0.5154
      - CI
    * - band_overlap
      - tune.overlap_min_mhz
      - at least 100 MHz
      - extracted core
-     - 147.8
-     - 132.5
-     - 164.6
-     - 173.1
+     - 150
+     - 128.1
+     - 171.4
+     - 180
      - CI
    * - band_low_edge
      - tune.f_min_ghz
      - at most 9.5 GHz
      - extracted core
-     - 9.0704
-     - 8.8746
-     - 8.9405
-     - 9.2498
+     - 8.9865
+     - 8.8023
+     - 8.8676
+     - 9.1523
      - CI
    * - band_high_edge
      - tune.f_max_ghz
      - at least 10.5 GHz
      - extracted core
-     - 10.8019
-     - 10.714
-     - 10.8308
-     - 10.8793
+     - 10.8208
+     - 10.7445
+     - 10.8731
+     - 10.8868
      - CI
    * - amplitude_low
      - tune.amp_min_v
      - at least 0.6 V
      - extracted core
-     - 0.9969
-     - 0.915
-     - 0.9654
-     - 1.0095
+     - 0.97
+     - 0.8953
+     - 0.9436
+     - 0.9887
      - CI
    * - amplitude_high
      - tune.amp_max_v
      - at most 1.2 V
      - extracted core
-     - 1.0378
-     - 1.029
-     - 1.0586
-     - 1.0771
+     - 1.0176
+     - 1.0137
+     - 1.037
+     - 1.0468
      - CI
    * - gate_drain_stress
      - tune.vgd_max_v
      - at most 1.6 V
      - extracted core
-     - 1.3683
-     - 1.3615
-     - 1.3732
-     - 1.383
+     - 1.3653
+     - 1.3688
+     - 1.3642
+     - 1.3644
      - CI
    * - startup
      - startup.t90_ns
      - at most 15 ns
      - extracted core
-     - 4.673
-     - 5.192
-     - 5.217
-     - 4.384
+     - 4.839
+     - 5.488
+     - 5.601
+     - 4.868
      - CI
    * - tail_margin
      - rp.crit_ratio_min
      - at least 2.5
      - extracted core
-     - 4.177
-     - 3.102
-     - 4.47
-     - 5.833
+     - 3.919
+     - 2.948
+     - 4.182
+     - 5.315
      - CI
    * - rp_agreement
      - rp.agree_max_pct
      - at most 15 %
      - extracted core
-     - 4.11
+     - 4.09
      -  
      -  
      -  
@@ -282,16 +282,16 @@ figures miss their limit.
      - power.p_mw
      - at most 24 mW
      - extracted core
-     - 11.559
+     - 11.552
      -  
      -  
      -  
-     - power bench
+     - CI
    * - phase_noise
      - pn.pn_1mhz_dbc
      - at most -104 dBc/Hz
      - extracted core
-     - -106.18
+     - -106.59
      -  
      -  
      -  
@@ -300,7 +300,7 @@ figures miss their limit.
      - pn.pn_1mhz_dbc
      - at most -109 dBc/Hz
      - extracted core
-     - **-106.18**
+     - **-106.59**
      -  
      -  
      -  
@@ -309,16 +309,16 @@ figures miss their limit.
      - kvco.ratio
      - at most 1.5
      - extracted core
-     - **1.589**
-     - **1.548**
-     - **1.537**
-     - **1.576**
+     - 1.25
+     - 1.218
+     - 1.216
+     - 1.238
      - CI
    * - drives_load_mismatch
      - osc.out_v
      - at least 0.4 V
      - extracted core
-     - 0.6027 (worst of 10)
+     - 0.6021 (worst of 10)
      -  
      -  
      -  
@@ -327,7 +327,7 @@ figures miss their limit.
      - tune.overlap_min_mhz
      - at least 100 MHz
      - extracted core
-     - 147 (worst of 5)
+     - 148.1 (worst of 5)
      -  
      -  
      -  
@@ -336,10 +336,10 @@ figures miss their limit.
      - model.f_err_max_pct
      - at most 1.5 %
      - model and extracted core
-     - 0.86
-     - 0.892
-     - 1.081
-     - 0.702
+     - 0.135
+     - 0.218
+     - 0.205
+     - 0.186
      - CI
    * - bandsel_bench
      - bandsel.failures
@@ -399,25 +399,25 @@ figures miss their limit.
      - startup.iref_peak_v
      - at most 1.6 V
      - extracted core
-     - 0.4929
-     - 0.5756
-     - 0.51
-     - 0.4203
+     - 0.602
+     - 0.8882
+     - 0.7024
+     - 0.5306
      - CI
    * - startup_gate
      - startup.gate_error_pct
      - at most 1 %
      - extracted core
-     - 0.003
-     - 0
-     - 0.001
-     - 0.007
-     - CI, CI records, this post
+     - 0.01
+     - 0.005
+     - 0.002
+     - 0.026
+     - CI
    * - tank_amplitude_mismatch_low
      - osc.tank_min_v
      - at least 0.6 V
      - extracted core
-     - 0.9951 (worst of 10)
+     - 0.9698 (worst of 10)
      -  
      -  
      -  
@@ -426,7 +426,7 @@ figures miss their limit.
      - osc.tank_max_v
      - at most 1.2 V
      - extracted core
-     - 1.0126 (worst of 10)
+     - 0.9951 (worst of 10)
      -  
      -  
      -  
@@ -440,19 +440,39 @@ figures miss their limit.
      - 0
      - 0
      - CI
+   * - segment_tracking
+     - track.tau_max_ns
+     - at most 16 ns
+     - extracted core
+     -  
+     -  
+     - 5.21883
+     -  
+     - CI
+   * - standby
+     - power.standby_ua
+     - at most 5 uA
+     - extracted core
+     - 0.433
+     - 1.217
+     - 0.002
+     - 0.06
+     - CI
 
-Every binding row is met. Two stretch rows are not, and they gate nothing:
-phase_noise_stretch at -106.18 dBc/Hz against -109 (CI run, pn, tt), and
-kvco_spread at 1.537 to 1.589 against 1.5 (CI run, kvco).
+Every binding row is met, and so is the kvco_spread stretch row. The
+phase_noise_stretch row is not, at -106.59 dBc/Hz against -109 (CI run, pn,
+tt), and it gates nothing.
 
 Tuning
 ------
 
-At tt each code covers 294 to 449 MHz over the Vtune range. Adjacent codes
-overlap by at least 132.5 MHz (``band_overlap``, CI run, tune, ss_hot) and by
-at least 147 MHz over five mismatch samples at tt. The band reaches from
-8.875 GHz (ss_hot) to 10.879 GHz (ff_cold) at the Vtune ends. At typical the
-codes sit as follows (CI run, tune and kvco, tt).
+At tt each code covers 377 to 459 MHz over the Vtune range. The range falls
+from code 0 to code 3, and the band2 segment, which tunes at codes 4 to 7,
+lifts it back at code 4 (446 MHz) before it falls again. Adjacent
+codes overlap by at least 128.1 MHz (``band_overlap``, CI run, tune, ss_hot) and
+by at least 148.1 MHz over five mismatch samples at tt. The band reaches from
+8.802 GHz (ss_hot) to 10.887 GHz (ff_cold) at the Vtune ends. At typical the codes sit as follows (CI
+run, tune and kvco, tt).
 
 .. list-table::
    :header-rows: 1
@@ -462,37 +482,37 @@ codes sit as follows (CI run, tune and kvco, tt).
      - f at Vtune 0.95 V (GHz)
      - KVCO at Vtune 0.55 V (MHz/V)
    * - 0
-     - 10.8019
-     - 10.3525
-     - 712.6
+     - 10.8208
+     - 10.3620
+     - 735.3
    * - 1
-     - 10.5534
-     - 10.1336
-     - 662.5
+     - 10.5708
+     - 10.1423
+     - 679.8
    * - 2
-     - 10.3099
-     - 9.9174
-     - 616.7
+     - 10.3265
+     - 9.9254
+     - 638.4
    * - 3
-     - 10.0985
-     - 9.7294
-     - 577.3
+     - 10.1140
+     - 9.7370
+     - 597.0
    * - 4
-     - 9.8857
-     - 9.5388
-     - 539.7
+     - 9.8870
+     - 9.4411
+     - 705.1
    * - 5
-     - 9.7015
-     - 9.3741
-     - 506.5
+     - 9.7026
+     - 9.2813
+     - 662.2
    * - 6
-     - 9.5256
-     - 9.2160
-     - 475.7
+     - 9.5266
+     - 9.1280
+     - 623.3
    * - 7
-     - 9.3639
-     - 9.0704
-     - 448.5
+     - 9.3647
+     - 8.9865
+     - 588.3
 
 .. image:: plots/tune_tt.png
    :alt: frequency against Vtune for every band code at tt
@@ -518,12 +538,14 @@ slowest codes would tune least (1.59:1 from code 0 to code 7 without the
 segment). The band2 segment adds five cells a side, a share of 0.28 of the
 varactor, to the tuning at codes 4 to 7, so KVCO steps up at code 4 and
 falls again to code 7. The spread across the eight codes at Vtune 0.55 V is
-«KVCO_SPREAD», against the specification's stretch row of 1.5. A PLL's
+1.250 at tt, 1.218 at ss_hot, 1.216 at ss_cold and 1.238 at ff_cold (CI run,
+kvco), against the specification's stretch row of 1.5. A PLL's
 loop gain therefore changes by at most this much across the bands.
 
 The model's KVCO (right panel above) peaks near Vtune 0.45 V, where the
-varactors' inversion sets in, at 791 MHz/V for code 0 and 525 MHz/V for
-code 7, and falls to 171 and 131 MHz/V at 0.85 V (model bench of the version before this one, tt). A PLL that settles near the
+varactors' inversion sets in, at 648 to 793 MHz/V over the codes (793 at
+code 0, 648 at code 3, 790 at code 4 and 666 at code 7), and falls to 157 to
+209 MHz/V at 0.85 V (CI run, model, tt). A PLL that settles near the
 top of the Vtune range therefore sees a loop gain several times lower than
 near mid range.
 
@@ -593,12 +615,13 @@ Amplitude
 The plot is made by ``doc/plot_amplitude.py`` from the tune logs of the CI
 run at its four corners. It shows the differential peak tank amplitude at
 both Vtune ends and at the Vtune where the varactors lose most (0.45 V, or
-0.35 V at ff_cold). The least is 0.915 V at ss_hot, code 7, Vtune 0.45 V,
-and the largest 1.077 V at ff_cold, code 7, Vtune 0.95 V, inside the
+0.35 V at ff_cold). The least is 0.895 V at ss_hot, code 7, Vtune 0.45 V,
+and the largest 1.047 V at ff_cold, code 7, Vtune 0.95 V, inside the
 specification's 0.6 to 1.2 V. At the slow corners the amplitude falls with
 the code, because there the tank's loss grows faster over the band than the
-0.15 mA a code that the band legs add. Over ten mismatch samples at tt the tank amplitude of codes 0, 4 and 7
-stays within 0.9951 to 1.0126 V and the buffered swing at least 0.6027 V.
+0.15 mA a code that the band legs add, and the tuned segment adds its loss
+from code 4. Over ten mismatch samples at tt the tank amplitude of codes 0,
+4 and 7 stays within 0.970 to 0.995 V and the buffered swing at least 0.602 V.
 
 Parallel-resistance budget
 --------------------------
@@ -608,7 +631,7 @@ Rp = Rcoil || Rbank || Rvar || RnMOS || Rbuf. Each term is 1/Re(Y) of its
 block at the resonance w0 of the whole core, and the sum is checked against
 2/gm of the pair at the critical tail current, where the real part of the
 whole core's admittance crosses zero. ``make rp CORNER=ss BAND=5`` (the core
-that ``make layout`` extracted, ss_hot, code 5, Vtune 0.55 V, 9.263 GHz,
+that ``make layout`` extracted, ss_hot, code 5, Vtune 0.55 V, 9.194 GHz,
 outside CI) gives the budget below.
 
 .. list-table::
@@ -619,36 +642,37 @@ outside CI) gives the budget below.
      - R at the design current (ohm)
      - C (fF)
    * - coil, seen through the tank lines
-     - 386
-     - 386
-     - 26.6
+     - 381
+     - 381
+     - 27.2
    * - tank lines' resistance
-     - 8639
-     - 8639
+     - 8179
+     - 8179
      - 0.5
    * - bank
-     - 4239
-     - 4239
-     - 196.5
-   * - varactor
-     - 2705
-     - 2705
-     - 61.0
+     - 4305
+     - 4305
+     - 185.8
+   * - varactor, with the tuned band2 segment
+     - 2119
+     - 2119
+     - 78.1
    * - pair
-     - 2441
-     - 1682
-     - 93.0
+     - 2413
+     - 1688
+     - 93.4
    * - buffer
-     - 3896
-     - 2619
-     - 25.3
+     - 3856
+     - 2648
+     - 25.6
 
-With the pair's gate term of 6825 ohm from .ac the sum is 251 ohm (261 ohm
-without it), against a transistor value 2/gm of 253 ohm, so the two agree
-within 0.8 %. At the design current the sum is 233 ohm. The coil dominates
-the loss. The tank lines' own term is 8.6 kohm, about 3 % of the tank's
-loss, against 7.8 kohm from (w0 L)^2 / r with their 0.18 ohm differential.
-Over every code at tt the sum and 2/gm agree within 4.11 %
+With the pair's gate term of 6902 ohm from .ac the sum is 243 ohm (251 ohm
+without it), against a transistor value 2/gm of 245 ohm, so the two agree
+within 0.9 %. At the design current the sum is 226 ohm. The coil dominates
+the loss. The tuned segment lowers the varactor's term to 2119 ohm at this
+code, from 2705 ohm in the version before it. The tank lines' own term is 8.2 kohm, about 3 % of the tank's
+loss, against 7.4 kohm from (w0 L)^2 / r with their 0.19 ohm differential.
+Over every code at tt the sum and 2/gm agree within 4.09 %
 (``rp_agreement``, CI run, rp, tt).
 
 The least ratio of the tail current to the critical current is 3.102 at
@@ -671,15 +695,16 @@ Phase noise
 -----------
 
 The phase noise is an estimate from Leeson's formula, not a simulation of
-the oscillator's noise. At tt the ``pn`` bench picks code 2 (10.062 GHz at
-Vtune 0.55 V), with Rp 290 ohm, a loaded Q of 6.43 and a 1.006 V amplitude.
-The noise factor is F = 1 + F_pair + F_tail = 1.83, with F_pair 0.80 from the
+the oscillator's noise. At tt the ``pn`` bench picks code 2 (10.075 GHz at
+Vtune 0.55 V), with Rp 282 ohm, a loaded Q of 6.25 and a 0.989 V amplitude.
+The noise factor is F = 1 + F_pair + F_tail = 1.84, with F_pair 0.81 from the
 pair at the critical current and F_tail 0.03 from the mirror's noise near
 2 w0, of which the 4 pF tail capacitor leaves 7.2 % to the pair. The
 mirror's low-frequency noise moves the frequency through the tail current
-(-67.0 kHz/uA from the core leg, -22.2 kHz/uA from the buffer leg, measured
+(-60.6 kHz/uA from the core leg, -20.9 kHz/uA from the buffer leg, measured
 with settled transients), and the varactors' 1.6 kohm bias resistors through
-the KVCO of 617 MHz/V. All figures are from the CI run (pn, tt).
+the KVCO of 633 MHz/V. At code 2 the band2 segment is parked. All figures are
+from the CI run (pn, tt).
 
 .. list-table::
    :header-rows: 1
@@ -691,49 +716,50 @@ the KVCO of 617 MHz/V. All figures are from the CI run (pn, tt).
      - Bias resistors
      - Total
    * - 100 kHz
-     - -92.8
-     - -110.3
-     - -79.6
-     - -95.9
-     - -79.3
+     - -92.5
+     - -110.1
+     - -80.4
+     - -95.7
+     - -80.0
    * - 1 MHz
-     - -112.8
-     - -130.3
-     - -107.9
-     - -115.9
-     - -106.2
+     - -112.5
+     - -130.1
+     - -108.7
+     - -115.7
+     - -106.6
    * - 10 MHz
-     - -132.8
-     - -150.3
-     - -131.7
-     - -135.9
-     - -128.3
+     - -132.5
+     - -150.1
+     - -132.4
+     - -135.7
+     - -128.5
 
-The estimate meets the specification's -104 dBc/Hz at 1 MHz with 2.2 dB to
+The estimate meets the specification's -104 dBc/Hz at 1 MHz with 2.6 dB to
 spare but not the -109 dBc/Hz stretch, because the mirror's flicker noise
 (66 pA/rtHz of tail current at 1 MHz) dominates below about 3 MHz. The
-reference pin's own noise adds 0.5 dB at 1 MHz once it reaches 7.4 pA/rtHz,
+reference pin's own noise adds 0.5 dB at 1 MHz once it reaches 7.7 pA/rtHz,
 so the transceiver's reference should be filtered to below that at 1 MHz.
 
 A second estimate by the impulse sensitivity function (``make isf CODE=2``,
-tt, outside CI, README) gives -81.3, -107.2 and -128.7 dBc/Hz at the three
-offsets, within 2 dB of the Leeson figures.
+tt, outside CI, on the version before the band2 segment, not run again on
+this one) gave -81.3, -107.2 and -128.7 dBc/Hz at the three offsets, within
+2 dB of the Leeson figures of that version.
 
 .. image:: plots/phase_noise_tt.png
    :alt: phase noise estimate and its terms at 100 kHz, 1 MHz and 10 MHz
 
-The plot is made by ``doc/plot_phase_noise.py`` from the pn bench's log of
-the CI run at tt and the ``make isf`` run.
+The plot is made by ``doc/plot_phase_noise.py`` from the pn bench's log at
+tt (the same figures as the CI run). It shows the Leeson terms alone.
 
 Start-up
 --------
 
 After enable rises, the tank reaches and holds 90 % of its settled amplitude
-within «T90_WORST» at worst (``startup``, CI run, «T90_CORNER», worst of codes 0, 4,
+within 5.601 ns at worst (``startup``, CI run, ss_cold, code 7, worst of codes 0, 4,
 5 and 7 at Vtune 0.55 V), against the specification's 15 ns. At tt it takes
-«T90_TT». The settled amplitude comes from a second run of each code
+4.39 to 4.84 ns. The settled amplitude comes from a second run of each code
 started from the operating point. The mirror legs' gate covers 90 % of its
-step within «GATE_T90» at worst, and at 15 ns its mean sits within «GATE_ERR»
+step within 2.91 ns at worst (ss_hot), and at 15 ns its mean sits within 0.026 %
 of the tail current's operating point (``startup_gate``, CI run). The bench
 starts every code from the enable edge with a seeded noise current across
 the tank sized from the disabled tank's own noise.
@@ -791,12 +817,34 @@ low, at codes 0 and 7, while the reference is still driven.
      - Code 0 (uA)
      - Code 7 (uA)
      - Run
-«STANDBY_ROWS»
+   * - tt
+     - 0.395
+     - 0.433
+     - CI run
+   * - ss_hot
+     - 1.108
+     - 1.217
+     - CI run
+   * - ss_cold
+     - 0.002
+     - 0.002
+     - CI run
+   * - ff_cold
+     - 0.056
+     - 0.060
+     - CI run
+   * - ff, 85 C, 1.32 V, reference 10 % high
+     - 12.265
+     - **13.515**
+     - make crossings
 
 Enable low turns off both legs of the bank's vdd/2 divider, so a high band
 bit draws nothing through its bias feeds, and it parts the mirror legs'
 shared gate from the iref pin and pulls it to vss, so the 684 um of legs
-stop leaking. The steering device sinks the live reference to vss, so none of
+stop leaking. At ff, 85 C and 1.32 V those legs still leak about 12 uA with
+their gate at vss, more than the 5 uA of the row, which only a switch in the
+tail path would stop, at the cost of the tail's headroom. That crossing is
+listed as not met. The steering device sinks the live reference to vss, so none of
 it comes from vdd. If the transceiver turns its reference off in standby, it
 saves that 1 mA from its own supply as well. The enable inverter's 24 kohm
 pull-up draws 50 uA while enabled and nothing in standby.
@@ -813,23 +861,23 @@ Device stress
      - Kit rating
      - Status
    * - largest gate-drain voltage on any core device (``gate_drain_stress``)
-     - 1.383 V at ff_cold, on a varactor cell
+     - 1.369 V at ss_hot, on a varactor cell
      - 1.6 V
      - met
    * - varactor gate at Vtune 1.1 V, the absolute maximum
-     - 1.533 V at ff_cold
+     - 1.515 V at ff_cold
      - 1.6 V
      - met
    * - varactor gate at Vtune = vdd (1.32 V)
-     - 1.753 V at ff_cold
+     - 1.734 V at ff_cold
      - 1.6 V
      - outside the absolute maximum
    * - pair drain and gate against the bulk (``tune.pair_drain_peak_v``)
-     - 1.851 V at ff_cold, 1.703 V at tt
+     - 1.827 V at ff_cold, 1.685 V at tt
      - 1.6 V
      - known deviation
    * - reference pin (``iref_stress``)
-     - 0.58 V at ss_hot
+     - 0.888 V at ss_hot
      - 1.6 V
      - met
 
@@ -837,8 +885,8 @@ All of them are from the CI run (tune and startup), the Vtune points from
 the tune bench's stress points at ff_cold, codes 0 and 7. The pair's drains
 and gates swing about vdd, because the coil's centre tap is the supply, so
 they peak at vdd + A/2 against the grounded bulk. At tt and ff_cold that
-exceeds the kit's 1.6 V drain-bulk and gate-bulk flags (1.564 V at ss_hot
-and 1.588 V at ss_cold stay under them), and it is a known deviation of the
+exceeds the kit's 1.6 V drain-bulk and gate-bulk flags (1.557 V at ss_hot
+and 1.574 V at ss_cold stay under them), and it is a known deviation of the
 design. The gate-drain voltage, which the row holds, stays under 1.6 V on
 every device inside the Vtune range and up to 1.1 V.
 
@@ -857,17 +905,17 @@ A coil of your own must provide the following.
 
 - A differential inductance of 0.7 nH at 10 GHz, landing on the tank lines'
   middle, where the IP's own 6.48 pH a side of line follows. The band's low
-  edge keeps «LOW_MARGIN» below 9.5 GHz at «LOW_CORNER», about «LOW_PCT» of
-  inductance. Its high edge keeps «HIGH_MARGIN» above 10.5 GHz at «HIGH_CORNER» and
+  edge keeps 348 MHz below 9.5 GHz at ff_cold, about 7 % of
+  inductance. Its high edge keeps 245 MHz above 10.5 GHz at ss_hot and
   142 MHz at the tightest crossing, which about 2.7 % more inductance would
   use up. A coil
   that differs from the model needs the bank's fixed MIM trimmed again.
 - A differential Q of at least 12 at 10 GHz and 27 C that falls with
   temperature no faster than aluminium's. The coil sets most of the tank's
   loss, so a lower Q costs amplitude and tail margin.
-- A self-capacitance of 15 fF. About 7 fF more would use up the band's
-  high-edge margin at the tightest crossing, and about 13 fF more the margin
-  at ss_hot.
+- A self-capacitance of 15 fF. About 8 fF more would use up the band's
+  high-edge margin at the tightest crossing, and about 14 fF more the margin
+  at ss_hot (twice the edge's margin over the tank's 300 fF there).
 - A centre tap on vdd, close to the IP's 10 pF decoupling, that carries the
   pair's tail current (3.5 to 4.55 mA at 27 C).
 - Its common-mode behaviour around 2 f0. The tank's common mode swings at
@@ -901,15 +949,20 @@ with the transistors.
 The model bench compares the model with the transistors at every code at
 Vtune 0.15, 0.5 and 0.95 V, with the same 1 ps step and cycle count, and
 calibrates its large-signal terms at Vtune 0.3 and 0.8 V, which it does not
-compare. «MODEL_FIGURES»
+compare. The largest frequency error is 0.135 % at tt, 0.218 % at ss_hot,
+0.205 % at ss_cold and 0.186 % at ff_cold, and the largest amplitude error
+2.87 to 3.26 %, every time at code 7 and Vtune 0.15 V, where the model reads
+low (CI run, model). A PLL model can take the model's frequency within
+0.25 % of the transistors'.
 
 Band selection
 --------------
 
 ``rtl/band_select.sv`` picks the band code for a PLL. While it searches it
 raises ``hold``, and the PLL must then hold Vtune at the search value of
-0.46 V, the Vtune that halves each code's range in the model's table at tt
-(0.449 V at code 0 to 0.461 V at code 7, CI run, model bench). The logic counts the VCO divided by
+0.46 V, close to the Vtune that halves each code's range in the model's
+table at tt (0.466 V at code 7 to 0.471 V at code 0, CI run, model bench).
+The logic counts the VCO divided by
 32 (``clk_div``) over a window of reference cycles and compares the count with
 ``target``, which the PLL sets to the count of the wanted frequency,
 f / 32 x 256 / 50 MHz (1600 at 10 GHz, 6.25 MHz a count).

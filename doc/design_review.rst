@@ -319,7 +319,9 @@ core.
        the Vtune ends only. Settled transients start with the supply node at
        its operating level and the tail at its learned lift, and run 30
        cycles. kvco runs its 16 points in three processes.
-     - «CI_LINE»
+     - The landing run (CI run): 40.7 minutes on 8 cores and 289.3 CPU
+       minutes, against 360 CPU minutes and 50 minutes. Each bench's CPU
+       minutes a corner are in the CI time notes.
    * - R6-2
      - KVCO spread of 1.537 to 1.589 with no change of the tank tried.
      - medium
@@ -327,13 +329,16 @@ core.
        coupling MIMs of its own, biased from vtune through a transmission
        gate at codes 4 to 7 and parked at vss otherwise. Its parked
        capacitance came out of the fixed MIM (15.2 to 5.5 fF).
-     - «KVCO_LINE»
+     - ``kvco`` at every corner (CI run): 1.250 at tt, 1.218 at ss_hot,
+       1.216 at ss_cold and 1.238 at ff_cold, against 1.589 before. ``tune``
+       at every corner holds the band, the overlap and the amplitude rows, and
+       ``pn`` gives -106.59 dBc/Hz at tt, 0.4 dB better than before.
    * - R6-3
      - Standby of 82 to 100 uA with every band bit high, measured at tt only.
      - medium
      - Both legs of the bank's divider gated by enable. Row ``standby``
        (at most 5 uA, codes 0 and 7) at every corner.
-     - «STANDBY_LINE»
+     - ``power`` at every corner (CI run): at most 1.22 uA (ss_hot, code 7).
    * - R6-4
      - Model agreement fell to 0.70 to 1.08 % with the tail capacitor, its
        amplitude 8 to 9.5 % high, and no term for the segment.
@@ -341,7 +346,11 @@ core.
      - A capacitance term in code times Vtune, a segment varactor term of
        its own biased by band2 and vtune, both fitted on points the
        comparison does not use.
-     - «MODEL_LINE»
+     - ``model`` at every corner (CI run): the largest frequency error is
+       0.135 % at tt, 0.218 % at ss_hot, 0.205 % at ss_cold and 0.186 % at
+       ff_cold, and the largest amplitude error 2.87 to 3.26 %. The rest of
+       the error came from the model's tank lines being free in common mode
+       (failure notes).
    * - R6-5
      - The README ran to 585 lines and reported a run that ended SIGNOFF
        FAIL.
@@ -365,7 +374,7 @@ core.
      - high
      - The legs' gate is parted from the iref pin by a PMOS switch and
        pulled to vss by a switch of its own in standby.
-     - ``power`` at every corner (CI run): standby at most «STANDBY_MAX».
+     - ``power`` at every corner (CI run): standby at most 1.22 uA.
        ``make crossings`` at ff, 85 C, 1.32 V with the reference 10 % high:
        13.5 uA, a miss, listed as not met (failure notes).
    * - R7-2
@@ -375,9 +384,9 @@ core.
      - The parked capacitance came out of the fixed MIM, and band2's MIM
        kept its size.
      - ``tune`` at every corner (CI run) and ``make crossings``: the high edge
-       is least at «HIGH_EDGE_LOCKED» among the locked corners and 10.642 GHz at ff,
+       is least at 10.745 GHz (ss_hot) among the locked corners and 10.642 GHz at ff,
        -40 C, 1.32 V with the slow passives, 1.3 % above 10.5 GHz. The code
-       3 to 4 overlap is «OVERLAP34» at tt.
+       3 to 4 overlap is 150.0 MHz at tt.
    * - R7-3
      - An NMOS pass switch cannot pass Vtune above about 0.6 V at ss_cold,
        and every bench's operating point would hide it.
@@ -393,7 +402,9 @@ core.
      - medium
      - A budget of 360 CPU minutes and 50 minutes on 8 cores before the
        divider, with the benches' names kept.
-     - «CI_LINE»
+     - The landing run (CI run): 40.7 minutes on 8 cores and 289.3 CPU
+       minutes, against 360 CPU minutes and 50 minutes. Each bench's CPU
+       minutes a corner are in the CI time notes.
    * - R7-5
      - Start-up's binding code changes with the corner, and after the enable
        edge the frequency at code 0 settles for about 60 ns.

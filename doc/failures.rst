@@ -442,7 +442,12 @@ compared points instead of 16. The crossings and four shorter benches ran
 beside it at lower priority. Its last half hour was one model run alone, so
 tune, kvco and model now run their transients in three processes side by
 side, which printed the same figures at tt in less than half the time. No
-full CI run of that change was made.
+full CI run of that change was made. The next version's CI run took 63.5
+minutes and 458.5 CPU minutes. With start-up at four codes and shorter edge
+runs, tune's mismatch samples at the Vtune ends only, settled transients of
+30 cycles started nearer their settled state, kvco in three processes and
+the KLU solver, the landing run of the version with the varactor segment took
+40.7 minutes and 289.3 CPU minutes (CI time notes).
 
 Package ring at the start of every settled transient
 ----------------------------------------------------
@@ -564,3 +569,15 @@ crossings, power, extracted core). It is the subthreshold leakage of the
 and the fast, hot devices set. Only a switch in series with the tail path
 would stop it, and that would take the tail's headroom at the slow corners.
 The case is listed as not met.
+
+Buffer fault not measured at ss_hot
+-----------------------------------
+
+The first CI run of this version met all 29 rows, in 40 minutes and 289 CPU
+minutes, but ended SIGNOFF FAIL because the planted buffer fault
+(``buffer_load_decimal``) was not caught as meant. With the buffer's loads at
+a tenth, the osc runs at ss_hot and ss_cold took 1.0 to 1.2 ns to settle, and
+code 4's run of 30 cycles kept only 18 to 19 measured cycles, so the bench
+gave no figure instead of a missed ``drives_load``. Codes 4 and 7 now run 34
+cycles, and with the fault the bench reads 0.185 V at ss_hot and 0.153 V at
+ss_cold (osc bench on a copy with the fault applied), a clear miss.

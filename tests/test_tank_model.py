@@ -121,12 +121,19 @@ def plain_tank(capacitance, conductance):
     return params
 
 
-def test_compiled_model_is_the_linear_tank_it_describes(tmp_path, monkeypatch):
+@pytest.fixture
+def compiled(tmp_path, monkeypatch):
+    """The model compiled into tmp_path, with the decks set up as outside a sign-off run."""
     monkeypatch.setenv("CORNER", "tt")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
     monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+    return tmp_path
+
+
+@pytest.mark.usefixtures("compiled")
+def test_compiled_model_is_the_linear_tank_it_describes(tmp_path):
     point = (0, 0.55, 1.0, 10e9)
     y = tank_model.model_driven(tmp_path, [point], plain_tank(300e-15, 2e-3), 1.2)[point]
     assert y.real == pytest.approx(2e-3, rel=0.01)
@@ -242,12 +249,8 @@ def test_segment_admittance_follows_band2_times_vtune():
     assert tuned == pytest.approx(series(1e-12, 100e-15) / 2, rel=1e-3)
 
 
-def test_compiled_segment_is_biased_by_band2_times_vtune(tmp_path, monkeypatch):
-    monkeypatch.setenv("CORNER", "tt")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
-    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+@pytest.mark.usefixtures("compiled")
+def test_compiled_segment_is_biased_by_band2_times_vtune(tmp_path):
     parked, tuned = (3, 0.55, 0.02, 10e9), (4, 0.55, 0.02, 10e9)
     y = tank_model.model_driven(tmp_path, [parked, tuned], segment_tank(60e-15), 1.2)
     omega = 2 * math.pi * 10e9
@@ -318,12 +321,8 @@ def test_gate_loss_weight_is_the_slope_of_the_admittance():
     assert tank_model.gate_loss_weight(params, 0.55, omega) == pytest.approx(slope, rel=1e-3)
 
 
-def test_compiled_gate_loss_follows_the_gate_voltage(tmp_path, monkeypatch):
-    monkeypatch.setenv("CORNER", "tt")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
-    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+@pytest.mark.usefixtures("compiled")
+def test_compiled_gate_loss_follows_the_gate_voltage(tmp_path):
     omega = 2 * math.pi * 10e9
     params = gate_loss_tank()
     at_peak, away = (0, 0.55, 0.02, 10e9), (0, 1.15, 0.02, 10e9)
@@ -420,12 +419,8 @@ def test_gate_loss_grows_as_frequency_squared():
     assert at_half == pytest.approx(at_reference / 4, rel=0.01)
 
 
-def test_compiled_gate_loss_grows_as_frequency_squared(tmp_path, monkeypatch):
-    monkeypatch.setenv("CORNER", "tt")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
-    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+@pytest.mark.usefixtures("compiled")
+def test_compiled_gate_loss_grows_as_frequency_squared(tmp_path):
     params = dict(gate_loss_tank(), g_fixed=0.0)
     at_reference, at_half = (0, 0.55, 0.02, 10e9), (0, 0.55, 0.02, 5e9)
     y = tank_model.model_driven(tmp_path, [at_reference, at_half], params, 1.2)
@@ -445,12 +440,8 @@ def test_common_fit_takes_the_varactors_out():
     assert fitted["g_common"] == pytest.approx(15e-3, rel=1e-6)
 
 
-def test_compiled_common_mode_sits_on_each_line_and_leaves_the_differential(tmp_path, monkeypatch):
-    monkeypatch.setenv("CORNER", "tt")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    tank_model.compile_model(tmp_path / "model" / "vco_tank.osdi")
-    monkeypatch.setattr(tank_model, "COMPILED", tmp_path / "model" / "vco_tank.osdi")
+@pytest.mark.usefixtures("compiled")
+def test_compiled_common_mode_sits_on_each_line_and_leaves_the_differential(tmp_path):
     params = dict(plain_tank(300e-15, 2e-3), c_common=400e-15, g_common=15e-3)
     deck = ["tank model common mode", spice.header_for_run("tt"),
             "ntank tank_p tank_n vtune band0 band1 band2 vdd 0 tank", tank_model.model_card(params),

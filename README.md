@@ -36,11 +36,83 @@ the tank and a band-select search in SystemVerilog come with it. The
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from one run of `bash .ci/run` on a fresh clone of
+this version with an empty HOME (labelled CI), in the bench and at the
+corner named. It took 40.7 minutes on eight cores and 289.3 CPU minutes (see
+[CI time](doc/ci_time.md)). `signoff run signoff/vco_core.toml` ended
+SIGNOFF PASS, with the core's own row met at its three corners and the
+planted layout fault caught by LVS, and `signoff run signoff/boctune.toml`
+ended SIGNOFF PASS, with every binding row met and its three planted faults
+caught.
+The view is the extracted core (capacitance only) with the schematic buffer,
+the tank lines and the lumped coil, or the model against it, or the logic.
+signoff labels such a netlist "schematic" in its own table, because the
+buffer is not drawn. The table is printed by `doc/results_table.py` from the
+run's `spec/values.csv`.
 
-RESULTS_TABLE
+| row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|---|---|
+| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core | 9.6026 |  |  |  | CI |
+| drives_load | osc.out_v | at least 0.4 V | extracted core | 0.6037 | 0.6474 | 0.5218 | 0.5154 | CI |
+| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core | 150 | 128.1 | 171.4 | 180 | CI |
+| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core | 8.9865 | 8.8023 | 8.8676 | 9.1523 | CI |
+| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core | 10.8208 | 10.7445 | 10.8731 | 10.8868 | CI |
+| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core | 0.97 | 0.8953 | 0.9436 | 0.9887 | CI |
+| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core | 1.0176 | 1.0137 | 1.037 | 1.0468 | CI |
+| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core | 1.3653 | 1.3688 | 1.3642 | 1.3644 | CI |
+| startup | startup.t90_ns | at most 15 ns | extracted core | 4.839 | 5.488 | 5.601 | 4.868 | CI |
+| tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core | 3.919 | 2.948 | 4.182 | 5.315 | CI |
+| rp_agreement | rp.agree_max_pct | at most 15 % | extracted core | 4.09 |  |  |  | CI |
+| power | power.p_mw | at most 24 mW | extracted core | 11.552 |  |  |  | CI |
+| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core | -106.59 |  |  |  | CI |
+| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core | **-106.59** |  |  |  | CI |
+| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core | 1.25 | 1.218 | 1.216 | 1.238 | CI |
+| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core | 0.6021 (worst of 10) |  |  |  | CI |
+| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core | 148.1 (worst of 5) |  |  |  | CI |
+| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core | 0.135 | 0.218 | 0.205 | 0.186 | CI |
+| bandsel_bench | bandsel.failures | at most 0 | logic on the model | 0 |  |  |  | CI |
+| bandsel_reset | bandsel.unknown_outputs | at most 0 | logic on the model | 0 |  |  |  | CI |
+| bandsel_setup_slack | flow.setup_slack_ns | at least 0 ns | routed logic | 0.3045 |  |  |  | CI |
+| bandsel_hold_slack | flow.hold_slack_ns | at least 0 ns | routed logic | 0.1136 |  |  |  | CI |
+| bandsel_route | flow.route_violations | at most 0 | routed logic | 0 |  |  |  | CI |
+| iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core | 0.0305 | 0.0517 | 0.0269 | 0.019 | CI |
+| iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core | 0.602 | 0.8882 | 0.7024 | 0.5306 | CI |
+| startup_gate | startup.gate_error_pct | at most 1 % | extracted core | 0.01 | 0.005 | 0.002 | 0.026 | CI |
+| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core | 0.9698 (worst of 10) |  |  |  | CI |
+| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core | 0.9951 (worst of 10) |  |  |  | CI |
+| band_search_range | model.search_outside | at most 0 | logic on the model | 0 | 0 | 0 | 0 | CI |
+| segment_tracking | track.tau_max_ns | at most 16 ns | extracted core |  |  | 5.21883 |  | CI |
+| standby | power.standby_ua | at most 5 uA | extracted core | 0.433 | 1.217 | 0.002 | 0.06 | CI |
 
-RESULTS_NOTES
+Bold figures miss their limit. Stretch rows gate nothing.
+
+The stretch row for phase noise is the one figure in bold, and it gates
+nothing. KVCO at Vtune 0.55 V now varies by at most 1.25:1 across the codes
+(1.59:1 before the band2 segment), so the kvco_spread stretch row is met at
+every corner. The band's high edge keeps 2.3 % above 10.5 GHz at ss_hot and
+its low edge 3.7 % below 9.5 GHz at ff_cold. The tail ratio at ss_hot, 2.95,
+sits a little under the design's aim of 3 because the tuned segment adds
+loss at codes 4 to 7. With enable low the IP draws at most 1.22 uA at the
+locked corners (ss_hot, code 7). The model reads within 0.22 % of the
+transistors in frequency at every corner and within 3.3 % in
+amplitude. Over the ten samples of `osc` at tt the tank amplitude of codes 0,
+4 and 7 stays within 0.970 to 0.995 V and the buffered swing at least 0.602 V, and the
+least overlap over the five samples of `tune` is 148.1 MHz.
+
+The pair's drains and gates peak at vdd + A/2 against the grounded bulk
+(`tune.pair_drain_peak_v`, 1.83 V at ff_cold), above the kit's 1.6 V
+drain-bulk and gate-bulk flags. That follows from a centre tap at vdd and is
+a known deviation of the design. Gate-drain stress, which the row holds,
+stays under 1.6 V on every device.
+
+The crossings of the specification's ranges beyond the locked corners are run
+by `make crossings` outside CI, and [their table](doc/crossings.rst) gives
+every figure with its run. The band's high edge is lowest at ff, -40 C,
+1.32 V with the slow passives (10.642 GHz, 1.3 % above 10.5 GHz) and its
+low edge highest at ss, 85 C, 1.08 V with the fast passives (9.268 GHz),
+and start-up takes at most 6.19 ns. Standby at ff, 85 C, 1.32 V with the
+reference 10 % high is 13.5 uA, over the 5 uA that every locked corner
+holds, and stays on the pending list.
 
 ![tuning curves](doc/plots/tune_tt.png)
 
@@ -51,9 +123,9 @@ The plot is made by `doc/plot_tune.py` from the tune log at tt of the CI run
 
 `signoff/pending` is the one list of figures not met yet, and CI prints it.
 No binding row is on it. It holds the phase-noise stretch row, missed after
-three recorded attempts (-106.18 dBc/Hz against -109 at 1 MHz, see the
-failure notes), which gates nothing. The divide-by-two stage and the drawn
-buffer come next.
+three recorded attempts (-106.59 dBc/Hz against -109 at 1 MHz, see the
+failure notes), which gates nothing, and standby at the ff, 85 C, 1.32 V
+crossing. The divide-by-two stage and the drawn buffer come next.
 
 ## Running it
 

@@ -5,8 +5,9 @@ over 256 cycles of a 50 MHz reference and comparing the count with a target,
 one bit a step, most significant first. A search that ends on code c has not
 always counted the slower code c + 1, so the logic then compares the two and
 keeps the nearer. While it searches it holds `hold` high, and the PLL holds
-Vtune at 0.46 V, the Vtune that halves the codes' ranges in the model's
-table at tt (0.449 V at code 0 to 0.461 V at code 7, CI run, model bench). Each step waits 32
+Vtune at 0.46 V, close to the Vtune that halves the codes' ranges in the
+model's table at tt (0.466 V at code 7 to 0.471 V at code 0, CI run, model
+bench). Each step waits 32
 reference cycles for the bank's switch nodes to settle, so a search takes
 17.6 to 23.5 us. The datasheet gives its ports and timing.
 

@@ -9,19 +9,53 @@ leaves the divide-by-two stage 60 CPU minutes and 10 minutes.
 
 ## Landing run
 
-LANDING
+The landing run (`bash .ci/run` on a fresh clone with an empty HOME, run by
+`/usr/bin/time -v`) took 40.7 minutes on eight cores and 289.3 CPU minutes
+(17063.6 s user and 293.6 s system), against the budget of 360 CPU minutes
+and 50 minutes. Both configurations ended SIGNOFF PASS: 256 tests, the core's
+own configuration with its row and layout fault, and the VCO's 29 rows in
+35.9 minutes of sign-off (2154 s) with its three faults in 3.6 minutes.
+
+The run before it, on the same circuits with codes 4 and 7 of the osc deck
+30 and 32 cycles long, took 40.0 minutes and 289.1 CPU minutes and met every
+row, but its buffer fault gave no figure at ss_hot (failure notes).
+
+Sign-off starts up to eight bench runs at once and counts each as one job,
+while tune, kvco and model run three ngspice processes each, so the machine
+ran up to about 16 processes for most of the run. After this run the check
+target prints the pending list before the sign-off runs, and the tank model's
+tests share one fixture that compiles the model. Nothing else changed.
 
 ## Bench CPU time a corner
 
 Each figure is the user and system time of one `signoff sim` of the bench at
 one corner, on the extracted core, with other runs sharing the machine, so
-the figures run a little high. Three of the command benches run their
+the figures run a little high. They are the runs made while the benches were
+changed, and the notes say where a run used an earlier state. Three of the command benches run their
 transients in three ngspice processes side by side, one thread each.
 
-BENCH_TABLE
+| bench | CPU minutes at tt | CPU minutes at ss_cold | notes |
+|---|---|---|---|
+| osc | 1.8 | 2.6 | codes 4 and 7 ran 30 and 32 cycles in these runs, 34 now; ss_cold with the sparse solver |
+| tune | 10.8 | 19.6 | ss_cold with the sparse solver, beside other runs |
+| kvco | 7.5 | 16.1 | ss_cold with the sparse solver and 2 late points run again |
+| startup | 5.4 | | codes 0, 4, 5 and 7 |
+| model | 18.5 | 17.0 | tt with the sparse solver and the model before its common-mode terms |
+| rp | 2.3 | | 4.5 at ss_hot with the sparse solver |
+| power | 1.6 | 1.6 | sparse solver |
+| pn | 4.5 | | tt only |
+| track | | 0.3 | ss_cold only |
+| bandsel | 3.0 | | tt only |
+| core (vco_core configuration) | | | 0.9 at ff_cold |
 
-The cold slow corner costs about 1.6 times as much as tt in every transient
-bench, because the simulator takes smaller steps there. A frequency point
+The KLU solver took the tt figures of tune from 12.4 to 10.8 CPU minutes,
+kvco from 9.6 to 7.5 (with its points also moved into three processes), rp
+from 4.0 to 2.3 and pn from 5.9 to 4.5, with the same figures. Start-up fell
+from 11.8 to 5.4 CPU minutes with the solver and the shorter edge runs.
+
+The slow cold corner costs more than tt in every transient bench (1.4 to
+1.7 times in these runs), because the simulator takes smaller steps there and
+points run again. A frequency point
 that settles too late to leave 20 measured cycles runs once more, 14 cycles
 longer. At ss_cold that was 2 of 16 points in kvco and 1 of 24 in tune, and
 none at the other corners.
@@ -47,7 +81,22 @@ none at the other corners.
 |---|---|---|
 | tail mirror at L 1 um with the tail capacitor, before its benches were split into processes | 140 min | 518 CPU min |
 | every mirror noise path counted, tank lines in every bench | 63.5 min | 458.5 CPU min |
-| this version | LANDING_SHORT | |
+| this version | The landing run (`bash .ci/run` on a fresh clone with an empty HOME, run by
+`/usr/bin/time -v`) took 40.7 minutes on eight cores and 289.3 CPU minutes
+(17063.6 s user and 293.6 s system), against the budget of 360 CPU minutes
+and 50 minutes. Both configurations ended SIGNOFF PASS: 256 tests, the core's
+own configuration with its row and layout fault, and the VCO's 29 rows in
+35.9 minutes of sign-off (2154 s) with its three faults in 3.6 minutes.
+
+The run before it, on the same circuits with codes 4 and 7 of the osc deck
+30 and 32 cycles long, took 40.0 minutes and 289.1 CPU minutes and met every
+row, but its buffer fault gave no figure at ss_hot (failure notes).
+
+Sign-off starts up to eight bench runs at once and counts each as one job,
+while tune, kvco and model run three ngspice processes each, so the machine
+ran up to about 16 processes for most of the run. After this run the check
+target prints the pending list before the sign-off runs, and the tank model's
+tests share one fixture that compiles the model. Nothing else changed._SHORT | |
 
 The cuts from the version before: start-up at four codes instead of eight
 and shorter edge runs, tune's mismatch samples at the Vtune ends only,

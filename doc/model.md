@@ -90,32 +90,32 @@ that table (`band_search_range`).
 
 | run | f_err_max_pct | worst frequency point | amp_err_max_pct | worst amplitude point |
 |---|---|---|---|---|
-| model bench, tt, extracted core | 0.136 | code 4, 0.15 V | 2.89 | code 7, 0.15 V |
-| model bench, ss_hot, extracted core | 0.218 | code 3, 0.95 V | 2.82 | code 7, 0.15 V |
-| model bench, ff_cold, extracted core | 0.189 | code 3, 0.95 V | 3.02 | code 7, 0.15 V |
+| CI run, tt | 0.135 | code 4, 0.15 V | 2.87 | code 7, 0.15 V |
+| CI run, ss_hot | 0.218 | code 3, 0.95 V | 2.90 | code 7, 0.15 V |
+| CI run, ss_cold | 0.205 | code 7, 0.15 V | 3.26 | code 7, 0.15 V |
+| CI run, ff_cold | 0.186 | code 3, 0.95 V | 3.00 | code 7, 0.15 V |
 
 Every frequency error at tt is within 0.14 %, and the amplitude errors are
--1.4 to -2.9 % at Vtune 0.15 V, -0.7 to +0.1 % at 0.5 V and +0.1 to +1.1 %
-at 0.95 V. The other corners show the same pattern, with the amplitude low
+-1.4 to -2.9 % at Vtune 0.15 V, -0.7 to +0.2 % at 0.5 V and +0.1 to +1.2 %
+at 0.95 V (CI run, tt). The other corners show the same pattern, with the amplitude low
 at 0.15 V and high at 0.95 V (up to +2.2 % at ff_cold). The Vtune ends lie
 outside the calibration's two Vtunes, and the loss slope found between them
 over-corrects a little when carried out to the ends. At every corner run the
 band search on the model's table ends without failures and leaves no target
 outside its code's range. The fit's own figures are in
-the bench's log: the varactor's gate capacitance fits within 1.0 fF rms, the
+the bench's log of the CI run at tt: the varactor's gate capacitance fits within 1.0 fF rms, the
 tank circuit's capacitance over code and Vtune within 1.0 fF rms, its loss
 within 7.8 uS rms and the pair's charge within 1.5 fF rms, and the driven
 runs scale the pair's current by 1.23 (core leg) and 0.93 (band legs).
 
-At ss_cold the bench stops before the comparison, because the transistors'
-transients there leave 14 to 19 settled cycles of the 20 that the frequency
-measurement needs. The model's own fit and calibration complete there. With
-both records measured over their last ten cycles instead, the model reads
-within 0.22 % in frequency (code 7, 0.15 V) and 3.0 % in amplitude (code 7,
-0.15 V) at ss_cold, a check outside the bench.
+At ss_cold the transistors' settled transients needed the learned tail lift
+and a rerun of late points (see the bench notes) before the comparison could
+be made there. The amplitude error is largest at ss_cold, 3.26 % against the
+aim of 3 %, at code 7 and Vtune 0.15 V, where the loss slope carried out from
+the calibration Vtunes over-corrects most.
 
 ![model and transistors](plots/model_tt.png)
 
-The plot is made by `doc/plot_model.py` from the model bench at tt above:
+The plot is made by `doc/plot_model.py` from the model bench of the CI run at tt:
 the model's table (lines), the transistors' frequencies at the compared
 Vtunes (dots), and the model's KVCO.

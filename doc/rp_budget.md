@@ -7,26 +7,27 @@ against 2/gm of the pair at the critical tail current, where Re(Y) of the
 whole core crosses zero. The critical point comes from the extracted core,
 found by a bracketed secant search on the reference level, and the block terms
 from the blocks' own schematics driven at that core's w0. `make rp CORNER=ss
-BAND=5` (extracted core from `make layout`, ss_hot, code 5) prints:
+BAND=5` (extracted core from `make layout` of this version, ss_hot, code 5)
+prints:
 
 ```
-code 5, Vtune 0.55 V, f0 9.263 GHz, critical reference level 0.309 (0.369 mA), tail node 0.433 V
+code 5, Vtune 0.55 V, f0 9.194 GHz, critical reference level 0.326 (0.390 mA), tail node 0.429 V
 term        R crit (ohm)  R design (ohm)   C (fF)
-coil                 386             386     26.6
-lines               8639            8639      0.5
-bank                4239            4239    196.5
-varactor            2705            2705     61.0
-pair                2441            1682     93.0
-buffer              3896            2619     25.3
-lines' analytic term (w0 L)^2 / r 7830 ohm
-sum with gate term 251 ohm, without 261 ohm
-sum at the design current 233 ohm
-gate term from .ac 6825 ohm, analytic 1/(Rg (w0 C)^2) 22984 ohm (Rg 95.1 ohm, C 3.36 fF a finger)
-analytic gate term of the finger as extracted (pre_layout=0) 56501 ohm (Rg 95.1 ohm, C 2.14 fF a finger, before the wiring's own capacitance)
-blocks' Im(Y)/w0 402.9 fF (coil's own capacitance only) against 1/(w0^2 L) 421.8 fF (the rest is wiring)
-pair gm 7.89 mS, gds 0.526 mS, gm/gds 15.0 at the critical point, gm/gds 18.3 at the design point
-transistor value 2/gm 253 ohm, agreement 0.8 %
-critical tail ratio at Vtune 0.15 to 0.95 V: 3.53, 3.52, 3.39, 3.26, 3.23, 3.23, 3.23, 3.22, 3.22
+coil                 381             381     27.2
+lines               8179            8179      0.5
+bank                4305            4305    185.8
+varactor            2119            2119     78.1
+pair                2413            1688     93.4
+buffer              3856            2648     25.6
+lines' analytic term (w0 L)^2 / r 7421 ohm
+sum with gate term 243 ohm, without 251 ohm
+sum at the design current 226 ohm
+gate term from .ac 6902 ohm, analytic 1/(Rg (w0 C)^2) 23302 ohm (Rg 95.1 ohm, C 3.36 fF a finger)
+analytic gate term of the finger as extracted (pre_layout=0) 57270 ohm (Rg 95.1 ohm, C 2.14 fF a finger, before the wiring's own capacitance)
+blocks' Im(Y)/w0 410.6 fF (coil's own capacitance only) against 1/(w0^2 L) 428.1 fF (the rest is wiring)
+pair gm 8.17 mS, gds 0.539 mS, gm/gds 15.2 at the critical point, gm/gds 18.3 at the design point
+transistor value 2/gm 245 ohm, agreement 0.9 %
+critical tail ratio at Vtune 0.15 to 0.95 V: 3.41, 3.40, 3.24, 3.09, 3.06, 3.06, 3.05, 3.05, 3.05
 ```
 
 The pair's term is its loss only, referred to its own low-frequency real
@@ -39,5 +40,5 @@ extraction then adds as wiring, so its analytic gate term is higher again.
 
 The coil's term is the coil seen through the tank lines' inductance, and the
 lines' term is what their resistance adds, so the sum stays exact. The
-analytic (w0 L)^2 / r of the lines' 0.18 ohm differential is printed beside
+analytic (w0 L)^2 / r of the lines' 0.19 ohm differential is printed beside
 it as a check.
