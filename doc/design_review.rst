@@ -31,8 +31,9 @@ core.
        ``gate_drain_stress``. The pair's drain-bulk and gate-bulk voltage of
        vdd + A/2 is a known deviation, printed as ``pair_drain_peak_v``.
      - ``tune`` at every corner prints ``vgd_max_v`` over every device and
-       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.41 V at
-       ff_cold, on a varactor cell. The pair's drains peak at 1.86 V there.
+       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.369 V at
+       ss_hot, on a varactor cell. The pair's drains peak at 1.83 V at
+       ff_cold.
    * - DR-2
      - Overlap sized at the top of the band, but codes 6/7 bind because the
        overlap in MHz scales as f^3.
@@ -40,8 +41,8 @@ core.
      - Varactor range at least 34 fF small-signal, LSB about 14 fF.
      - ``tune`` prints every adjacent overlap. The bank step is 17.0 fF (block
        .ac at tt), raised from 14.7 fF by the crossings (failure notes). The
-       least overlap is 137.5 MHz at ss_hot and 151.2 MHz over five mismatch
-       samples at tt (``band_overlap_mismatch``), and 133 MHz at the worst
+       least overlap is 128.1 MHz at ss_hot and 148.1 MHz over five mismatch
+       samples at tt (``band_overlap_mismatch``), and 124.1 MHz at the worst
        crossing.
    * - DR-3
      - The capacitance budget did not close at 305 fF for code 0.
@@ -49,8 +50,9 @@ core.
      - Pair sized from the tail margin, fixed MIM closes the sum.
      - ``rp`` prints each block's Im(Y)/w0 against 1/(w0^2 L). The pair and
        buffer came out larger than budgeted, so the fixed MIM shrank from
-       100 fF to 16 fF, and on the extracted core it was retrimmed to
-       27 fF (see the failure notes).
+       100 fF to 16 fF. On the extracted core it was retrimmed to 27 fF,
+       then to 15 fF with the tank lines and to 5.5 fF with the parked band2
+       segment (see the failure notes).
    * - DR-4
      - One multi-finger rfmode=1 pair instance carries one 40 ohm RGO, so the
        schematic gate loss is far below the extracted one.
@@ -68,8 +70,8 @@ core.
      - high
      - 1 mA reference, ratios of 4 or less, gm/ID of 7 in the mirror.
      - ``startup`` prints ``gate_t90_ns`` and ``t90_ns`` for every code. The
-       worst is 0.88 ns and 3.29 ns, both at ss_cold, and 3.47 ns at ss_hot
-       with the reference 10 % low (crossings table).
+       worst is 2.91 ns (ss_hot) and 5.60 ns (ss_cold), and t90 is 6.19 ns
+       at ss_cold with the reference 10 % low (crossings table).
    * - DR-6
      - A .noise run at the DC point counts the pair as gamma gm Rp / 2 and the
        tail as zero.
@@ -87,8 +89,8 @@ core.
      - high
      - Buffer at 4 mA, I R_L of 0.6 V, R_L C_out under 10 ps, ``out_v`` as half
        the settled peak-to-peak.
-     - ``osc`` at every corner gives 0.51 V at ss_cold and ff_cold and
-       0.64 V at ss_hot, and at least 0.59 V over ten mismatch samples at
+     - ``osc`` at every corner gives 0.52 V at ss_cold and ff_cold and
+       0.65 V at ss_hot, and at least 0.60 V over ten mismatch samples at
        tt. Known-answer test of ``half_pp`` passes.
    * - DR-8
      - The model held only the varactor's charge and the frequency measurement
@@ -96,18 +98,18 @@ core.
      - high
      - Pair charge in the model, 0.5 ps step in every measured window.
      - Ideal LC known-answer test passes (330 ppm at 0.5 ps). The convergence
-       run in the README set one 1 ps step for every measured window (0.13 %
+       run in the bench notes set one 1 ps step for every measured window (0.13 %
        low on the ideal tank, 0.08 % below 0.5 ps on the core). The model
        holds the pair's charge against the instantaneous differential
        voltage and runs at the same 1 ps step, and the ``model`` bench reads
-       within 0.47 % of the transistors at every corner.
+       within 0.22 % of the transistors at every corner.
    * - DR-9
      - ``rp_agreement`` compared a sum at the design bias with 2/gm at the
        critical current.
      - high
      - Every bias-dependent term taken at the critical point of one sweep.
      - ``rp`` prints the sum at both biases and the pair's gm/gds. On the
-       extracted core the sum and 2/gm agree within 4.1 % at tt and 6.4 %
+       extracted core the sum and 2/gm agree within 4.09 % at tt and 6.44 %
        at worst (ss_cold), because the drawn wiring's capacitance moves the
        core's w0 while the block terms come from the schematics.
    * - DR-10
@@ -125,8 +127,8 @@ core.
      - ``rp`` sweeps Vtune in 0.1 V steps, ``tune`` adds the lossiest Vtune.
      - ``tune`` finds the lossiest Vtune itself (0.45 V at typical) and runs
        every code there. ``rp`` takes its least tail ratio over the Vtune
-       sweep, 3.10 at ss_hot in the CI run, with its minimum inside the
-       range (3.52 at 0.15 V down to 3.21 from 0.65 V on at code 5,
+       sweep, 2.95 at ss_hot in the CI run, with its minimum inside the
+       range (3.41 at 0.15 V down to 3.05 from 0.75 V on at code 5,
        ``make rp CORNER=ss BAND=5``).
    * - R2-1
      - A band search at Vtune 0.55 V can end on a code whose Vtune range does
@@ -154,8 +156,8 @@ core.
      - high
      - A steering NMOS sized for 1 mA pulls iref to vss while disabled.
      - ``startup`` prints ``iref_disabled_v`` and ``iref_peak_v``, held by the
-       rows ``iref_disabled`` and ``iref_stress``. The pin sits at 27 to 49 mV
-       while disabled and peaks at 0.61 V.
+       rows ``iref_disabled`` and ``iref_stress``. The pin sits at 19 to 52 mV
+       while disabled and peaks at 0.89 V (ss_hot).
    * - R3-1
      - Band select at the code 3/4 boundary: a search that ends on code 3 has
        tried code 4 only in its first step, and the nearer of the last two
@@ -220,9 +222,10 @@ core.
        filtered gate was drawn and dropped (failure notes).
      - ``pn`` on the version before this one, with the tank lines:
        -102.3 dBc/Hz at 1 MHz (-72.6 and -23.3 kHz/uA, 101.5 pA/rtHz), a
-       miss. This version: -106.18 dBc/Hz at 1 MHz (CI run, pn, tt), with
-       the low-frequency term at -107.90 dBc/Hz. ``make isf`` gives
-       -107.20 dBc/Hz at 1 MHz (README).
+       miss. This version: -106.59 dBc/Hz at 1 MHz (CI run, pn, tt), with
+       the low-frequency term at -108.68 dBc/Hz. ``make isf`` gave
+       -107.20 dBc/Hz at 1 MHz on the version before the band2 segment
+       (phase-noise notes).
    * - R4-2
      - The tank lines' loop inductance, invisible to capacitance-only
        extraction, puts about 20 pH in series with the tank and lowers the
@@ -235,8 +238,8 @@ core.
        between the coil and the core in the top level and in the model's
        deck, and the fixed MIM was cut from 28 to 15 fF.
      - ``tune`` at every corner (CI run): the high edge is at least
-       10.714 GHz and the low edge at most 9.250 GHz. ``make crossings``:
-       at least 10.610 GHz and at most 9.364 GHz (crossings table).
+       10.745 GHz and the low edge at most 9.152 GHz. ``make crossings``:
+       at least 10.642 GHz and at most 9.268 GHz (crossings table).
        Known-answer tests of the bar and parallel-bar expressions.
    * - R4-3
      - Varactor gate stress was checked at Vtune 0.95 V only. A charge pump
@@ -246,15 +249,15 @@ core.
      - The tune bench adds stress points at Vtune 1.1 V and at vdd at
        ff_cold, codes 0 and 7. The datasheet states 1.1 V as vtune's absolute
        maximum.
-     - ``tune`` at ff_cold (CI run): 1.533 V at Vtune 1.1 V and
-       1.753 V at vdd (1.32 V), on a varactor cell.
+     - ``tune`` at ff_cold (CI run): 1.515 V at Vtune 1.1 V and
+       1.734 V at vdd (1.32 V), on a varactor cell.
    * - R4-4
      - The model's agreement was measured at the Vtune ends only, where its
        capacitance correction was fitted.
      - medium
      - The model bench also compares at Vtune 0.5 V at every code, and its
        driven runs calibrate at Vtune 0.3 and 0.8 V, which it never compares.
-     - ``model`` at every corner (CI run): at most 1.081 % over the 24
+     - ``model`` at every corner (CI run): at most 0.218 % over the 24
        points.
    * - R4-5
      - The datasheet lacked the sensitivities a PLL designer needs.
@@ -271,7 +274,7 @@ core.
      - The divider is gated by enable. The search clears its count every
        window and raises ``no_clock`` with done when a window counts no edge
        or fewer than half of the target.
-     - ``power`` standby transients (CI run): at most 82.0 uA. The
+     - ``power`` standby transients (CI run): at most 1.22 uA (R6-3). The
        bandsel bench's cases with the VCO stopped before and during a search
        and running at a third of its frequency raise ``no_clock``, and the
        next search with the clock back chooses its code (failures 0, CI run).
@@ -288,7 +291,7 @@ core.
      - ``startup`` on the filtered core (failure notes): 8 % of the tail
        current short at 15 ns at tt and no oscillation by 15.5 ns at ss,
        -40 C with the reference 10 % low. This version: ``startup`` at every
-       corner, t90 at most 5.22 ns (CI run), and 5.60 ns at ss_cold
+       corner, t90 at most 5.60 ns (CI run), and 6.19 ns at ss_cold
        with the reference 10 % low (crossings table).
    * - R5-2
      - The start-up bench took the settled amplitude from the end of its own
@@ -299,7 +302,7 @@ core.
        at 15 ns is held by the project's row ``startup_gate`` (at most 1 %
        of the tail current, the gate's step for 1 % more reference).
      - ``startup`` at every corner (CI run): gate error at most
-       0.007 %. The crossings add ss_cold with the reference 10 % low.
+       0.026 %. The crossings add ss_cold with the reference 10 % low.
    * - R5-3
      - Tank-line elements only in the top level would leave the model's deck
        without them, about 1.4 % apart from the transistors.
