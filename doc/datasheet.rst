@@ -796,11 +796,13 @@ covers this at every corner.
 Power
 -----
 
-The supply power is 11.56 mW at tt and 1.2 V (``power`` bench of this
-version, ``signoff sim signoff/boctune.toml power --corner tt``), against the
+The supply power is 11.55 mW at tt and 1.2 V (CI run, power), against the
 specification's 24 mW. It is taken at code 7, which draws the most, and
 counts the 1 mA reference as if drawn from vdd, because the transceiver makes
-it from the same supply. The IP alone draws 8.633 mA from vdd.
+it from the same supply. The IP alone draws 8.627 mA from vdd. The same
+bench gives 11.42 mW at ss_hot, 7.80 mW at ss_cold and 10.63 mW at ff_cold,
+each at its own supply, and 16.85 mW at ff, 85 C, 1.32 V with the reference
+10 % high (make crossings).
 
 Standby
 ~~~~~~~
