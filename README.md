@@ -87,9 +87,9 @@ run's `spec/values.csv`.
 
 Bold figures miss their limit. Stretch rows gate nothing.
 
-The stretch row for phase noise is the one figure in bold. KVCO at Vtune 0.55 V now varies by at most 1.25:1 across the codes
-(1.59:1 before the band2 segment), so the kvco_spread stretch row is met at
-every corner. The band's high edge keeps 2.3 % above 10.5 GHz at ss_hot and
+The stretch row for phase noise is the one figure in bold. KVCO at Vtune
+0.55 V now varies by at most 1.25:1 across the codes (1.59:1 before the
+band2 segment), so the kvco_spread stretch row is met at every corner. The band's high edge keeps 2.3 % above 10.5 GHz at ss_hot and
 its low edge 3.7 % below 9.5 GHz at ff_cold. The tail ratio at ss_hot, 2.95,
 sits a little under the design's aim of 3 because the tuned segment adds
 loss at codes 4 to 7. With enable low the IP draws at most 1.22 uA at the
