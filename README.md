@@ -89,15 +89,16 @@ Bold figures miss their limit. Stretch rows gate nothing.
 
 The stretch row for phase noise is the one figure in bold. KVCO at Vtune
 0.55 V now varies by at most 1.25:1 across the codes (1.59:1 before the
-band2 segment), so the kvco_spread stretch row is met at every corner. The band's high edge keeps 2.3 % above 10.5 GHz at ss_hot and
-its low edge 3.7 % below 9.5 GHz at ff_cold. The tail ratio at ss_hot, 2.95,
-sits a little under the design's aim of 3 because the tuned segment adds
-loss at codes 4 to 7. With enable low the IP draws at most 1.22 uA at the
-locked corners (ss_hot, code 7). The model reads within 0.22 % of the
-transistors in frequency at every corner and within 3.3 % in
-amplitude. Over the ten samples of `osc` at tt the tank amplitude of codes 0,
-4 and 7 stays within 0.970 to 0.995 V and the buffered swing at least
-0.602 V, and the least overlap over the five samples of `tune` is 148.1 MHz.
+band2 segment), so the kvco_spread stretch row is met at every corner. The
+band's high edge keeps 2.3 % above 10.5 GHz at ss_hot and its low edge 3.7 %
+below 9.5 GHz at ff_cold. The tail ratio at ss_hot, 2.95, sits a little
+under the design's aim of 3 because the tuned segment adds loss at codes 4
+to 7. With enable low the IP draws at most 1.22 uA at the locked corners
+(ss_hot, code 7). The model reads within 0.22 % of the transistors in
+frequency at every corner and within 3.3 % in amplitude. Over the ten
+samples of `osc` at tt the tank amplitude of codes 0, 4 and 7 stays within
+0.970 to 0.995 V and the buffered swing at least 0.602 V, and the least
+overlap over the five samples of `tune` is 148.1 MHz.
 
 The pair's drains and gates peak at vdd + A/2 against the grounded bulk
 (`tune.pair_drain_peak_v`, 1.83 V at ff_cold), above the kit's 1.6 V
