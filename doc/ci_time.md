@@ -22,7 +22,10 @@ row, but its buffer fault gave no figure at ss_hot (failure notes).
 
 Sign-off starts up to eight bench runs at once and counts each as one job,
 while tune, kvco and model run three ngspice processes each, so the machine
-ran up to about 16 processes for most of the run. After this run the check
+ran up to about 16 processes for most of the run. A run of the final
+commit, with the pending list printed and the tests' fixture, was green in
+39.6 minutes and 282.2 CPU minutes with the same 29 rows and three faults.
+After the first of these runs the check
 target prints the pending list before the sign-off runs, and the tank model's
 tests share one fixture that compiles the model. Nothing else changed.
 
@@ -94,7 +97,10 @@ row, but its buffer fault gave no figure at ss_hot (failure notes).
 
 Sign-off starts up to eight bench runs at once and counts each as one job,
 while tune, kvco and model run three ngspice processes each, so the machine
-ran up to about 16 processes for most of the run. After this run the check
+ran up to about 16 processes for most of the run. A run of the final
+commit, with the pending list printed and the tests' fixture, was green in
+39.6 minutes and 282.2 CPU minutes with the same 29 rows and three faults.
+After the first of these runs the check
 target prints the pending list before the sign-off runs, and the tank model's
 tests share one fixture that compiles the model. Nothing else changed._SHORT | |
 
