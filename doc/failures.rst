@@ -581,3 +581,14 @@ code 4's run of 30 cycles kept only 18 to 19 measured cycles, so the bench
 gave no figure instead of a missed ``drives_load``. Codes 4 and 7 now run 34
 cycles, and with the fault the bench reads 0.185 V at ss_hot and 0.153 V at
 ss_cold (osc bench on a copy with the fault applied), a clear miss.
+
+Frequency still settling at the end of the ss_cold start-up record
+------------------------------------------------------------------
+
+The all-code start-up run at ss_cold stopped in its post script, because with
+code 0 held for 16 ns the frequency was still 0.18 % off at the end of the
+record (make startup-codes, ss_cold). The bank's off-bit nodes float in
+standby and recharge through their 50 kohm feeds after the edge, slowest at
+ss_cold. The all-code run now holds code 0 for 80 ns, which gives 33.8 ns to
+settle within 0.1 %, and the CI bench prints the error at its record's end
+where the record is too short to show the settling time.
