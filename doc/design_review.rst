@@ -8,7 +8,7 @@ of the plan added cases R2-1 to R2-3, and a review of the revised plan, after
 the first circuit had been measured, added R3-1 to R3-5. A review of the
 landed IP added R4-1 to R4-6, and a review of the plan for the fixes that
 followed added R5-1 to R5-3. A review of the landed IP with every noise path
-counted added R6-1 to R6-6, and a review of the plan for the tank's last
+counted added R6-1 to R6-7, and a review of the plan for the tank's last
 changes added R7-1 to R7-5. The last column gives the run that
 covers each case and what it showed so far. Unless a run is named, the
 figures are from the CI run whose table is in the README, on the extracted
@@ -370,6 +370,15 @@ core.
        budgeted at the slow corners. Planned after the divide-by-two stage,
        not built.
      - Not run. The stretch row stays on the pending list.
+   * - R6-7
+     - ``make model`` and the model bench under signoff disagreed (0.716
+       against 0.860 % at tt), because the make route wrote the model's decks
+       without ``method=gear``.
+     - low
+     - Every deck run outside sign-off takes the configuration's simulator
+       options in its header.
+     - Known-answer test of the header's options (``tests/test_spice.py``);
+       ``make model`` was not rerun against the CI figure.
    * - R7-1
      - Gating the divider alone leaves the mirror legs' subthreshold leakage,
        4.3 uA at ss_hot and 31.9 uA at ff, 85 C, 1.32 V, because their gate
