@@ -9,6 +9,7 @@ PYTHON ?= python3
 corner := $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER)))
 sim = signoff sim signoff/boctune.toml $(1) --corner $(corner) --samples 0
 
+.PHONY: layout-core layout-buffer layout-divider divider-sensitivity chain
 .PHONY: all gmid osc tune startup startup-codes power rp pn isf sensitivity kvco model bandsel flow layout kit-rules test check crossings
 
 all: tune rp
@@ -17,7 +18,7 @@ gmid:
 	$(PYTHON) -m boctune.gmid --corner $(corner) --out build/gmid --l 0.13 0.2 0.5
 	$(PYTHON) -m boctune.gmid --corner $(corner) --out build/gmid --l 0.13 0.2 --rfmode 1
 
-osc startup power:
+osc startup power divider chain:
 	$(call sim,$@)
 
 # outside CI: every band code from the enable edge at the locked corners, to choose the
@@ -52,6 +53,11 @@ rp: layout
 pn: layout
 	CORNER=$(corner) SWEEP=$(SWEEP) $(PYTHON) benches/pn.py
 
+# outside CI: the divider's least input amplitude that divides, 4 to 16 GHz, and its
+# self-oscillation frequency at CORNER, into doc/divider_sensitivity.png
+divider-sensitivity:
+	CORNER=$(corner) $(PYTHON) benches/divider_sensitivity.py
+
 # impulse-sensitivity estimate beside the pn bench's, at code CODE and Vtune VTUNE (2 and 0.55 V unless given)
 isf: layout
 	CORNER=$(corner) $(PYTHON) benches/isf.py $(if $(CODE),--code $(CODE)) $(if $(VTUNE),--vtune $(VTUNE))
@@ -63,12 +69,24 @@ sensitivity: layout
 # The kit's PCells need the klayout module of PYTHON_EXE, with gdstk beside it in build/layout/site.
 PYTHON_EXE ?= python3
 
-layout:
+layout: layout-core layout-buffer layout-divider
+
+layout-core:
 	PYTHONPATH=build/layout/site $(PYTHON_EXE) layout/vco_core.py
 	signoff extract signoff/vco_core.toml vco_core
 
+layout-buffer:
+	PYTHONPATH=build/layout/site $(PYTHON_EXE) layout/vco_buffer.py
+	signoff extract signoff/vco_buffer.toml vco_buffer
+
+layout-divider:
+	PYTHONPATH=build/layout/site $(PYTHON_EXE) layout/vco_divider.py
+	signoff extract signoff/vco_divider.toml vco_divider
+
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
+	$(PYTHON) layout/kit_rules.py build/layout/vco_buffer.gds --top vco_buffer
+	$(PYTHON) layout/kit_rules.py build/layout/vco_divider.gds --top vco_divider
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -89,4 +107,6 @@ check: test kit-rules $(osdi)
 	@echo "signoff/pending, the figures and parts not met yet:"
 	@cat signoff/pending
 	signoff run -j $(JOBS) signoff/vco_core.toml
+	signoff run -j $(JOBS) signoff/vco_buffer.toml
+	signoff run -j $(JOBS) signoff/vco_divider.toml
 	signoff run -j $(JOBS) signoff/boctune.toml

@@ -353,3 +353,41 @@ def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10, require_settl
         return at_when, None
     settled = 0.0 if outside.size == 0 else float(middles[outside[-1] + 1] - t0)
     return at_when, settled
+
+
+def divided_edges(t, clock, out, t_start):
+    """Rising edges of a divided output and half the clock's rising edges over the same window.
+
+    The window runs from the output's first rising edge after t_start to its last, so
+    a divide-by-two counts exactly n - 1 output periods against 2 (n - 1) clock edges.
+    """
+    t, clock = _signal(t, clock)
+    t, out = _signal(t, out)
+    t_clock, clock = _window(t, clock, t_start)
+    t_out, out = _window(t, out, t_start)
+    _, out_times = _crossings(t_out, out, 0.0, "rising")
+    if len(out_times) < 3:
+        raise MeasurementError(f"{len(out_times)} output edges after {t_start:g} s, at least 3 are needed")
+    _, clock_times = _crossings(t_clock, clock, 0.0, "rising")
+    inside = np.count_nonzero((clock_times >= out_times[0]) & (clock_times < out_times[-1]))
+    return len(out_times) - 1, inside / 2
+
+
+def quadrature_error(t, i, q, t_start, min_cycles=3):
+    """Mean distance in degrees of the Q-from-I phase from the nearest of 90 and 270 degrees."""
+    t, i = _signal(t, i)
+    t, q = _signal(t, q)
+    t_i, i = _window(t, i, t_start)
+    t_q, q = _window(t, q, t_start)
+    _, i_times = _crossings(t_i, i, 0.0, "rising")
+    _, q_times = _crossings(t_q, q, 0.0, "rising")
+    errors = []
+    for first, last in zip(i_times[:-1], i_times[1:]):
+        following = q_times[(q_times >= first) & (q_times < last)]
+        if len(following) != 1:
+            raise MeasurementError(f"{len(following)} Q edges in the I cycle at {first:g} s, 1 is needed")
+        phase = 360.0 * (following[0] - first) / (last - first)
+        errors.append(min(abs(phase - 90.0), abs(phase - 270.0)))
+    if len(errors) < min_cycles:
+        raise MeasurementError(f"{len(errors)} I cycles after {t_start:g} s, at least {min_cycles} are needed")
+    return float(np.mean(errors))
