@@ -8,7 +8,6 @@ rsupply supply supply_l 0.2
 lsupply supply_l vdd 0.5n
 
 * tank, differential sine centred on vdd through 50 ohm a side
-* A 20 ps ramp of the amplitude keeps the first edge from ringing the package.
 vtank_p tank_p_drive 0 dc {vdd} sin({vdd} {tank_amplitude/2} {f_in} 0 0 0)
 vtank_n tank_n_drive 0 dc {vdd} sin({vdd} {-tank_amplitude/2} {f_in} 0 0 0)
 rtank_p tank_p_drive tank_p 50

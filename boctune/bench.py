@@ -13,12 +13,15 @@ from boctune import measure, spice, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["vco_pair", "vco_tail", "vco_bank", "vco_varactor"]
-CIRCUITS = [*BLOCKS, "vco_buffer"]
+CIRCUITS = [*BLOCKS, "vco_buffer", "vco_divider"]
+DRAWN = ["vco_buffer", "vco_divider"]
 COIL = ROOT / "circuits" / "vco_coil.spice"
 LINES = ROOT / "circuits" / "vco_lines.spice"
+WIRES = ROOT / "circuits" / "vco_wires.spice"
 TOP = ROOT / "circuits" / "vco.spice"
 CORE = ROOT / "circuits" / "vco_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "vco_core.spice"
+EXTRACTED_FOLDER = EXTRACTED.parent
 INDUCTANCE = 0.7e-9
 
 # Settled transients run at 1 ps, whose frequency reads 0.13 % low on an ideal
@@ -92,8 +95,8 @@ def preamble(title):
     """Title, models, the cells, the coil and its lines, for a deck run outside a signoff deck."""
     header = spice.header_for_run(corner_name())
     cells = "".join(f".include {path}\n" for path in cell_files())
-    # signoff's header already includes the coil, the lines and the nominal reference
-    own = "" if os.environ.get("SIGNOFF_HEADER") else f".include {COIL}\n.include {LINES}\n.include {REFERENCE}\n"
+    # signoff's header already includes the coil, the lines, the wire loads and the nominal reference
+    own = "" if os.environ.get("SIGNOFF_HEADER") else "".join(f".include {path}\n" for path in (COIL, LINES, WIRES, REFERENCE))
     # A crossing run sets the reference tolerance after the nominal value.
     scale = os.environ.get("SIGNOFF_IREF_SCALE")
     tolerance = f".param iref_scale={float(scale)}\n" if scale else ""
@@ -102,12 +105,13 @@ def preamble(title):
 
 
 def cell_files():
-    """The listed cells: signoff's netlist, else the core that make layout extracted, else the schematics."""
+    """The listed cells: signoff's netlist, else the cells that make layout extracted, else the schematics."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         return [Path(netlist)]
     if EXTRACTED.is_file():
-        return [EXTRACTED, ROOT / "circuits" / "vco_buffer.spice"]
+        drawn = [EXTRACTED_FOLDER / f"{cell}.spice" for cell in DRAWN]
+        return [EXTRACTED, *(path if path.is_file() else ROOT / "circuits" / path.name for path in drawn)]
     return [ROOT / "circuits" / f"{cell}.spice" for cell in CIRCUITS]
 
 

@@ -356,25 +356,35 @@ def frequency_settling(t, v, t0, final, when, tol=1e-3, cycles=10, require_settl
 
 
 def divided_edges(t, clock, out, t_start):
-    """Rising edges of a divided output and half the clock's rising edges over the same window.
+    """Output periods and half the clock periods between the output's first and last rising edges.
 
-    The window runs from the output's first rising edge after t_start to its last, so
-    a divide-by-two counts exactly n - 1 output periods against 2 (n - 1) clock edges.
+    The clock periods are counted to a fraction by interpolating between its rising
+    zero crossings, so a divide-by-two gives two equal numbers whatever its phase to
+    the clock, and an output that slips or runs off half the clock frequency does not.
     """
     t, clock = _signal(t, clock)
     t, out = _signal(t, out)
     t_clock, clock = _window(t, clock, t_start)
     t_out, out = _window(t, out, t_start)
-    _, out_times = _crossings(t_out, out, 0.0, "rising")
-    if len(out_times) < 3:
-        raise MeasurementError(f"{len(out_times)} output edges after {t_start:g} s, at least 3 are needed")
     _, clock_times = _crossings(t_clock, clock, 0.0, "rising")
-    inside = np.count_nonzero((clock_times >= out_times[0]) & (clock_times < out_times[-1]))
-    return len(out_times) - 1, inside / 2
+    _, out_times = _crossings(t_out, out, 0.0, "rising")
+    if len(clock_times) < 2:
+        raise MeasurementError(f"{len(clock_times)} clock edges after {t_start:g} s, at least 2 are needed")
+
+    # only output edges that clock edges enclose, so the count needs no extrapolation
+    out_times = out_times[(out_times >= clock_times[0]) & (out_times <= clock_times[-1])]
+    if len(out_times) < 3:
+        raise MeasurementError(f"{len(out_times)} output edges inside the clock's, at least 3 are needed")
+    first, last = np.interp(out_times[[0, -1]], clock_times, np.arange(len(clock_times)))
+    return len(out_times) - 1, float(last - first) / 2
 
 
 def quadrature_error(t, i, q, t_start, min_cycles=3):
-    """Mean distance in degrees of the Q-from-I phase from the nearest of 90 and 270 degrees."""
+    """Mean distance in degrees of Q's lag behind I from 90 degrees.
+
+    Every I period between rising zero crossings must hold exactly one rising Q edge.
+    A Q that leads I by 90 degrees reads 180.
+    """
     t, i = _signal(t, i)
     t, q = _signal(t, q)
     t_i, i = _window(t, i, t_start)
@@ -386,8 +396,27 @@ def quadrature_error(t, i, q, t_start, min_cycles=3):
         following = q_times[(q_times >= first) & (q_times < last)]
         if len(following) != 1:
             raise MeasurementError(f"{len(following)} Q edges in the I cycle at {first:g} s, 1 is needed")
-        phase = 360.0 * (following[0] - first) / (last - first)
-        errors.append(min(abs(phase - 90.0), abs(phase - 270.0)))
+        lag = 360.0 * (following[0] - first) / (last - first)
+        errors.append(abs((lag - 90.0 + 180.0) % 360.0 - 180.0))
     if len(errors) < min_cycles:
         raise MeasurementError(f"{len(errors)} I cycles after {t_start:g} s, at least {min_cycles} are needed")
     return float(np.mean(errors))
+
+
+def edge_counts(t, clock, out, t_start):
+    """Rising output edges and half the rising clock edges, both counted from the output's first rising edge after t_start.
+
+    The window runs from that edge to the output's last rising edge, so a clean
+    divide-by-two counts n output periods against 2 n clock edges, whatever the
+    clock's phase to the output.
+    """
+    t, clock = _signal(t, clock)
+    t, out = _signal(t, out)
+    t_clock, clock = _window(t, clock, t_start)
+    t_out, out = _window(t, out, t_start)
+    _, out_times = _crossings(t_out, out, 0.0, "rising")
+    if len(out_times) < 3:
+        raise MeasurementError(f"{len(out_times)} output edges after {t_start:g} s, at least 3 are needed")
+    _, clock_times = _crossings(t_clock, clock, 0.0, "rising")
+    inside = np.count_nonzero((clock_times >= out_times[0]) & (clock_times < out_times[-1]))
+    return len(out_times) - 1, inside / 2

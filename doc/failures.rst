@@ -592,3 +592,41 @@ standby and recharge through their 50 kohm feeds after the edge, slowest at
 ss_cold. The all-code run now holds code 0 for 80 ns, which gives 33.8 ns to
 settle within 0.1 %, and the CI bench prints the error at its record's end
 where the record is too short to show the settling time.
+
+Divider's first cut did not divide
+----------------------------------
+
+The first divider bench at tt (schematic buffer and divider) gave no divided
+output at any of the five input frequencies. Two causes stacked. The replica
+held the clock gates at 0.82 V, so both clock devices of each latch sat deep
+in triode at once and the latches never left their balance point, and a
+divider with no mismatch rests at that point after the operating point. The
+bench now starts the I and Q outputs 0.3 V apart, and the replica biases the
+clock devices near threshold, so the AC-coupled clock switches them on and
+off in turn.
+
+Divider too slow at the slow corners
+------------------------------------
+
+With the clock devices switching, the first sizes gave 0.27 V at ss_cold and
+0.19 V at ss_hot at 11.2 GHz against the 0.3 V of ``divider_swing``
+(sweeps outside signoff on the divider bench's deck), because the 20 fF pin
+loads and the latches' own gates left a time constant close to half a clock
+period. The latches now run more current through lower loads with wider
+clock devices, and the hold pair is narrower than the track pair, which sets
+the self-oscillation frequency near the middle of the band. The schematic
+then gave 0.398 V at ss_hot (divider bench, schematic).
+
+Circuit faults on a drawn cell not caught
+-----------------------------------------
+
+Once the buffer was drawn, a probe configuration with the buffer fault
+``buffer_load_decimal`` and the osc bench at tt reported the fault as not
+caught. The patch changed only the buffer's schematic, while the benches
+simulate the netlist extracted from the layout, so the swing did not move.
+The two buffer faults and the divider fault now plant the same slip in the
+schematic and in the layout script, with the layout rebuilt as the fault's
+build step, so LVS still matches and the bench sees the slip. The decimal
+slip of the buffer's loads moved from their length to their width, because
+a 0.22 um long rppd shorts its own heads in the layout. The probe then
+caught it at 0.094 V against 0.4 V.

@@ -10,7 +10,8 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 def rows():
     order = {}
-    for name in ("signoff/boctune.limits.toml", "signoff/boctune.toml"):
+    for name in ("signoff/boctune.limits.toml", "signoff/boctune.toml", "signoff/vco_core.toml",
+                 "signoff/vco_buffer.toml", "signoff/vco_divider.toml"):
         with open(ROOT / name, "rb") as file:
             for row in tomllib.load(file).get("spec", []):
                 order[row["name"]] = row
@@ -29,7 +30,10 @@ def limit(row):
 
 
 # what each bench simulates
-VIEWS = {"model": "model and extracted core", "bandsel": "logic on the model", "flow": "routed logic"}
+DRAWN = "extracted core, buffer and divider"
+VIEWS = {"model": f"model and {DRAWN}", "bandsel": "logic on the model", "flow": "routed logic",
+         "divider": "extracted buffer and divider", "core": "extracted core, schematic buffer and divider",
+         "buffer": "extracted buffer", "divider_alone": "extracted divider"}
 
 
 SEARCH_FIGURES = {"model.search_outside"}
@@ -38,7 +42,7 @@ SEARCH_FIGURES = {"model.search_outside"}
 def view(row):
     if row["figure"] in SEARCH_FIGURES:
         return VIEWS["bandsel"]
-    return VIEWS.get(row["figure"].split(".")[0], "extracted core")
+    return VIEWS.get(row["figure"].split(".")[0], DRAWN)
 
 
 def read(runs):
