@@ -3,10 +3,20 @@ boctune VCO into its divider at band codes 0, 4 and 7, Vtune 0.55 V, and div_ena
 .include circuits/vco_core.spice
 .include benches/harness.spice
 
-* start near a 0.95 V amplitude with the tail lifted, as in the osc bench
+* the divider beside the buffer, 20 fF on each I/Q pin
 * The 10 GHz outputs keep their 40 fF, so the buffer drives the divider and the
-* output pins together. The divider starts with its outputs apart, or it sits at
-* its balance point with no mismatch.
+* output pins together.
+xdivider out_p out_n i_p i_n q_p q_n enable div_enable vdd 0 vco_divider
+xload_ip i_p 0 cap_cmim w=3.6u l=3.6u
+xload_in i_n 0 cap_cmim w=3.6u l=3.6u
+xload_qp q_p 0 cap_cmim w=3.6u l=3.6u
+xload_qn q_n 0 cap_cmim w=3.6u l=3.6u
+vdiv_enable div_enable_drive 0 dc 0 pulse(0 0 0 50p 50p 1 2)
+rdiv_enable div_enable_drive div_enable 50
+
+* start near a 0.95 V amplitude with the tail lifted, as in the osc bench
+* The divider starts with its outputs apart, or it sits at its balance point with
+* no mismatch.
 .param kick=0.079 tail_start=0.5 supply_start=1.2
 btemperature temperature 0 v=temper
 .ic v(xvco.tank_p)={vdd+kick/2} v(xvco.tank_n)={vdd-kick/2} v(xvco.xcore.tail)={tail_start} v(vdd)={supply_start}
@@ -80,8 +90,9 @@ let quadrature = v(q_p) - v(q_n)
 wrdata chain_code7.txt tank out in_phase quadrature
 destroy all
 
-* code 4, div_enable low from 4 to 8 ns
-* Each state holds 4 ns, so the divider's bias settles and 20 cycles remain to measure.
+* code 4, div_enable low from 4 to 7 ns
+* The divider's feed recharges the 490 fF clock couplings for about 3 ns after
+* div_enable rises, so the last state holds 8 ns to see the divider start again.
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
@@ -99,8 +110,8 @@ reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
-alter @vdiv_enable[pulse] = [ $&high 0 4n 50p 50p 4n 20n ]
-tran 1p 12n 0 1p
+alter @vdiv_enable[pulse] = [ $&high 0 4n 50p 50p 3n 20n ]
+tran 1p 15n 0 1p
 meas tran tail_settled avg v(xvco.xcore.tail) from=2.55n to=3.9n
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"

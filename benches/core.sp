@@ -1,7 +1,6 @@
 boctune drawn core with the lumped coil and its lines, band code 4 at Vtune 0.55 V
 .include circuits/vco.spice
 .include circuits/vco_buffer.spice
-.include circuits/vco_divider.spice
 .include benches/harness.spice
 
 * start near a 0.95 V amplitude, as in the osc bench

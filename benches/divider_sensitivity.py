@@ -11,9 +11,14 @@ import project_path  # noqa: F401
 from boctune import bench, measure, spice, waveform
 
 ROOT = bench.ROOT
-CELLS = [ROOT / "circuits" / "vco_buffer.spice", ROOT / "circuits" / "vco_divider.spice"]
+# the buffer and divider that make layout extracted, else their schematics
+EXTRACTED_CELLS = [bench.EXTRACTED_FOLDER / f"{cell}.spice" for cell in ("vco_buffer", "vco_divider")]
+if all(path.is_file() for path in EXTRACTED_CELLS):
+    CELLS, VIEW = EXTRACTED_CELLS, "extracted"
+else:
+    CELLS, VIEW = [ROOT / "circuits" / path.name for path in EXTRACTED_CELLS], "schematic"
 HARNESS = ROOT / "benches" / "divider_harness.spice"
-PLOT = ROOT / "doc" / "divider_sensitivity.png"
+PLOT = ROOT / "doc" / "plots" / "divider_sensitivity.png"
 
 FREQUENCIES = [*(float(f) for f in range(4, 17)), 8.5, 11.2]
 BAND = (8.5, 11.2)
@@ -116,7 +121,7 @@ def plot(least, free_running, corner):
     axes.legend(fontsize=7, loc="upper left")
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("least tank amplitude (V)")
-    axes.set_title(f"divider sensitivity, schematic, {corner}", fontsize=9)
+    axes.set_title(f"divider sensitivity, {VIEW}, {corner}", fontsize=9)
     axes.set_xlim(FREQUENCIES[0] - 0.5, max(FREQUENCIES) + 0.5)
     axes.set_ylim(0, HIGHEST * 1.05)
     axes.grid(alpha=0.3)
@@ -133,7 +138,7 @@ def main():
         least = {f: run.result() for f, run in runs.items()}
         free_running = free_running.result()
 
-    print(f"corner {corner}, schematic buffer and divider, tank amplitude to {RESOLUTION * 1e3:.0f} mV")
+    print(f"corner {corner}, {VIEW} buffer and divider, tank amplitude to {RESOLUTION * 1e3:.0f} mV")
     print("| input (GHz) | least tank amplitude (V) |")
     print("|---|---|")
     for f in sorted(least):

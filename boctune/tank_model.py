@@ -58,15 +58,12 @@ def _echoed(log, tag, width):
 def tank_circuit(vdd):
     """Everything on the tank but the coil, with the tank lines driven from two sources.
 
-    The core, the buffer with its 40 fF loads and the divider off, as in the harness, and the
-    top level's wire loads, with the harness's pins and reference. The sources hold the tank
-    at vdd -+ v/2.
+    The core, the buffer with its 40 fF divider load, as in the harness, and the top level's
+    wire loads, with the harness's pins and reference. The sources hold the tank at vdd -+ v/2.
     """
     return ["xcore tank_p tank_n buffer_tail vtune band0 band1 band2 enable iref vdd 0 vco_core",
             "xbuffer tank_p tank_n out_p out_n buffer_tail vdd 0 vco_buffer",
             "xload_p out_p 0 cap_cmim w=5.1u l=5.1u", "xload_n out_n 0 cap_cmim w=5.1u l=5.1u",
-            "xdivider out_p out_n i_p i_n q_p q_n enable div_enable vdd 0 vco_divider",
-            "vdiv_enable div_enable 0 0",
             "xwires tank_p tank_n buffer_tail out_p out_n enable 0 vco_wires",
             f"vdd vdd 0 {vdd}", f"venable enable 0 {vdd}", "vtune vtune 0 0.55",
             "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",

@@ -1,5 +1,5 @@
 * boctune top level
-.subckt vco out_p out_n i_p i_n q_p q_n vtune band0 band1 band2 enable div_enable iref vdd vss
+.subckt vco out_p out_n vtune band0 band1 band2 enable iref vdd vss
 xcore tank_p tank_n buffer_tail vtune band0 band1 band2 enable iref vdd vss vco_core
 
 * coil, outside the drawn cells
@@ -7,13 +7,14 @@ xcore tank_p tank_n buffer_tail vtune band0 band1 band2 enable iref vdd vss vco_
 xcoil line_p line_n vdd vco_coil
 xlines line_p line_n tank_p tank_n vco_lines
 
-* buffer and divide-by-two, drawn cells of their own
+* buffer, a drawn cell of its own
+* The divide-by-two (vco_divider) is a drawn cell placed beside the buffer, with
+* its clock inputs on out_p and out_n and its enable on the same net as here.
 xbuffer tank_p tank_n out_p out_n buffer_tail vdd vss vco_buffer
-xdivider out_p out_n i_p i_n q_p q_n enable div_enable vdd vss vco_divider
 
 * centre-tap decoupling, 10 pF
 xdecouple vdd vss cap_cmim w=81.6u l=81.6u
 
-* wire loads between the drawn cells, from the floorplan
+* wire loads between the drawn cells, the divider's included, from the floorplan
 xwires tank_p tank_n buffer_tail out_p out_n enable vss vco_wires
 .ends vco

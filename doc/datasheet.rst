@@ -11,15 +11,20 @@ a transmission gate while band2 is high and are parked at vss while it is low,
 so no switch sits in the tank. The pair runs from an NMOS mirror fed by a
 reference current proportional to absolute temperature, and the mirror adds
 tail current code by code as the bank's loss grows. A differential
-common-source buffer drives the divider that follows. With enable low the IP
-draws under 5 uA at every band code.
+common-source buffer drives the divide-by-two that follows, which gives I and
+Q at half the VCO frequency and can be turned off on its own pin, so the
+10 GHz output can be used alone. With enable low the IP draws under 5 uA at
+every band code.
 
-The drawn cell is ``vco_core``, which holds the pair, the tail mirror, the bank
-and the varactors with their wiring. The buffer exists as a schematic, and the
-coil is a lumped model that stands in for the coil you place yourself. Every
-VCO figure here was simulated on the extracted core (capacitance only) with
-the schematic buffer, the tank lines' inductance and resistance from the
-layout script, and the lumped coil.
+Three cells are drawn. ``vco_core`` holds the pair, the tail mirror, the bank
+and the varactors with their wiring, ``vco_buffer`` the output buffer and
+``vco_divider`` the divide-by-two. The coil is a lumped model that stands in
+for the coil you place yourself. Every VCO figure here was simulated on the
+extracted core and buffer (capacitance only) with the tank lines' inductance
+and resistance from the layout script, the wire loads between the cells from
+the floorplan, and the lumped coil. The VCO's rows take the divider as the
+specification's 40 fF a side. The divider's rows and the chain bench simulate
+the extracted divider itself.
 
 Unless another run is named, a figure comes from the CI run of this
 version's circuits whose table is in the README (``signoff run
@@ -74,6 +79,41 @@ Pins
      - 1.08 to 1.32 V
      - supply and ground, with 10 pF of decoupling on vdd inside the IP
 
+The divide-by-two cell ``vco_divider`` sits beside the buffer and has pins of
+its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 34 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - out_p, out_n
+     - input
+     - the buffer's outputs
+     - clock, AC-coupled inside the cell through 490 fF a side
+   * - i_p, i_n, q_p, q_n
+     - output
+     - at least 0.3 V differential amplitude into 20 fF a pin (see
+       Divide-by-two)
+     - I and Q at half the VCO frequency, Q lagging I by 90 degrees, DC-coupled
+       from rppd loads to vdd
+   * - enable
+     - input
+     - vss or vdd
+     - the VCO's enable, so standby turns the divider off too
+   * - div_enable
+     - input
+     - vss or vdd
+     - high to divide. Low turns the divider off and leaves the 10 GHz
+       output running. It never touches the VCO's mirror
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - the VCO's supply
+
 Vtune must stay at or below 1.1 V, also while a PLL acquires or has lost
 lock. Above it the varactor's gate, which swings with the tank on top of
 Vtune, passes the kit's 1.6 V: at ff_cold it reaches 1.53 V at Vtune 1.1 V
@@ -109,7 +149,11 @@ Operating conditions
      -
    * - output load
      - 40 fF a side
-     - the divider's input
+     - in place of the divider for the VCO's rows; the chain bench adds the
+       divider's clock inputs to it
+   * - I/Q load
+     - 20 fF a pin
+     - the mixer's switches
 
 The rows are judged at four corners.
 
@@ -851,6 +895,11 @@ it comes from vdd. If the transceiver turns its reference off in standby, it
 saves that 1 mA from its own supply as well. The enable inverter's 24 kohm
 pull-up draws 50 uA while enabled and nothing in standby.
 
+The divider turns off with enable through its NAND, whatever div_enable does.
+Its clock gates then sit at vss, and the extracted divider draws 4.7 nA at
+tt, 5.5 nA at ss_hot and 0.32 uA at ff, 85 C, 1.32 V (operating point with
+enable low, run outside CI).
+
 Device stress
 -------------
 
@@ -1050,6 +1099,94 @@ and every in-band target lay inside its code's Vtune range. The flow routed 1,17
 violation, with 0.305 ns of setup slack at the slow corner and 0.114 ns of
 hold slack at the fast corner, clk_div at 2.8 ns and a 5 % derate.
 
+Divide-by-two
+-------------
+
+The divider is a static divide-by-two of two current-mode latches with rppd
+loads, the master clocked by out_p and the slave by out_n, so the master's
+outputs give I and the slave's give Q, 90 degrees behind. The latches have no
+tail. With the clock DC-coupled at the buffer's common mode (about 0.78 V at
+1.08 V) a tail under the clock pair leaves under 0.1 V for the pair and the
+tail at ss, -40 C, 1.08 V, so the clock reaches the clock devices through a
+490 fF MIM a side and their gates sit on a bias of their own, a replica fed
+through rppd from vdd. The clock devices then switch on and off in turn with
+the clock, and take the whole stack below the track pair's common source
+(0.05 to 0.18 V at ss_cold, 11.2 GHz). The AC coupling also drops the buffer's offset,
+which would otherwise move the clock's duty cycle and so the I/Q phase. The
+divider takes nothing from the VCO's mirror, so div_enable never moves the
+tail current. A NAND of enable and div_enable cuts the replica's feed and
+pulls the clock gates to vss, so the divider draws nothing in standby.
+
+The divider bench drives the extracted buffer and divider from an ideal
+0.7 V differential tank voltage (below the least tank amplitude at any corner
+or crossing) at 8.5, 9.0, 10.0, 10.5 and 11.2 GHz, which bracket every code's
+range at every corner, with 20 fF on every output pin. Every point divided at
+every corner. The amplitude falls with frequency, and the slow, hot corner at
+11.2 GHz binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I/Q amplitude at 8.5 GHz (V)
+     - at 11.2 GHz (V)
+     - I/Q phase error, worst point (deg)
+     - Divider current (mA)
+   * - tt
+     - 0.720
+     - 0.586
+     - 0.131
+     - 5.6 to 5.8
+   * - ss_hot
+     - 0.464
+     - 0.302
+     - 0.193
+     - 3.5 to 3.7
+   * - ss_cold
+     - 0.472
+     - 0.343
+     - 0.181
+     - 3.4 to 3.7
+   * - ff_cold
+     - 0.815
+     - 0.800
+     - 0.059
+     - 7.6 to 8.0
+
+The row ``divider_swing`` asks for 0.3 V, which ss_hot at 11.2 GHz meets with
+only 2 mV to spare. The code nearest 11.2 GHz at ss_hot is code 0 at its
+high end, 10.74 GHz (CI run, tune), where the divider gives more. Over ten
+mismatch samples at tt the largest I/Q phase error is 0.91 degrees, against
+the project's 2 degrees (row ``divider_quadrature``). The phase error is
+taken from the rising zero crossings of the differential outputs, so the
+clock's duty cycle counts in it.
+
+.. image:: plots/divider_sensitivity.png
+   :alt: least tank amplitude that divides against input frequency, tt
+
+The sensitivity curve gives the least tank amplitude at which the buffer and
+divider still divide (``make divider-sensitivity``, extracted buffer and
+divider, to 10 mV). The divider self-oscillates at 6.82 GHz at tt, which is
+13.63 GHz at the input, above the band, so the band's low end needs the most
+amplitude. The band's edges sit this far below the tank's least 0.7 V:
+
+@SENSTABLE@
+
+The chain bench runs the VCO into its buffer and the extracted divider at
+codes 0, 4 and 7 at Vtune 0.55 V, with the 40 fF still on the 10 GHz outputs,
+and counts the divided edges against half the VCO's edges over the same
+settled window. They agree exactly at every code and corner (project row
+``chain_edges``). The bench then turns div_enable off and on again at code 4
+while the VCO runs.
+
+@CHAINTABLE@
+
+Switching div_enable moves the frequency by about 0.1 %, through the supply
+current and the divider's input capacitance, which changes as its clock
+devices turn off. The VCO's tail does not move. After div_enable rises, the
+replica's feed recharges the clock couplings for about 3 ns, and the divider
+divides again @RESTART@.
+
 Layout
 ------
 
@@ -1066,3 +1203,33 @@ of the tank lines where the coil lands. Every N+ area
 of the core lies within 10.9 um of a substrate tie, against the 20 um of the
 kit's LU.b rule (``make kit-rules``, CI run). The plot is made by
 ``doc/plot_layout.py``.
+
+.. image:: plots/vco_buffer_layout.png
+   :alt: layout of vco_buffer
+
+The buffer covers 24.8 by 11.6 um (@BUFAREA@ um^2, @BUFWIRE@ fF of wiring, CI
+run). Its 24 input fingers sit in one row in common-centroid order (ABBA
+three times, in units of two fingers) with a dummy at each end, the tank
+lines enter on the left on Metal2, and the two loads lie mirrored about the
+row's axis beside the vdd bar, with the outputs leaving on the right. The two
+tank inputs carry 6.8 fF of wiring each (extraction, tt).
+
+.. image:: plots/vco_divider_layout.png
+   :alt: layout of vco_divider
+
+The divider covers @DIVSIZE@ um (@DIVAREA@ um^2, @DIVWIRE@ fF of wiring, CI
+run). The two latches are mirror images about the cell's vertical axis, so I
+and Q see the same wiring, and each pair is drawn in ABBA order. The clock
+MIMs sit below the latches, and each taps its clock line halfway between the
+two gates it drives. The I and Q outputs leave at the top on Metal4, and the
+bias and the NAND sit at the left.
+
+.. image:: plots/floorplan.png
+   :alt: floorplan of core, buffer, divider and coil
+
+``layout/floorplan.py`` places the three cells beside the coil's footprint
+(a 200 um octagon 30 um above the core, a placeholder for the coil you draw)
+and writes the wire loads between them into ``circuits/vco_wires.spice``:
+16.0 fF on each tank line (the coil's leads on TopMetal2 down to the feed and
+the taps to the buffer, matched in length), 9.7 fF on buffer_tail, 2.9 fF on
+each clock line to the divider and 16.3 fF on the enable line.

@@ -7,7 +7,8 @@ and the plan was changed before the first circuit was drawn. A second review
 of the plan added cases R2-1 to R2-3, and a review of the revised plan, after
 the first circuit had been measured, added R3-1 to R3-5. A review of the
 landed IP added R4-1 to R4-6, and a review of the plan for the fixes that
-followed added R5-1 to R5-3. A review of the landed IP with every noise path
+followed added R5-1 to R5-5, of which R5-4 and R5-5 bear on the
+divide-by-two stage. A review of the landed IP with every noise path
 counted added R6-1 to R6-7, and a review of the plan for the tank's last
 changes added R7-1 to R7-5. The last column gives the run that
 covers each case and what it showed so far. Unless a run is named, the
@@ -310,6 +311,33 @@ core.
      - One lines subcircuit between the coil and the tank in the top level
        and in the model's deck, with the fit at the core's pins.
      - ``model`` at every corner, as R4-4.
+   * - R5-4
+     - A current-mode latch clocked at the buffer's DC level (about 0.78 V at
+       1.08 V) with its tail on the core mirror's gate leaves 67 to 112 mV for
+       the clock pair and the tail at ss, -40 C, 1.08 V, and does not divide
+       at 11.2 GHz. A divider leg on the mirror's gate would also step the
+       core's tail at every div_enable edge.
+     - high
+     - Tail-less latches whose clock devices are AC-coupled from the buffer
+       through 490 fF and biased from a replica of their own, fed through
+       rppd from vdd, with the stack at ss_cold written beside the devices.
+       The divider takes nothing from the core's mirror. The chain bench
+       toggles div_enable while the VCO runs.
+     - ``divider`` at every corner (extracted buffer and divider): every
+       point divides, the least I/Q amplitude is 0.302 V at ss_hot and
+       11.2 GHz against the project's 0.3 V. ``chain`` at every corner: the
+       divided edges equal half the VCO's at codes 0, 4 and 7, and
+       div_enable moves the frequency by at most @STEPMAX@ MHz.
+   * - R5-5
+     - The CI caps in minutes cannot hold once the impulse-sensitivity
+       estimate, more model points and the divider's benches are added.
+     - medium
+     - The impulse-sensitivity estimate, the sensitivity table and the
+       divider's sensitivity curve are ``make`` targets recorded with their
+       runs, and each version gets a cap in CPU minutes (420 with the
+       divider).
+     - The landing run's CPU minutes and wall time are in the README and the
+       CI time notes, with each new bench's CPU minutes a corner.
    * - R6-1
      - CI cost. 458.5 CPU minutes and 63.5 minutes on 8 cores, before the
        divider and two more drawn cells add about 60 CPU minutes. The long

@@ -630,3 +630,36 @@ build step, so LVS still matches and the bench sees the slip. The decimal
 slip of the buffer's loads moved from their length to their width, because
 a 0.22 um long rppd shorts its own heads in the layout. The probe then
 caught it at 0.094 V against 0.4 V.
+
+Extracted divider lost lock at ss_hot
+-------------------------------------
+
+Sized on the schematic, the divider met every divider row, but drawn and
+extracted each output carried about 16 fF more, 5 fF of it to its
+complement, and the divider lost lock at 10.5 and 11.2 GHz at ss_hot and at
+11.2 GHz at ss_cold (divider bench, extracted). Lower loads (360 instead of
+520 ohm) with a shorter feed brought every point back into lock, but left
+0.277 V at 11.2 GHz, ss_hot. Each step that made the latches faster then
+cost lock at 8.5 GHz, ff_cold, where the divider runs fastest and its clock
+is weakest: a shorter feed, clock devices of 44 or 48 um, an 8 um hold pair,
+loads of 310 ohm. Steps that widened the lock range at both ends were
+larger coupling MIMs (18 um, 0.280 V alone) and a wider track pair (16 and
+18 um, 0.290 to 0.293 V with the 18 um MIMs). With 18 um MIMs, an 18 um
+track pair, loads of 340 ohm and a 3.1 kohm feed the divider gives 0.302 V
+at ss_hot and still divides at 8.5 GHz, ff_cold (divider bench, extracted,
+both corners). The margin at both ends is small. A bias that gives the slow,
+hot corner more current than the fast, cold one, such as one taken from the
+reference, is the next step if the divider is sized again.
+
+VCO's drive fell when the divider sat in the top level
+------------------------------------------------------
+
+With the divider inside the top level and off, the harness's 40 fF still on
+the buffer's outputs, the buffer drove the divider's clock couplings on top
+of the 40 fF, and ``drives_load`` fell to 0.361 V at ss_cold and 0.378 V at
+ff_cold (osc, extracted core and buffer, 18 um MIMs). The specification
+judges the VCO with 40 fF in place of the divider, so the divider is now a
+cell beside the VCO whose clock inputs are the buffer's outputs, and the
+locked rows keep the harness's 40 fF. ``drives_load`` is 0.519 V at ss_cold
+again (osc, extracted core and buffer). The chain bench adds the divider to
+the 40 fF, which is the heavier load.

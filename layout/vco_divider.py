@@ -16,18 +16,18 @@ OUT = "build/layout"
 
 # sizes as in circuits/vco_divider.spice, um (w is a device's total width)
 L = 0.13
-COUPLING = 14.0
+COUPLING = 18.0
 BIAS = {"w": 0.5, "l": 2.0}
-FEED = {"w": 1.0, "l": 13.0}
+FEED = {"w": 1.0, "l": 12.0}
 REPLICA = {"w": 2.0, "ng": 1}
 FEED_SWITCH = {"w": 4.0, "ng": 1}
 BIAS_OFF = {"w": 1.0, "ng": 1}
 NAND_P = {"w": 1.0, "ng": 1}
 NAND_N = {"w": 1.0, "ng": 1}
-LOAD = {"w": 4.0, "l": 5.4}
-TRACK = {"w": 14.0, "ng": 7}
-HOLD = {"w": 10.0, "ng": 5}
-CLOCK = {"w": 40.0, "ng": 20}
+LOAD = {"w": 4.0, "l": 4.8}
+TRACK = {"w": 18.0, "ng": 9}
+HOLD = {"w": 12.0, "ng": 6}
+CLOCK = {"w": 44.0, "ng": 22}
 
 # floorplan, um (u runs from the cell's axis outwards, the master at x < 0)
 PITCH = L + 0.38

@@ -9,9 +9,10 @@ stays within 1.25:1 across the bands. The pair's tail comes from an NMOS
 mirror with enable, fed by a reference current from the transceiver that is
 proportional to absolute temperature, and its band legs raise the tail code
 by code as the tank's loss grows. A differential common-source buffer drives
-the divider that follows (40 fF a side). The IP runs from one 1.08 to 1.32 V
-supply over -40 to 85 C and, at every locked corner, draws under 5 uA with
-enable low.
+a divide-by-two with I and Q outputs at half the VCO frequency, which its own
+pin turns off so the 10 GHz output can be used alone. The IP runs from one
+1.08 to 1.32 V supply over -40 to 85 C and, at every locked corner, draws
+under 5 uA with enable low.
 
 ```
                  vdd (centre tap, 10 pF decoupling)
@@ -23,15 +24,20 @@ enable low.
        tank_p         tank_n ---------------------------------------+
           |  \        /  |                                           |
           |   pair (x)   |  bank (band2..0)  varactor + band2 segment  buffer --> out_p, out_n
-          |      |       |                        (vtune)            |
-          |     tail <-- tail mirror (iref, enable, band2..0) --> buffer_tail
-          +------------------- vco_core (drawn) ---------------------+
+          |      |       |                        (vtune)            |   (drawn)        |
+          |     tail <-- tail mirror (iref, enable, band2..0) --> buffer_tail           |
+          +------------------- vco_core (drawn) ---------------------+                  |
+                                                       I, Q (5 GHz) <-- divider (drawn, div_enable)
 ```
 
 The pair, the tail mirror, the bank and the varactors are drawn as one cell,
-`vco_core`. Every VCO figure below comes from its extracted netlist
-(capacitance only) with the schematic buffer, the tank lines' inductance and
-resistance from the layout script, and the lumped coil. A Verilog-A model of
+`vco_core`, and the buffer and the divider as cells of their own,
+`vco_buffer` and `vco_divider`. Every VCO figure below comes from the
+extracted core and buffer (capacitance only) with the tank lines' inductance
+and resistance from the layout script, the wire loads between the cells from
+the floorplan script, and the lumped coil. The VCO's rows load the buffer
+with the specification's 40 fF a side in place of the divider, and the
+divider's rows and the chain bench run on the extracted divider. A Verilog-A model of
 the tank and a band-select search in SystemVerilog come with it. The
 [datasheet](doc/datasheet.rst) describes the IP for a PLL designer.
 
@@ -126,7 +132,11 @@ The plot is made by `doc/plot_tune.py` from the tune log at tt of the CI run
 No binding row is on it. It holds the phase-noise stretch row, missed after
 three recorded attempts (-106.59 dBc/Hz against -109 at 1 MHz, see the
 failure notes), which gates nothing, and standby at the ff, 85 C, 1.32 V
-crossing. The divide-by-two stage and the drawn buffer come next.
+crossing. The divider meets its rows at every corner, but its least I/Q
+amplitude, at ss_hot and 11.2 GHz, clears the project's 0.3 V by only a few
+millivolts, and its lock range at 8.5 GHz, ff_cold, is narrow too (failure
+notes). A bias that gives the slow, hot corner more current is the next
+step for the divider.
 
 ## Running it
 
@@ -141,22 +151,26 @@ failed item is on the pending list.
 
 ```
 bash .ci/run  # what CI runs: a venv, then make check
-make layout   # draws the core, then LVS and extraction (signoff extract)
-make check    # pytest, layout, the kit-rule script, then signoff run
-              # on signoff/vco_core.toml and signoff/boctune.toml
+make layout   # draws the core, buffer and divider, then LVS and extraction
+make check    # pytest, layout, the kit-rule script, then signoff run on
+              # signoff/vco_core.toml, vco_buffer.toml, vco_divider.toml
+              # and boctune.toml
 ```
 
 Single benches take `CORNER` (a corner name, or `ss` and `ff` for ss_hot and
-ff_cold). `make osc`, `make startup` and `make power` run one deck through
-`signoff sim`, and `make tune`, `make kvco`, `make model`, `make bandsel`,
+ff_cold). `make osc`, `make startup`, `make power`, `make divider` and
+`make chain` run one deck through `signoff sim`, and `make tune`, `make kvco`, `make model`, `make bandsel`,
 `make rp CORNER=ss BAND=5` and `make pn` run the command benches on the core
 that `make layout` extracted. Outside CI, `make crossings` runs the crossings
 of the specification's ranges, `make startup-codes` every band code from the
 enable edge at the four locked corners, `make isf CODE=2` the
 impulse-sensitivity estimate of phase noise, `make sensitivity` the
-sensitivity table, `make kit-rules` the project's own LU.b and wide-metal
+sensitivity table, `make divider-sensitivity` the divider's sensitivity
+curve, `make kit-rules` the project's own LU.b and wide-metal
 spacing checks and `make flow` the band-select logic through the OpenROAD
-flow. `python3 benches/startup_deck.py` writes the start-up decks.
+flow. `python3 benches/startup_deck.py` writes the start-up decks, and
+`python3 layout/floorplan.py` places the three drawn cells and writes their
+wire loads into `circuits/vco_wires.spice`.
 
 ## Ports
 
@@ -168,6 +182,16 @@ flow. `python3 benches/startup_deck.py` writes the start-up decks.
 | enable | input | high to run; low parts the mirror from the reference and gates the bank's bias |
 | iref | input | reference current sunk by the IP, proportional to absolute temperature: 1 mA at 27 C (0.78 mA at -40 C, 1.19 mA at 85 C), within 10 % |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The divider, `vco_divider`, is a cell of its own beside the buffer.
+
+| port | direction | description |
+|---|---|---|
+| out_p, out_n | input | the buffer's outputs, AC-coupled inside through 490 fF a side |
+| i_p, i_n, q_p, q_n | output | I and Q at half the VCO frequency, Q 90 degrees behind, 20 fF a pin |
+| enable | input | the VCO's enable, so standby turns the divider off too |
+| div_enable | input | high to divide, low to leave the 10 GHz output alone |
+| vdd, vss | supply | the VCO's supply |
 
 The amplitude and stress rows hold with this reference only. A constant 1 mA
 reference is not a mode of the IP, because the amplitude then follows the
@@ -182,10 +206,11 @@ coil's loss over temperature.
 | `vco_bank` | binary MIM bank, 17 fF LSB, switches of six 10 um fingers, off-state switch nodes at vdd/2 from a divider gated at both legs by enable, 5.5 fF fixed MIM |
 | `vco_varactor` | 18 one-finger inversion-mode cells a side on 710 fF coupling MIMs with 1.6 kohm rppd bias, and a band2 segment of 5 cells a side on its own MIMs, biased from vtune through a transmission gate while band2 is high and parked at vss otherwise |
 | `vco_core` | the drawn cell: pair, tail, bank and varactors with the tank, tail and control wiring |
-| `vco_buffer` | 2 x 12 one-finger rfmode=1 NMOS, 150 ohm rppd loads (schematic) |
+| `vco_buffer` | the drawn buffer: 2 x 12 one-finger rfmode=1 NMOS in common-centroid order, 150 ohm rppd loads |
+| `vco_divider` | the drawn divide-by-two: two tail-less current-mode latches drawn as mirror images, 490 fF clock couplings, a replica bias fed from vdd, a NAND of enable and div_enable |
 | `vco_coil` | lumped coil, 2 x 0.35 nH, series R for Q 12 with 3.9e-3 /K, 15 fF |
 | `vco_lines` | the tank lines, 6.48 pH and 0.093 ohm a side from the layout script |
-| `vco` | top level, 10 pF decoupling, estimated wire loads outside the core |
+| `vco` | top level, 10 pF decoupling, the wire loads between the drawn cells from `layout/floorplan.py` (`vco_wires`, generated) |
 
 ![vco_core layout](doc/plots/vco_core_layout.png)
 
