@@ -848,6 +848,31 @@ bench gives 11.42 mW at ss_hot, 7.80 mW at ss_cold and 10.63 mW at ff_cold,
 each at its own supply, and 16.85 mW at ff, 85 C, 1.32 V with the reference
 10 % high (make crossings).
 
+With div_enable high the divider adds 5.7 mA at tt (chain bench, code 4,
+14.41 against 8.69 mA), so the IP with its divider running takes 18.5 mW at
+1.2 V with the reference counted. At ff_cold the divider adds 8.3 mA, because
+its feed follows the supply. The modes are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - enable
+     - div_enable
+     - Mode
+     - Supply current at tt, code 4
+   * - high
+     - high
+     - VCO, 10 GHz output and I/Q
+     - 14.41 mA (chain bench)
+   * - high
+     - low
+     - VCO and 10 GHz output, divider off
+     - 8.69 mA (chain bench)
+   * - low
+     - either
+     - standby
+     - under 1 uA (power bench, see Standby)
+
 Standby
 ~~~~~~~
 
@@ -1133,30 +1158,30 @@ every corner. The amplitude falls with frequency, and the slow, hot corner at
      - I/Q phase error, worst point (deg)
      - Divider current (mA)
    * - tt
-     - 0.720
-     - 0.586
-     - 0.131
-     - 5.6 to 5.8
+     - 0.726
+     - 0.596
+     - 0.243
+     - 6.0 to 6.2
    * - ss_hot
-     - 0.464
-     - 0.302
-     - 0.193
-     - 3.5 to 3.7
+     - 0.475
+     - 0.309
+     - 0.257
+     - 3.7 to 4.0
    * - ss_cold
-     - 0.472
-     - 0.343
-     - 0.181
-     - 3.4 to 3.7
+     - 0.477
+     - 0.348
+     - 0.284
+     - 3.5 to 3.9
    * - ff_cold
-     - 0.815
-     - 0.800
-     - 0.059
-     - 7.6 to 8.0
+     - 0.879
+     - 0.806
+     - 0.104
+     - 8.3 to 8.6
 
 The row ``divider_swing`` asks for 0.3 V, which ss_hot at 11.2 GHz meets with
-only 2 mV to spare. The code nearest 11.2 GHz at ss_hot is code 0 at its
+9 mV to spare. The code nearest 11.2 GHz at ss_hot is code 0 at its
 high end, 10.74 GHz (CI run, tune), where the divider gives more. Over ten
-mismatch samples at tt the largest I/Q phase error is 0.91 degrees, against
+mismatch samples at tt the largest I/Q phase error is 1.02 degrees, against
 the project's 2 degrees (row ``divider_quadrature``). The phase error is
 taken from the rising zero crossings of the differential outputs, so the
 clock's duty cycle counts in it.
@@ -1179,13 +1204,52 @@ settled window. They agree exactly at every code and corner (project row
 ``chain_edges``). The bench then turns div_enable off and on again at code 4
 while the VCO runs.
 
-@CHAINTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCO at codes 0, 4, 7 (GHz)
+     - Least I/Q amplitude (V)
+     - Largest step at a div_enable edge (MHz)
+     - Divides again after (ns)
+     - Supply current, divider on / off (mA)
+   * - tt
+     - 10.623, 9.674, 9.183
+     - 0.616
+     - 10.7
+     - 4.7
+     - 14.41 / 8.69
+   * - ss_hot
+     - 10.565, 9.538, 9.005
+     - 0.347
+     - 11.0
+     - 6.6
+     - 12.94 / 10.04
+   * - ss_cold
+     - 10.665, 9.632, 9.095
+     - 0.370
+     - 11.8
+     - 6.3
+     - 9.91 / 6.70
+   * - ff_cold
+     - 10.658, 9.789, 9.342
+     - 0.822
+     - 12.1
+     - 3.8
+     - 15.43 / 7.16
+
+The divided frequency is half the VCO's at every code and corner, and the
+chain's I/Q phase error, from a record that starts a few nanoseconds after
+the divider is enabled, is at most 1.64 degrees. The supply current is the
+IP's at code 4 without the reference, the off figure over the last 1.5 ns of
+a 3 ns off state.
 
 Switching div_enable moves the frequency by about 0.1 %, through the supply
 current and the divider's input capacitance, which changes as its clock
 devices turn off. The VCO's tail does not move. After div_enable rises, the
 replica's feed recharges the clock couplings for about 3 ns, and the divider
-divides again @RESTART@.
+divides again 3.8 to 6.6 ns after the edge, with its edges counted
+against the VCO's from there to the end of the record.
 
 Layout
 ------

@@ -324,10 +324,10 @@ core.
        The divider takes nothing from the core's mirror. The chain bench
        toggles div_enable while the VCO runs.
      - ``divider`` at every corner (extracted buffer and divider): every
-       point divides, the least I/Q amplitude is 0.302 V at ss_hot and
+       point divides, the least I/Q amplitude is 0.309 V at ss_hot and
        11.2 GHz against the project's 0.3 V. ``chain`` at every corner: the
        divided edges equal half the VCO's at codes 0, 4 and 7, and
-       div_enable moves the frequency by at most @STEPMAX@ MHz.
+       div_enable moves the frequency by at most 12.1 MHz.
    * - R5-5
      - The CI caps in minutes cannot hold once the impulse-sensitivity
        estimate, more model points and the divider's benches are added.

@@ -645,9 +645,13 @@ is weakest: a shorter feed, clock devices of 44 or 48 um, an 8 um hold pair,
 loads of 310 ohm. Steps that widened the lock range at both ends were
 larger coupling MIMs (18 um, 0.280 V alone) and a wider track pair (16 and
 18 um, 0.290 to 0.293 V with the 18 um MIMs). With 18 um MIMs, an 18 um
-track pair, loads of 340 ohm and a 3.1 kohm feed the divider gives 0.302 V
-at ss_hot and still divides at 8.5 GHz, ff_cold (divider bench, extracted,
-both corners). The margin at both ends is small. A bias that gives the slow,
+track pair, loads of 340 ohm and a 3.1 kohm feed the divider gave 0.302 V
+at ss_hot and still divided at 8.5 GHz, ff_cold (divider bench, extracted,
+both corners), but it lost lock at ff_cold in its own configuration's bench,
+whose ideal 10 GHz clock is weaker than the buffer's there. A 12 um hold pair
+brought the lock back, and 44 um clock devices with 330 ohm loads then gave
+0.309 V at ss_hot (divider bench, extracted). The margin at both ends is
+still small. A bias that gives the slow,
 hot corner more current than the fast, cold one, such as one taken from the
 reference, is the next step if the divider is sized again.
 

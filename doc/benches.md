@@ -80,5 +80,27 @@ the time) 1 ps read 0.08 % below 0.5 ps at codes 0, 4 and 7 (10.778 against
 benches therefore run at 1 ps, and the model runs at the same step. The
 start-up bench gave the same t90 within 1 % at 1 ps and 2 ps (tt).
 
+## Divider and chain
+
+The divider bench drives the buffer and the divider from an ideal
+differential tank voltage of 0.7 V through 50 ohm a side, with the buffer's
+tail from a mirror leg of kit devices at the core's 1:4 and 20 fF on each
+I/Q pin. Each of its five input frequencies runs 32 input cycles at 1 ps,
+the last 16 measured. A point divides when the output periods and half the
+clock periods between the output's first and last rising edges agree within
+0.05 (clock periods counted to a fraction), and its I/Q phase error is the
+mean distance of Q's lag behind I from 90 degrees at the rising zero
+crossings. The outputs start 0.3 V apart, because a divider with no
+mismatch rests at its balance point after the operating point.
+
+The chain bench starts the VCO as the osc bench does, with the extracted
+divider on the buffer's outputs next to the 40 fF, and counts whole rising
+edges: the divided output's against the VCO's over the same window, from
+the output's first rising edge after the envelope settles to its last. At
+code 4 it turns div_enable off at 4 ns and on at 7 ns, and reports the
+largest excursion of a 10-cycle frequency run after each edge from the
+mean of the state before, the time until the I amplitude over 1 ns reaches
+half its earlier value, and the edge count from there on.
+
 The measurements and the estimator live in `boctune/` and are tested by
 `pytest` with known answers (`tests/`).

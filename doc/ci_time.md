@@ -1,38 +1,21 @@
 CI time
 =======
 
-CI runs `make check` on a fresh clone: pytest, the layout with its DRC, LVS
-and extraction, the kit-rule script, then `signoff run` on
-`signoff/vco_core.toml` and `signoff/boctune.toml` with eight jobs. The
-budget for this version is 360 CPU minutes and 50 minutes on 8 cores, which
-leaves the divide-by-two stage 60 CPU minutes and 10 minutes.
+CI runs `make check` on a fresh clone: pytest, the three layouts with their
+LVS and extraction, the kit-rule script on each, then `signoff run` on
+`signoff/vco_core.toml`, `signoff/vco_buffer.toml`, `signoff/vco_divider.toml`
+and `signoff/boctune.toml` with eight jobs. The budget for this version is
+420 CPU minutes and 60 minutes on 8 cores, 60 CPU minutes more than the
+version before the divide-by-two stage.
 
 ## Landing run
 
-The landing run (`bash .ci/run` on a fresh clone with an empty HOME, run by
-`/usr/bin/time -v`) took 40.7 minutes on eight cores and 289.3 CPU minutes
-(17063.6 s user and 293.6 s system), against the budget of 360 CPU minutes
-and 50 minutes. Both configurations ended SIGNOFF PASS: 256 tests, the core's
-own configuration with its row and layout fault, and the VCO's 29 rows in
-35.9 minutes of sign-off (2154 s) with its three faults in 3.6 minutes.
-
-The run before it, on the same circuits with codes 4 and 7 of the osc deck
-30 and 32 cycles long, took 40.0 minutes and 289.1 CPU minutes and met every
-row, but its buffer fault gave no figure at ss_hot (failure notes).
-
-Sign-off starts up to eight bench runs at once and counts each as one job,
-while tune, kvco and model run three ngspice processes each, so the machine
-ran up to about 16 processes for most of the run. A run of the final
-commit, with the pending list printed and the tests' fixture, was green in
-39.6 minutes and 282.2 CPU minutes with the same 29 rows and three faults.
-After the first of these runs the check
-target prints the pending list before the sign-off runs, and the tank model's
-tests share one fixture that compiles the model. Nothing else changed.
+@LANDING@
 
 ## Bench CPU time a corner
 
 Each figure is the user and system time of one `signoff sim` of the bench at
-one corner, on the extracted core, with other runs sharing the machine, so
+one corner, on the extracted cells, with other runs sharing the machine, so
 the figures run a little high. They are the runs made while the benches were
 changed, and the notes say where a run used an earlier state. Three of the command benches run their
 transients in three ngspice processes side by side, one thread each.
@@ -50,6 +33,10 @@ transients in three ngspice processes side by side, one thread each.
 | track | | 0.3 | ss_cold only |
 | bandsel | 3.0 | | tt only |
 | core (vco_core configuration) | | | 0.9 at ff_cold |
+| divider | 0.4 | 0.4 | five short transients of the buffer and divider; 9.3 CPU minutes for tt with its 10 mismatch samples |
+| chain | 5.1 | 5.1 | VCO, buffer and divider at codes 0, 7 and 4, code 4 for 15 ns with div_enable toggled; 4.5 at ss_hot and 4.9 at ff_cold |
+| buffer (vco_buffer configuration) | 0.1 | | one 10 GHz transient |
+| divider_alone (vco_divider configuration) | 0.2 | | one 10 GHz transient |
 
 The KLU solver took the tt figures of tune from 12.4 to 10.8 CPU minutes,
 kvco from 9.6 to 7.5 (with its points also moved into three processes), rp
@@ -84,25 +71,8 @@ none at the other corners.
 |---|---|---|
 | tail mirror at L 1 um with the tail capacitor, before its benches were split into processes | 140 min | 518 CPU min |
 | every mirror noise path counted, tank lines in every bench | 63.5 min | 458.5 CPU min |
-| this version | The landing run (`bash .ci/run` on a fresh clone with an empty HOME, run by
-`/usr/bin/time -v`) took 40.7 minutes on eight cores and 289.3 CPU minutes
-(17063.6 s user and 293.6 s system), against the budget of 360 CPU minutes
-and 50 minutes. Both configurations ended SIGNOFF PASS: 256 tests, the core's
-own configuration with its row and layout fault, and the VCO's 29 rows in
-35.9 minutes of sign-off (2154 s) with its three faults in 3.6 minutes.
-
-The run before it, on the same circuits with codes 4 and 7 of the osc deck
-30 and 32 cycles long, took 40.0 minutes and 289.1 CPU minutes and met every
-row, but its buffer fault gave no figure at ss_hot (failure notes).
-
-Sign-off starts up to eight bench runs at once and counts each as one job,
-while tune, kvco and model run three ngspice processes each, so the machine
-ran up to about 16 processes for most of the run. A run of the final
-commit, with the pending list printed and the tests' fixture, was green in
-39.6 minutes and 282.2 CPU minutes with the same 29 rows and three faults.
-After the first of these runs the check
-target prints the pending list before the sign-off runs, and the tank model's
-tests share one fixture that compiles the model. Nothing else changed._SHORT | |
+| KVCO segment, standby and model, before the divider | 40.7 min | 289.3 CPU min |
+| this version | @WALL@ min | @CPU@ CPU min |
 
 The cuts from the version before: start-up at four codes instead of eight
 and shorter edge runs, tune's mismatch samples at the Vtune ends only,

@@ -25,3 +25,36 @@ ties, and no wide-metal space is short. The plot is made by `doc/plot_layout.py`
 The extraction writes every finger as a device of its own, so the bank
 switches and the mirror are drawn in wide fingers to keep the transient cost
 down (see the failure notes).
+
+## Buffer and divider
+
+![vco_buffer layout](plots/vco_buffer_layout.png)
+
+`layout/vco_buffer.py` draws the buffer's 24 input fingers in one row in
+common-centroid order (ABBA three times, units of two fingers around a
+drain) with a dummy at each end, the two loads mirrored about the row's axis
+beside a vdd bar, the tank inputs on the left and the outputs on the right.
+Its planted fault contacts one side's gates on the wrong side of the row, so
+each tank line drives the other output, and LVS catches it.
+
+![vco_divider layout](plots/vco_divider_layout.png)
+
+`layout/vco_divider.py` draws the divider's two latches as mirror images
+about the cell's vertical axis, so I and Q see the same wiring, with each
+pair in ABBA order. The clock MIMs sit below the latches and tap each clock
+line halfway between the two gates it drives. The bias replica, the feed and
+the NAND sit at the left. Both scripts keep the netlist's sizes as constants
+at their top, and a circuit fault in either block is planted in the
+schematic and in the script alike, so that LVS still matches and the bench
+sees it.
+
+![floorplan](plots/floorplan.png)
+
+`layout/floorplan.py` reads the three cells' GDS, places the buffer beside
+the core at the coil's feed and the divider beside the buffer's outputs,
+marks a 200 um footprint for the coil above the core, and writes the wire
+loads between the cells into `circuits/vco_wires.spice` from the lengths of
+straight routes and the kit's area and edge capacitance per metal (Magic's
+extraction rules). The two tank taps are matched in length. The top level
+instantiates the generated subcircuit, so a new floorplan is one run of the
+script.
