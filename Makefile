@@ -95,7 +95,7 @@ test:
 # A row that the specification sets at tt only misses at some crossings and makes
 # signoff sim exit 1, so every batch runs on, and the table marks what misses and
 # stops on a batch that wrote no figures.
-crossing = -signoff sim crossings/crossings.toml osc startup tune --samples 0 -j $(JOBS) --corner $(1) --out build/crossings/$(2)
+crossing = -signoff sim crossings/crossings.toml osc startup tune divider --samples 0 -j $(JOBS) --corner $(1) --out build/crossings/$(2)
 crossings:
 	$(call crossing,ss_cold_high$(comma)ff_hot_low$(comma)tt_hot_high$(comma)ff_hot_high$(comma)ss_fast_passives$(comma)ff_slow_passives,nominal)
 	$(call crossing,ff_cold$(comma)ss_cold_high,reference_high) --at iref_scale=1.1

@@ -201,7 +201,14 @@ overlap is 124.1 MHz at tt, 85 C, 1.32 V, the amplitude stays within 0.821
 and 1.135 V, and start-up takes at most 6.19 ns (ss_cold with the reference
 10 % low). The one miss is standby at ff, 85 C, 1.32 V with the reference
 10 % high, 13.5 uA against the 5 uA that every locked corner holds (see
-Standby). The crossings table gives every figure with its run.
+Standby). The crossings table gives every figure with its run. The divider bench
+was run at the six crossings without the reference's tolerance too
+(``signoff sim crossings/crossings.toml divider``, extracted buffer and
+divider). Every point divides at five of them, with at least 0.328 V (ss,
+85 C, 1.08 V with the fast passives, 11.2 GHz). At ff, 85 C, 1.32 V the
+8.5 GHz point does not divide, which lies below the VCO's range there
+(9.10 GHz at its lowest in the crossings table), and the chain bench at that
+crossing divides exactly at codes 0, 4 and 7. The case is listed as not met.
 
 Results
 -------
@@ -1191,11 +1198,44 @@ clock's duty cycle counts in it.
 
 The sensitivity curve gives the least tank amplitude at which the buffer and
 divider still divide (``make divider-sensitivity``, extracted buffer and
-divider, to 10 mV). The divider self-oscillates at 6.82 GHz at tt, which is
-13.63 GHz at the input, above the band, so the band's low end needs the most
-amplitude. The band's edges sit this far below the tank's least 0.7 V:
+divider, to 10 mV). The divider self-oscillates at 5.97 GHz at tt, which is
+11.95 GHz at the input, just above the band, so the band's low end needs the
+most amplitude. The curve and the band's edges at every corner:
 
-@SENSTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Self-oscillation, at the input (GHz)
+     - Least amplitude at 8.5 GHz (V)
+     - at 11.2 GHz (V)
+     - Margin to 0.7 V at the worse edge (V)
+   * - tt
+     - 11.95
+     - 0.300
+     - 0.075
+     - 0.400
+   * - ss_hot
+     - 11.01
+     - 0.225
+     - 0.075
+     - 0.475
+   * - ss_cold
+     - 10.52
+     - 0.159
+     - 0.075
+     - 0.541
+   * - ff_cold
+     - 13.38
+     - 0.581
+     - 0.253
+     - **0.119**
+
+At ff_cold the divider runs fastest and the buffer, whose tail follows the
+reference down at -40 C, gives the smallest clock, so the band's low end
+keeps only 0.119 V of the tank's amplitude in hand. The bisection resolves
+about 10 mV, and each corner took 23 to 32 CPU minutes in four processes
+(``make divider-sensitivity``, extracted buffer and divider).
 
 The chain bench runs the VCO into its buffer and the extracted divider at
 codes 0, 4 and 7 at Vtune 0.55 V, with the 40 fF still on the 10 GHz outputs,

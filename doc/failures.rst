@@ -667,3 +667,15 @@ cell beside the VCO whose clock inputs are the buffer's outputs, and the
 locked rows keep the harness's 40 fF. ``drives_load`` is 0.519 V at ss_cold
 again (osc, extracted core and buffer). The chain bench adds the divider to
 the 40 fF, which is the heavier load.
+
+Divider at the fast, hot crossing
+---------------------------------
+
+At ff, 85 C, 1.32 V the divider bench's 8.5 GHz point did not divide
+(signoff sim crossings/crossings.toml divider, extracted buffer and
+divider), while 9.0 to 11.2 GHz divided with at least 0.75 V. The divider's
+feed follows the supply, so it runs its most current and its highest
+self-oscillation there, and the low end of its lock range moves up. The VCO
+does not reach 8.5 GHz at that crossing, and the chain bench there divides
+exactly at codes 0, 4 and 7 (signoff sim crossings/crossings.toml chain).
+The case stays on the pending list until the divider's bias is reworked.

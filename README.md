@@ -45,17 +45,17 @@ the tank and a band-select search in SystemVerilog come with it. The
 
 Every figure below comes from one run of `bash .ci/run` on a fresh clone of
 this version with an empty HOME (labelled CI), in the bench and at the
-corner named. It took 40.7 minutes on eight cores and 289.3 CPU minutes (see
-[CI time](doc/ci_time.md)). `signoff run signoff/vco_core.toml` ended
-SIGNOFF PASS, with the core's own row met at its three corners and the
-planted layout fault caught by LVS, and `signoff run signoff/boctune.toml`
-ended SIGNOFF PASS, with every binding row met and its three planted faults
-caught.
-The view is the extracted core (capacitance only) with the schematic buffer,
-the tank lines and the lumped coil, or the model against it, or the logic.
-signoff labels such a netlist "schematic" in its own table, because the
-buffer is not drawn. The table is printed by `doc/results_table.py` from the
-run's `spec/values.csv`.
+corner named. It took @WALL@ minutes on eight cores and @CPU@ CPU minutes
+(see [CI time](doc/ci_time.md)). `signoff run` ended SIGNOFF PASS on all
+four configurations: `signoff/vco_core.toml`, `signoff/vco_buffer.toml` and
+`signoff/vco_divider.toml`, each with its own row met at its three corners
+(and the core's and the buffer's planted layout faults caught by LVS), and
+`signoff/boctune.toml`, with every binding row and every row of the
+project's own met and its four planted faults caught. The view is the
+extracted core and buffer (capacitance only) with the tank lines, the
+floorplan's wire loads and the lumped coil, the extracted divider where a
+bench uses it, or the model against them, or the logic. The table is
+printed by `doc/results_table.py` from the runs' `spec/values.csv`.
 
 | row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|---|---|
