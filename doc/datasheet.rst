@@ -28,8 +28,13 @@ the extracted divider itself.
 
 Unless another run is named, a figure comes from the CI run of this
 version's circuits whose table is in the README (``signoff run
-signoff/boctune.toml`` on a fresh clone, SIGNOFF PASS with every row met). We
-write its source as (CI run, bench, corner).
+signoff/boctune.toml`` on a fresh clone, every row met, the run ending
+SIGNOFF FAIL on two broken fault patches that were mended after it). We
+write its source as (CI run, bench, corner). Sections on the tank that this
+version did not change (tuning steps, sensitivities, phase-noise terms,
+start-up, stress, crossings) may still quote the run before, whose buffer
+was a schematic with more input capacitance. The results table holds this
+version's figure for every row.
 
 Pins
 ----
@@ -44,7 +49,7 @@ Pins
      - Description
    * - out_p, out_n
      - output
-     - at least 0.4 V differential amplitude into 40 fF a side (0.515 V at
+     - at least 0.4 V differential amplitude into 40 fF a side (0.508 V at
        ff_cold, CI run, osc)
      - buffered differential output, DC-coupled from 150 ohm loads to vdd,
        so the common mode sits about 0.3 V below vdd
@@ -233,8 +238,8 @@ figures miss their limit.
    * - oscillates_typical
      - osc.f_ghz
      - 9.5 to 10.5 GHz
-     - extracted core
-     - 9.6026
+     - extracted core and buffer
+     - 9.6432
      -  
      -  
      -  
@@ -242,89 +247,89 @@ figures miss their limit.
    * - drives_load
      - osc.out_v
      - at least 0.4 V
-     - extracted core
-     - 0.6037
-     - 0.6474
-     - 0.5218
-     - 0.5154
+     - extracted core and buffer
+     - 0.5953
+     - 0.6436
+     - 0.5164
+     - 0.5075
      - CI
    * - band_overlap
      - tune.overlap_min_mhz
      - at least 100 MHz
-     - extracted core
-     - 150
-     - 128.1
-     - 171.4
-     - 180
+     - extracted core and buffer
+     - 146.7
+     - 124.8
+     - 168
+     - 176.7
      - CI
    * - band_low_edge
      - tune.f_min_ghz
      - at most 9.5 GHz
-     - extracted core
-     - 8.9865
-     - 8.8023
-     - 8.8676
-     - 9.1523
+     - extracted core and buffer
+     - 9.0212
+     - 8.8385
+     - 8.8958
+     - 9.1871
      - CI
    * - band_high_edge
      - tune.f_max_ghz
      - at least 10.5 GHz
-     - extracted core
-     - 10.8208
-     - 10.7445
-     - 10.8731
-     - 10.8868
+     - extracted core and buffer
+     - 10.8659
+     - 10.7906
+     - 10.9081
+     - 10.932
      - CI
    * - amplitude_low
      - tune.amp_min_v
      - at least 0.6 V
-     - extracted core
-     - 0.97
-     - 0.8953
-     - 0.9436
-     - 0.9887
+     - extracted core and buffer
+     - 0.9909
+     - 0.9162
+     - 0.9623
+     - 1.0127
      - CI
    * - amplitude_high
      - tune.amp_max_v
      - at most 1.2 V
-     - extracted core
-     - 1.0176
-     - 1.0137
-     - 1.037
-     - 1.0468
+     - extracted core and buffer
+     - 1.0429
+     - 1.0406
+     - 1.0619
+     - 1.0664
      - CI
    * - gate_drain_stress
      - tune.vgd_max_v
      - at most 1.6 V
-     - extracted core
-     - 1.3653
-     - 1.3688
-     - 1.3642
-     - 1.3644
+     - extracted core and buffer
+     - 1.3758
+     - 1.3807
+     - 1.3758
+     - 1.3748
      - CI
    * - startup
      - startup.t90_ns
      - at most 15 ns
-     - extracted core
-     - 4.839
-     - 5.488
-     - 5.601
-     - 4.868
+     - extracted core and buffer
+     - 4.768
+     - 5.384
+     - 5.523
+     - 4.789
      - CI
    * - tail_margin
      - rp.crit_ratio_min
      - at least 2.5
-     - extracted core
-     - 3.919
-     - 2.948
-     - 4.182
-     - 5.315
+     - extracted core and buffer
+     - 4.071
+     - 3.049
+     - 4.349
+     - 5.606
      - CI
    * - rp_agreement
      - rp.agree_max_pct
      - at most 15 %
-     - extracted core
-     - 4.09
+     - extracted core and buffer
+     - 4.4
      -  
      -  
      -  
@@ -332,8 +337,8 @@ figures miss their limit.
    * - power
      - power.p_mw
      - at most 24 mW
-     - extracted core
-     - 11.552
+     - extracted core and buffer
+     - 11.551
      -  
      -  
      -  
@@ -341,8 +346,8 @@ figures miss their limit.
    * - phase_noise
      - pn.pn_1mhz_dbc
      - at most -104 dBc/Hz
-     - extracted core
-     - -106.59
+     - extracted core and buffer
+     - -106.82
      -  
      -  
      -  
@@ -350,8 +355,8 @@ figures miss their limit.
    * - phase_noise_stretch (stretch)
      - pn.pn_1mhz_dbc
      - at most -109 dBc/Hz
-     - extracted core
-     - **-106.59**
+     - extracted core and buffer
+     - **-106.82**
      -  
      -  
      -  
@@ -359,17 +364,17 @@ figures miss their limit.
    * - kvco_spread (stretch)
      - kvco.ratio
      - at most 1.5
-     - extracted core
-     - 1.25
-     - 1.218
-     - 1.216
-     - 1.238
+     - extracted core and buffer
+     - 1.244
+     - 1.215
+     - 1.211
+     - 1.235
      - CI
    * - drives_load_mismatch
      - osc.out_v
      - at least 0.4 V
-     - extracted core
-     - 0.6021 (worst of 10)
+     - extracted core and buffer
+     - 0.5938 (worst of 10)
      -  
      -  
      -  
@@ -377,8 +382,8 @@ figures miss their limit.
    * - band_overlap_mismatch
      - tune.overlap_min_mhz
      - at least 100 MHz
-     - extracted core
-     - 148.1 (worst of 5)
+     - extracted core and buffer
+     - 144.9 (worst of 5)
      -  
      -  
      -  
@@ -386,11 +391,11 @@ figures miss their limit.
    * - model_agreement
      - model.f_err_max_pct
      - at most 1.5 %
-     - model and extracted core
-     - 0.135
-     - 0.218
-     - 0.205
-     - 0.186
+     - model and extracted core and buffer
+     - 0.347
+     - 0.266
+     - 0.252
+     - 0.365
      - CI
    * - bandsel_bench
      - bandsel.failures
@@ -440,7 +445,7 @@ figures miss their limit.
    * - iref_disabled
      - startup.iref_disabled_v
      - at most 0.2 V
-     - extracted core
+     - extracted core and buffer
      - 0.0305
      - 0.0517
      - 0.0269
@@ -449,26 +454,26 @@ figures miss their limit.
    * - iref_stress
      - startup.iref_peak_v
      - at most 1.6 V
-     - extracted core
+     - extracted core and buffer
      - 0.602
-     - 0.8882
+     - 0.8881
      - 0.7024
-     - 0.5306
+     - 0.5305
      - CI
    * - startup_gate
      - startup.gate_error_pct
      - at most 1 %
-     - extracted core
-     - 0.01
-     - 0.005
-     - 0.002
-     - 0.026
+     - extracted core and buffer
+     - 0.012
+     - 0.02
+     - 0.006
+     - 0.008
      - CI
    * - tank_amplitude_mismatch_low
      - osc.tank_min_v
      - at least 0.6 V
-     - extracted core
-     - 0.9698 (worst of 10)
+     - extracted core and buffer
+     - 0.9903 (worst of 10)
      -  
      -  
      -  
@@ -476,8 +481,8 @@ figures miss their limit.
    * - tank_amplitude_mismatch_high
      - osc.tank_max_v
      - at most 1.2 V
-     - extracted core
-     - 0.9951 (worst of 10)
+     - extracted core and buffer
+     - 1.0201 (worst of 10)
      -  
      -  
      -  
@@ -494,7 +499,7 @@ figures miss their limit.
    * - segment_tracking
      - track.tau_max_ns
      - at most 16 ns
-     - extracted core
+     - extracted core and buffer
      -  
      -  
      - 5.21883
@@ -503,15 +508,78 @@ figures miss their limit.
    * - standby
      - power.standby_ua
      - at most 5 uA
-     - extracted core
+     - extracted core and buffer
      - 0.433
      - 1.217
      - 0.002
      - 0.06
      - CI
+   * - divider_fails
+     - divider.fails
+     - at most 0
+     - extracted buffer and divider
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - divider_swing
+     - divider.swing_v
+     - at least 0.3 V
+     - extracted buffer and divider
+     - 0.5964
+     - 0.3091
+     - 0.3482
+     - 0.806
+     - CI
+   * - divider_quadrature
+     - divider.quadrature_deg
+     - at most 2 deg
+     - extracted buffer and divider
+     - 1.02 (worst of 10)
+     -  
+     -  
+     -  
+     - CI
+   * - chain_edges
+     - chain.edge_error
+     - at most 0
+     - extracted core, buffer and divider
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - core_amplitude
+     - core.tank_v
+     - 0.6 to 1.2 V
+     - extracted core, schematic buffer
+     - 0.9738
+     - 0.9161
+     -  
+     - 0.9983
+     - CI
+   * - buffer_swing
+     - buffer.out_v
+     - at least 0.4 V
+     - extracted buffer
+     - 0.5729
+     - 0.5995
+     -  
+     - 0.4936
+     - CI
+   * - divider_alone_swing
+     - divider_alone.swing_v
+     - at least 0.3 V
+     - extracted divider
+     - 0.6426
+     - 0.3731
+     -  
+     - 0.8281
+     - CI
 
 Every binding row is met, and so is the kvco_spread stretch row. The
-phase_noise_stretch row is not, at -106.59 dBc/Hz against -109 (CI run, pn,
+phase_noise_stretch row is not, at -106.82 dBc/Hz against -109 (CI run, pn,
 tt), and it gates nothing.
 
 Tuning
@@ -520,9 +588,9 @@ Tuning
 At tt each code covers 377 to 459 MHz over the Vtune range. The range falls
 from code 0 to code 3, and the band2 segment, which tunes at codes 4 to 7,
 lifts it back at code 4 (446 MHz) before it falls again. Adjacent
-codes overlap by at least 128.1 MHz (``band_overlap``, CI run, tune, ss_hot) and
-by at least 148.1 MHz over five mismatch samples at tt. The band reaches from
-8.802 GHz (ss_hot) to 10.887 GHz (ff_cold) at the Vtune ends. At typical the codes sit as follows (CI
+codes overlap by at least 124.8 MHz (``band_overlap``, CI run, tune, ss_hot) and
+by at least 144.9 MHz over five mismatch samples at tt. The band reaches from
+8.839 GHz (ss_hot) to 10.932 GHz (ff_cold) at the Vtune ends. At typical the codes sit as follows (CI
 run, tune and kvco, tt).
 
 .. list-table::
@@ -589,7 +657,7 @@ slowest codes would tune least (1.59:1 from code 0 to code 7 without the
 segment). The band2 segment adds five cells a side, a share of 0.28 of the
 varactor, to the tuning at codes 4 to 7, so KVCO steps up at code 4 and
 falls again to code 7. The spread across the eight codes at Vtune 0.55 V is
-1.250 at tt, 1.218 at ss_hot, 1.216 at ss_cold and 1.238 at ff_cold (CI run,
+1.244 at tt, 1.215 at ss_hot, 1.211 at ss_cold and 1.235 at ff_cold (CI run,
 kvco), against the specification's stretch row of 1.5. A PLL's
 loop gain therefore changes by at most this much across the bands.
 
@@ -672,7 +740,7 @@ specification's 0.6 to 1.2 V. At the slow corners the amplitude falls with
 the code, because there the tank's loss grows faster over the band than the
 0.15 mA a code that the band legs add, and the tuned segment adds its loss
 from code 4. Over ten mismatch samples at tt the tank amplitude of codes 0,
-4 and 7 stays within 0.970 to 0.995 V and the buffered swing at least 0.602 V.
+4 and 7 stays within 0.990 to 1.020 V and the buffered swing at least 0.594 V.
 
 Parallel-resistance budget
 --------------------------
@@ -1032,11 +1100,11 @@ with the transistors.
 The model bench compares the model with the transistors at every code at
 Vtune 0.15, 0.5 and 0.95 V, with the same 1 ps step and cycle count, and
 calibrates its large-signal terms at Vtune 0.3 and 0.8 V, which it does not
-compare. The largest frequency error is 0.135 % at tt, 0.218 % at ss_hot,
-0.205 % at ss_cold and 0.186 % at ff_cold, and the largest amplitude error
-2.87 to 3.26 %, every time at code 7 and Vtune 0.15 V, where the model reads
+compare. The largest frequency error is 0.347 % at tt, 0.266 % at ss_hot,
+0.252 % at ss_cold and 0.365 % at ff_cold, and the largest amplitude error
+2.82 to 3.31 %, every time at code 7 and Vtune 0.15 V, where the model reads
 low (CI run, model). A PLL model can take the model's frequency within
-0.25 % of the transistors'.
+0.4 % of the transistors'.
 
 Band selection
 --------------
@@ -1187,7 +1255,7 @@ every corner. The amplitude falls with frequency, and the slow, hot corner at
 
 The row ``divider_swing`` asks for 0.3 V, which ss_hot at 11.2 GHz meets with
 9 mV to spare. The code nearest 11.2 GHz at ss_hot is code 0 at its
-high end, 10.74 GHz (CI run, tune), where the divider gives more. Over ten
+high end, 10.79 GHz (CI run, tune), where the divider gives more. Over ten
 mismatch samples at tt the largest I/Q phase error is 1.02 degrees, against
 the project's 2 degrees (row ``divider_quadrature``). The phase error is
 taken from the rising zero crossings of the differential outputs, so the
@@ -1311,7 +1379,7 @@ kit's LU.b rule (``make kit-rules``, CI run). The plot is made by
 .. image:: plots/vco_buffer_layout.png
    :alt: layout of vco_buffer
 
-The buffer covers 24.8 by 11.6 um (@BUFAREA@ um^2, @BUFWIRE@ fF of wiring, CI
+The buffer covers 24.8 by 11.6 um (287 um^2, 35.1 fF of wiring, CI
 run). Its 24 input fingers sit in one row in common-centroid order (ABBA
 three times, in units of two fingers) with a dummy at each end, the tank
 lines enter on the left on Metal2, and the two loads lie mirrored about the
@@ -1321,7 +1389,7 @@ tank inputs carry 6.8 fF of wiring each (extraction, tt).
 .. image:: plots/vco_divider_layout.png
    :alt: layout of vco_divider
 
-The divider covers @DIVSIZE@ um (@DIVAREA@ um^2, @DIVWIRE@ fF of wiring, CI
+The divider covers 47.9 by 43.7 um (2093 um^2, 161.3 fF of wiring, CI
 run). The two latches are mirror images about the cell's vertical axis, so I
 and Q see the same wiring, and each pair is drawn in ABBA order. The clock
 MIMs sit below the latches, and each taps its clock line halfway between the

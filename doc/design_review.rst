@@ -223,8 +223,8 @@ core.
        filtered gate was drawn and dropped (failure notes).
      - ``pn`` on the version before this one, with the tank lines:
        -102.3 dBc/Hz at 1 MHz (-72.6 and -23.3 kHz/uA, 101.5 pA/rtHz), a
-       miss. This version: -106.59 dBc/Hz at 1 MHz (CI run, pn, tt), with
-       the low-frequency term at -108.68 dBc/Hz. ``make isf`` gave
+       miss. This version: -106.82 dBc/Hz at 1 MHz (CI run, pn, tt), with
+       the low-frequency term at -108.73 dBc/Hz. ``make isf`` gave
        -107.20 dBc/Hz at 1 MHz on the version before the band2 segment
        (phase-noise notes).
    * - R4-2

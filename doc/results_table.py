@@ -30,10 +30,10 @@ def limit(row):
 
 
 # what each bench simulates
-DRAWN = "extracted core, buffer and divider"
+DRAWN = "extracted core and buffer"
 VIEWS = {"model": f"model and {DRAWN}", "bandsel": "logic on the model", "flow": "routed logic",
-         "divider": "extracted buffer and divider", "core": "extracted core, schematic buffer and divider",
-         "buffer": "extracted buffer", "divider_alone": "extracted divider"}
+         "divider": "extracted buffer and divider", "chain": "extracted core, buffer and divider",
+         "core": "extracted core, schematic buffer", "buffer": "extracted buffer", "divider_alone": "extracted divider"}
 
 
 SEARCH_FIGURES = {"model.search_outside"}

@@ -10,7 +10,33 @@ version before the divide-by-two stage.
 
 ## Landing run
 
-@LANDING@
+The run of commit 40b125a (`bash .ci/run` on a fresh clone with an empty
+HOME, run by `/usr/bin/time -v`) took 61.6 minutes on eight cores and 419.9
+CPU minutes (24902.7 s user and 288.4 s system). The version before took
+289.3 CPU minutes, and this version was to add at most 60, so its cap was
+349 CPU minutes within the plan's 420 and 60 minutes on 8 cores. The run is
+70.6 CPU minutes over that cap and 1.6 minutes over the wall time. The
+divider and chain benches account for about 31 of the 130.6 CPU minutes
+added (the table below). The rest was not broken down in this run. The
+VCO benches now simulate the extracted buffer with its wiring, and the fault
+runs redraw and extract the buffer and the divider, and either may hold it.
+The four chain runs started last and ran about 5 minutes each, which sets
+the wall time.
+
+`signoff run` ended SIGNOFF PASS on `signoff/vco_core.toml`,
+`signoff/vco_buffer.toml` and `signoff/vco_divider.toml`. On
+`signoff/boctune.toml` all 33 rows passed in 54.7 minutes of sign-off
+(3280 s), but the run ended SIGNOFF FAIL on two of its four faults: the
+divider fault's patch had lost its opening lines, which must say that it is
+a deliberate test bug, and the buffer finger fault (4 um fingers) shorted
+the drawn row, so the extraction failed instead of a row. Both were mended
+after the run (the finger slip is now a doubled length, which moves
+oscillates_typical to 9.437 GHz at tt) and checked on patched copies with
+`signoff sim`: the divider fault gave divider_fails 5 at ss_cold with LVS
+matching, and the finger fault 9.437 GHz at tt against 9.5 to 10.5 GHz. A
+run of the faults alone (`signoff run signoff/boctune.toml --only faults`)
+was started on the mended commit and had not ended when this was written.
+The whole run was not repeated on the mended commit for lack of time.
 
 ## Bench CPU time a corner
 
@@ -72,7 +98,7 @@ none at the other corners.
 | tail mirror at L 1 um with the tail capacitor, before its benches were split into processes | 140 min | 518 CPU min |
 | every mirror noise path counted, tank lines in every bench | 63.5 min | 458.5 CPU min |
 | KVCO segment, standby and model, before the divider | 40.7 min | 289.3 CPU min |
-| this version | @WALL@ min | @CPU@ CPU min |
+| divide-by-two, buffer and divider drawn | 61.6 min | 419.9 CPU min |
 
 The cuts from the version before: start-up at four codes instead of eight
 and shorter edge runs, tune's mismatch samples at the Vtune ends only,
