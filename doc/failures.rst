@@ -679,3 +679,17 @@ self-oscillation there, and the low end of its lock range moves up. The VCO
 does not reach 8.5 GHz at that crossing, and the chain bench there divides
 exactly at codes 0, 4 and 7 (signoff sim crossings/crossings.toml chain).
 The case stays on the pending list until the divider's bias is reworked.
+
+Two fault patches broken in the CI run
+--------------------------------------
+
+The fresh-clone CI run of commit 40b125a met every row but ended SIGNOFF FAIL
+on two faults. The divider fault's patch had been rewritten in place by a
+command that read its opening lines from the file it was writing, so the
+lines that name it a deliberate test bug were lost. The buffer finger fault,
+moved into the layout script as 4 um fingers, shorted tank_p to out_n in the
+drawn row, because the row's straps assume 2 um fingers, so the extraction
+failed instead of a row. The divider patch got its opening lines back, and
+the finger slip is now the input fingers drawn at L 0.26 um, which extracts
+cleanly and moves oscillates_typical to 9.437 GHz at tt (osc on a patched
+copy). The full CI run was not repeated after the fix.
