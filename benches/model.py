@@ -64,7 +64,7 @@ def main():
         _, frequency, amplitude = bench.oscillation(waveform.read_wrdata(folder / name, ["tank"]))
         transistor[code, vtune] = (frequency, amplitude)
 
-    # model, same step and cycles
+    # model, same step; the model keeps its own 30 cycles, as its start settles slower
     model = tank_model.model_runs(folder, compared, params, vdd)
     error = errors(compared, model, transistor)
     for code, vtune in compared:

@@ -28,7 +28,11 @@ let high = @vsupply[dc]
 set tail_lift = 0.11
 
 * 34 cycles (40 for the first) at the lowest frequency each code reaches over the corners,
-* so a run that takes 1.2 ns to settle still measures 20 cycles
+* so a run that takes 1.2 ns to settle still measures 20 cycles. That length is kept
+* at low supply (ss_hot, ss_cold): at ss_cold the envelope takes up to 17 cycles,
+* and at both a buffer slip that loads the tank takes 10 to 12 (failure notes). At
+* tt and ff_cold it settles within 4, the first run too (CI run of commit 40b125a),
+* so there each run lasts 26 of those cycles. Each run reads the supply it runs at.
 * 1 ps steps, from the convergence run in the bench notes
 
 * code 0, at least 10.2 GHz
@@ -36,6 +40,10 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
 op
+let stop = 3.92e-9 * (26 + 14 * (high lt 1.2)) / 40
+set stop = "$&stop"
+let from = stop - 0.98e-9
+set from = "$&from"
 let kick_run = 0.079 * 0.949 * (1 + 3.9e-3 * (v(temperature) - 27))
 alterparam kick = $&kick_run
 let start = v(xvco.xcore.tail) + $tail_lift
@@ -49,8 +57,8 @@ reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
-tran 1p 3.92n 0 1p
-meas tran tail_settled avg v(xvco.xcore.tail) from=2.94n to=3.92n
+tran 1p $stop 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=$from to=$stop
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
@@ -63,6 +71,10 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
 op
+let stop = 3.6e-9 * (26 + 8 * (high lt 1.2)) / 34
+set stop = "$&stop"
+let from = stop - 1.05e-9
+set from = "$&from"
 let kick_run = 0.079 * 1.042 * (1 + 3.9e-3 * (v(temperature) - 27))
 alterparam kick = $&kick_run
 let start = v(xvco.xcore.tail) + $tail_lift
@@ -76,8 +88,8 @@ reset
 alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = high
-tran 1p 3.6n 0 1p
-meas tran tail_settled avg v(xvco.xcore.tail) from=2.55n to=3.6n
+tran 1p $stop 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=$from to=$stop
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
@@ -90,6 +102,10 @@ alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
 op
+let stop = 3.8e-9 * (26 + 8 * (high lt 1.2)) / 34
+set stop = "$&stop"
+let from = stop - 1.11e-9
+set from = "$&from"
 let kick_run = 0.079 * 1.096 * (1 + 3.9e-3 * (v(temperature) - 27))
 alterparam kick = $&kick_run
 let start = v(xvco.xcore.tail) + $tail_lift
@@ -103,8 +119,8 @@ reset
 alter vband0 dc = high
 alter vband1 dc = high
 alter vband2 dc = high
-tran 1p 3.8n 0 1p
-meas tran tail_settled avg v(xvco.xcore.tail) from=2.69n to=3.8n
+tran 1p $stop 0 1p
+meas tran tail_settled avg v(xvco.xcore.tail) from=$from to=$stop
 let tail_lift = tail_settled - $tail_operating
 set tail_lift = "$&tail_lift"
 let tank = v(xvco.tank_p) - v(xvco.tank_n)

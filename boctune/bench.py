@@ -28,11 +28,14 @@ INDUCTANCE = 0.7e-9
 # LC tank (0.03 % at 0.5 ps), for half the cost. Amplitude-only points run at 2 ps.
 STEP = "1p"
 AMPLITUDE_STEP = "2p"
-# 20 measured cycles after at most 10 of settling. Started with the tail node and the
-# supply's package current where the oscillation holds them, the envelope settles
-# within about 4 cycles. At ss_cold the varactors' gates still relax through their
-# feeds for about 1 ns at codes 6 and 7, so a point that settles later runs again.
-CYCLES = 30
+# 20 measured cycles after at most SETTLE_CYCLES of settling. Started with the tail
+# node and the supply's package current where the oscillation holds them, the envelope
+# settles within 4 cycles at tt, ss_hot and ff_cold, a deck's first transient too
+# (every settled transient of the tune, kvco, model and osc benches in the CI run of
+# commit 40b125a). Cold at low supply (ss_cold) it took up to 17: the varactors'
+# gates still relax through their feeds for about 1 ns at codes 6 and 7, and the
+# tail's lift is larger, so there a transient allows 10 cycles and a deck's first
+# one 10 more. A point that settles later than its allowance runs again.
 MEASURED_CYCLES = 20
 RERUN_CYCLES = 14
 AMPLITUDE_CYCLES = 10
@@ -54,7 +57,6 @@ FREQUENCY_MARGIN = 0.05
 TAIL_NODE = "xvco.xcore.tail"
 TAIL_START = 0.5
 TAIL_LIFT = 0.11
-FIRST_EXTRA_CYCLES = 10
 LIFT_CYCLES = 10
 
 HARNESS = ROOT / "benches" / "harness.spice"
@@ -89,6 +91,16 @@ def supply():
     if value is not None:
         return float(value)
     return float(spice.corners()[corner_name()]["vdd"])
+
+
+def slow_settling():
+    """Cold at low supply, where the envelope takes up to 17 cycles to settle."""
+    return temperature() < 0 and supply() < 1.2
+
+
+SETTLE_CYCLES = 10 if slow_settling() else 5
+CYCLES = MEASURED_CYCLES + SETTLE_CYCLES
+FIRST_EXTRA_CYCLES = 10 if slow_settling() else 0
 
 
 def preamble(title):

@@ -598,7 +598,10 @@ def fit(folder, vdd):
     return calibrate(folder, fit_tank(tuning, pair, varactor, common), vdd)
 
 
-# transients of the model, as the transistors run them
+# transients of the model, at the transistors' step
+# The model starts from a small kick with no tail to settle, and its transients cost
+# little, so they keep 30 cycles at every corner.
+MODEL_CYCLES = 30
 
 def load_model(folder):
     """Loads the compiled model from the run folder's start-up file.
@@ -612,7 +615,7 @@ def load_model(folder):
         init.write_text(text + f"osdi {compile_model()}\n")
 
 
-def model_deck(title, points, params, vdd, cycles=bench.CYCLES):
+def model_deck(title, points, params, vdd, cycles=MODEL_CYCLES):
     """Settled transients of the model on the lumped coil and the lines, a point being (file, code, vtune).
 
     The model stands on the core's pins, as it was fitted, with the lines between it and the coil.
@@ -636,7 +639,7 @@ def model_deck(title, points, params, vdd, cycles=bench.CYCLES):
     return "\n".join(lines)
 
 
-def model_runs(folder, points, params, vdd, name="model", cycles=bench.CYCLES):
+def model_runs(folder, points, params, vdd, name="model", cycles=MODEL_CYCLES):
     """Settled frequency and amplitude of the model at each (code, vtune)."""
     named = [(f"{name}_{code}_{vtune}.txt", code, vtune) for code, vtune in points]
     load_model(folder)
@@ -792,7 +795,7 @@ CALIBRATION_AMPLITUDES = (0.85, 1.1)
 CURRENT_KEYS = ("i_limit", "i_bit0", "i_bit1", "i_bit2")
 # Before its calibration the model can settle far from the .ic's amplitude, and the
 # table's runs are cheap, so both run twice as long as the compared transients.
-LONG_CYCLES = 2 * bench.CYCLES
+LONG_CYCLES = 2 * MODEL_CYCLES
 
 
 def coil_conductance(omega):

@@ -693,3 +693,16 @@ failed instead of a row. The divider patch got its opening lines back, and
 the finger slip is now the input fingers drawn at L 0.26 um, which extracts
 cleanly and moves oscillates_typical to 9.437 GHz at tt (osc on a patched
 copy). The full CI run was not repeated after the fix.
+
+Divider fault build lost the kit's PCell module
+-----------------------------------------------
+
+The next CI run met every row but ended SIGNOFF FAIL on the divider fault:
+its build stopped with ``No such file or directory:
+'/tmp/via_stack_code_pre.py'``. The kit's PCell library writes each
+preprocessed module to the shared temporary folder under a fixed name,
+imports it and deletes it, so the fault's layout build and another layout
+build started at the same moment deleted each other's file. The layout
+scripts' shared drawing steps now import the library inside a temporary
+folder of their own. The three layout scripts started together draw the
+same polygons, references and labels as before, one after another.

@@ -1,7 +1,9 @@
 """Drawing steps that the layout scripts share: the kit's PCells and snapped boxes, vias and labels in gdstk."""
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -9,7 +11,18 @@ TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech")
 sys.path[:0] = [os.path.join(TECH, "klayout", "python"),
                 os.path.join(TECH, "klayout", "python", "pycell4klayout-api", "source", "python")]
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's PCell library writes each preprocessed module to the shared temporary
+# folder under a fixed name and deletes it after import, so two layout scripts
+# started together remove each other's files. Each script imports it in a
+# folder of its own.
+_shared_tempdir = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="boctune_pycell_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_tempdir
 
 OUT = "build/layout"
 

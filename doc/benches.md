@@ -20,19 +20,27 @@ level it had before the lift, and the package's 0.5 nH carries the
 oscillator's own current from the first step. Without it the package rings
 with the 10 pF decoupling at 2.2 GHz for 10 to 16 cycles (see the failure
 notes). The envelope then settles within 1 % in 3 to 4 cycles. Every
-transient runs a length set in cycles of a lower estimate of its frequency:
-30 cycles for frequency and amplitude, measured once the envelope holds
-within 1 % over ten cycles and over at least 20 cycles, and 20 cycles at
-2 ps for the amplitude-only points at the lossiest Vtune.
+transient runs a length set in cycles of a lower estimate of its frequency,
+and its frequency and amplitude are measured once the envelope holds within
+1 % over ten cycles, over at least 20 cycles. The command benches (tune,
+kvco, model, pn) run 25 cycles, 20 measured after 5 of settling, and 30 cold
+at low supply (ss_cold); the amplitude-only points at the lossiest Vtune run
+20 cycles at 2 ps. In the CI run of commit 40b125a every settled transient
+of tune, kvco, model and osc settled within 4 cycles at tt, ss_hot and
+ff_cold, and within 17 at ss_cold. The model's own transients keep 30 cycles
+at every corner, as they start from a small kick.
 
 The tail's lift is not the same at every corner (0.10 to 0.11 V at tt,
 ss_hot and ff_cold, 0.14 to 0.15 V at ss_cold), so each deck's first run
-starts 0.11 V up and runs 10 cycles longer, and every run's settled tail over
-its last ten cycles sets the lift of the next run in the deck. The kick
-follows the coil's resistance at the corner's temperature. At ss_cold the
-varactors' gates still relax through their feeds for about 1 ns at the
-higher codes, so a frequency point of a command bench that leaves fewer than
-20 measured cycles runs once more, 14 cycles longer.
+starts 0.11 V up, and at ss_cold it runs 10 cycles longer; every run's
+settled tail over its last ten cycles sets the lift of the next run in the
+deck. The kick follows the coil's resistance at the corner's temperature.
+At ss_cold the varactors' gates still relax through their feeds for about
+1 ns at the higher codes, so a frequency point of a command bench that
+leaves fewer than 20 measured cycles runs once more, 14 cycles longer. The
+osc deck has no such rerun, so it keeps 34 cycles (40 for its first run) at
+low supply (ss_hot and ss_cold), where a buffer slip that loads the tank
+settles in 10 to 12 cycles, and runs 26 at tt and ff_cold.
 
 Each bench runs the points that its rows need, and says so in its header.
 The tune bench runs every code at both Vtune ends and at the lossiest
