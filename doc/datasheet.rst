@@ -27,9 +27,9 @@ specification's 40 fF a side. The divider's rows and the chain bench simulate
 the extracted divider itself.
 
 Unless another run is named, a figure comes from the CI run of this
-version's circuits whose table is in the README (``signoff run
-signoff/boctune.toml`` on a fresh clone, every row met, the run ending
-SIGNOFF FAIL on two broken fault patches that were mended after it). We
+version's circuits whose table is in the README (``bash .ci/run`` on a
+fresh clone of commit b6948bf, every row met and all four configurations
+ending SIGNOFF PASS). We
 write its source as (CI run, bench, corner). Sections on the tank that this
 version did not change (tuning steps, sensitivities, phase-noise terms,
 start-up, stress, crossings) may still quote the run before, whose buffer
@@ -239,7 +239,7 @@ figures miss their limit.
      - osc.f_ghz
      - 9.5 to 10.5 GHz
      - extracted core and buffer
-     - 9.6432
+     - 9.6436
      -  
      -  
      -  
@@ -248,37 +248,37 @@ figures miss their limit.
      - osc.out_v
      - at least 0.4 V
      - extracted core and buffer
-     - 0.5953
+     - 0.5957
      - 0.6436
      - 0.5164
-     - 0.5075
+     - 0.5084
      - CI
    * - band_overlap
      - tune.overlap_min_mhz
      - at least 100 MHz
      - extracted core and buffer
-     - 146.7
-     - 124.8
+     - 146.8
+     - 124.9
      - 168
-     - 176.7
+     - 176.9
      - CI
    * - band_low_edge
      - tune.f_min_ghz
      - at most 9.5 GHz
      - extracted core and buffer
-     - 9.0212
-     - 8.8385
+     - 9.0211
+     - 8.8386
      - 8.8958
-     - 9.1871
+     - 9.1869
      - CI
    * - band_high_edge
      - tune.f_max_ghz
      - at least 10.5 GHz
      - extracted core and buffer
-     - 10.8659
-     - 10.7906
+     - 10.8661
+     - 10.7903
      - 10.9081
-     - 10.932
+     - 10.9317
      - CI
    * - amplitude_low
      - tune.amp_min_v
@@ -287,16 +287,16 @@ figures miss their limit.
      - 0.9909
      - 0.9162
      - 0.9623
-     - 1.0127
+     - 1.0128
      - CI
    * - amplitude_high
      - tune.amp_max_v
      - at most 1.2 V
      - extracted core and buffer
-     - 1.0429
-     - 1.0406
+     - 1.0437
+     - 1.0423
      - 1.0619
-     - 1.0664
+     - 1.0667
      - CI
    * - gate_drain_stress
      - tune.vgd_max_v
@@ -305,7 +305,7 @@ figures miss their limit.
      - 1.3758
      - 1.3807
      - 1.3758
-     - 1.3748
+     - 1.3749
      - CI
    * - startup
      - startup.t90_ns
@@ -347,7 +347,7 @@ figures miss their limit.
      - pn.pn_1mhz_dbc
      - at most -104 dBc/Hz
      - extracted core and buffer
-     - -106.82
+     - -106.58
      -  
      -  
      -  
@@ -356,7 +356,7 @@ figures miss their limit.
      - pn.pn_1mhz_dbc
      - at most -109 dBc/Hz
      - extracted core and buffer
-     - **-106.82**
+     - **-106.58**
      -  
      -  
      -  
@@ -365,16 +365,16 @@ figures miss their limit.
      - kvco.ratio
      - at most 1.5
      - extracted core and buffer
-     - 1.244
-     - 1.215
+     - 1.246
+     - 1.216
      - 1.211
-     - 1.235
+     - 1.238
      - CI
    * - drives_load_mismatch
      - osc.out_v
      - at least 0.4 V
      - extracted core and buffer
-     - 0.5938 (worst of 10)
+     - 0.5943 (worst of 10)
      -  
      -  
      -  
@@ -383,7 +383,7 @@ figures miss their limit.
      - tune.overlap_min_mhz
      - at least 100 MHz
      - extracted core and buffer
-     - 144.9 (worst of 5)
+     - 145.1 (worst of 5)
      -  
      -  
      -  
@@ -393,9 +393,9 @@ figures miss their limit.
      - at most 1.5 %
      - model and extracted core and buffer
      - 0.347
-     - 0.266
+     - 0.263
      - 0.252
-     - 0.365
+     - 0.366
      - CI
    * - bandsel_bench
      - bandsel.failures
@@ -442,6 +442,33 @@ figures miss their limit.
      -  
      -  
      - CI
+   * - chain_edges
+     - chain.edge_error
+     - at most 0
+     - extracted core, buffer and divider
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - divider_fails
+     - divider.fails
+     - at most 0
+     - extracted buffer and divider
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - divider_swing
+     - divider.swing_v
+     - at least 0.3 V
+     - extracted buffer and divider
+     - 0.5964
+     - 0.3091
+     - 0.3482
+     - 0.806
+     - CI
    * - iref_disabled
      - startup.iref_disabled_v
      - at most 0.2 V
@@ -473,7 +500,7 @@ figures miss their limit.
      - osc.tank_min_v
      - at least 0.6 V
      - extracted core and buffer
-     - 0.9903 (worst of 10)
+     - 0.9907 (worst of 10)
      -  
      -  
      -  
@@ -482,7 +509,7 @@ figures miss their limit.
      - osc.tank_max_v
      - at most 1.2 V
      - extracted core and buffer
-     - 1.0201 (worst of 10)
+     - 1.0207 (worst of 10)
      -  
      -  
      -  
@@ -514,24 +541,6 @@ figures miss their limit.
      - 0.002
      - 0.06
      - CI
-   * - divider_fails
-     - divider.fails
-     - at most 0
-     - extracted buffer and divider
-     - 0
-     - 0
-     - 0
-     - 0
-     - CI
-   * - divider_swing
-     - divider.swing_v
-     - at least 0.3 V
-     - extracted buffer and divider
-     - 0.5964
-     - 0.3091
-     - 0.3482
-     - 0.806
-     - CI
    * - divider_quadrature
      - divider.quadrature_deg
      - at most 2 deg
@@ -540,15 +549,6 @@ figures miss their limit.
      -  
      -  
      -  
-     - CI
-   * - chain_edges
-     - chain.edge_error
-     - at most 0
-     - extracted core, buffer and divider
-     - 0
-     - 0
-     - 0
-     - 0
      - CI
    * - core_amplitude
      - core.tank_v
@@ -579,17 +579,17 @@ figures miss their limit.
      - CI
 
 Every binding row is met, and so is the kvco_spread stretch row. The
-phase_noise_stretch row is not, at -106.82 dBc/Hz against -109 (CI run, pn,
+phase_noise_stretch row is not, at -106.58 dBc/Hz against -109 (CI run, pn,
 tt), and it gates nothing.
 
 Tuning
 ------
 
-At tt each code covers 377 to 459 MHz over the Vtune range. The range falls
+At tt each code covers 376 to 457 MHz over the Vtune range. The range falls
 from code 0 to code 3, and the band2 segment, which tunes at codes 4 to 7,
-lifts it back at code 4 (446 MHz) before it falls again. Adjacent
-codes overlap by at least 124.8 MHz (``band_overlap``, CI run, tune, ss_hot) and
-by at least 144.9 MHz over five mismatch samples at tt. The band reaches from
+lifts it back at code 4 (445 MHz) before it falls again. Adjacent
+codes overlap by at least 124.9 MHz (``band_overlap``, CI run, tune, ss_hot) and
+by at least 145.1 MHz over five mismatch samples at tt. The band reaches from
 8.839 GHz (ss_hot) to 10.932 GHz (ff_cold) at the Vtune ends. At typical the codes sit as follows (CI
 run, tune and kvco, tt).
 
@@ -601,37 +601,37 @@ run, tune and kvco, tt).
      - f at Vtune 0.95 V (GHz)
      - KVCO at Vtune 0.55 V (MHz/V)
    * - 0
-     - 10.8208
-     - 10.3620
-     - 735.3
+     - 10.8661
+     - 10.4092
+     - 730.8
    * - 1
-     - 10.5708
-     - 10.1423
+     - 10.6143
+     - 10.1874
      - 679.8
    * - 2
-     - 10.3265
-     - 9.9254
-     - 638.4
+     - 10.3681
+     - 9.9684
+     - 634.3
    * - 3
-     - 10.1140
-     - 9.7370
-     - 597.0
+     - 10.1540
+     - 9.7782
+     - 593.7
    * - 4
-     - 9.8870
-     - 9.4411
-     - 705.1
+     - 9.9250
+     - 9.4802
+     - 702.2
    * - 5
-     - 9.7026
-     - 9.2813
-     - 662.2
+     - 9.7392
+     - 9.3188
+     - 660.0
    * - 6
-     - 9.5266
-     - 9.1280
-     - 623.3
+     - 9.5618
+     - 9.1640
+     - 621.1
    * - 7
-     - 9.3647
-     - 8.9865
-     - 588.3
+     - 9.3987
+     - 9.0211
+     - 586.4
 
 .. image:: plots/tune_tt.png
    :alt: frequency against Vtune for every band code at tt
@@ -657,7 +657,7 @@ slowest codes would tune least (1.59:1 from code 0 to code 7 without the
 segment). The band2 segment adds five cells a side, a share of 0.28 of the
 varactor, to the tuning at codes 4 to 7, so KVCO steps up at code 4 and
 falls again to code 7. The spread across the eight codes at Vtune 0.55 V is
-1.244 at tt, 1.215 at ss_hot, 1.211 at ss_cold and 1.235 at ff_cold (CI run,
+1.246 at tt, 1.216 at ss_hot, 1.211 at ss_cold and 1.238 at ff_cold (CI run,
 kvco), against the specification's stretch row of 1.5. A PLL's
 loop gain therefore changes by at most this much across the bands.
 
@@ -814,15 +814,15 @@ Phase noise
 -----------
 
 The phase noise is an estimate from Leeson's formula, not a simulation of
-the oscillator's noise. At tt the ``pn`` bench picks code 2 (10.075 GHz at
-Vtune 0.55 V), with Rp 282 ohm, a loaded Q of 6.25 and a 0.989 V amplitude.
-The noise factor is F = 1 + F_pair + F_tail = 1.84, with F_pair 0.81 from the
+the oscillator's noise. At tt the ``pn`` bench picks code 3 (9.919 GHz at
+Vtune 0.55 V), with Rp 286 ohm, a loaded Q of 6.43 and a 1.012 V amplitude.
+The noise factor is F = 1 + F_pair + F_tail = 1.85, with F_pair 0.81 from the
 pair at the critical current and F_tail 0.03 from the mirror's noise near
-2 w0, of which the 4 pF tail capacitor leaves 7.2 % to the pair. The
+2 w0, of which the 4 pF tail capacitor leaves 7.4 % to the pair. The
 mirror's low-frequency noise moves the frequency through the tail current
-(-60.6 kHz/uA from the core leg, -20.9 kHz/uA from the buffer leg, measured
+(-65.5 kHz/uA from the core leg, -16.4 kHz/uA from the buffer leg, measured
 with settled transients), and the varactors' 1.6 kohm bias resistors through
-the KVCO of 633 MHz/V. At code 2 the band2 segment is parked. All figures are
+the KVCO of 593 MHz/V. At code 3 the band2 segment is parked. All figures are
 from the CI run (pn, tt).
 
 .. list-table::
@@ -835,28 +835,28 @@ from the CI run (pn, tt).
      - Bias resistors
      - Total
    * - 100 kHz
-     - -92.5
-     - -110.1
-     - -80.4
-     - -95.7
-     - -80.0
+     - -93.0
+     - -110.3
+     - -80.1
+     - -96.3
+     - -79.7
    * - 1 MHz
-     - -112.5
-     - -130.1
-     - -108.7
-     - -115.7
+     - -113.0
+     - -130.3
+     - -108.4
+     - -116.3
      - -106.6
    * - 10 MHz
-     - -132.5
-     - -150.1
-     - -132.4
-     - -135.7
-     - -128.5
+     - -133.0
+     - -150.3
+     - -132.1
+     - -136.3
+     - -128.7
 
 The estimate meets the specification's -104 dBc/Hz at 1 MHz with 2.6 dB to
 spare but not the -109 dBc/Hz stretch, because the mirror's flicker noise
-(66 pA/rtHz of tail current at 1 MHz) dominates below about 3 MHz. The
-reference pin's own noise adds 0.5 dB at 1 MHz once it reaches 7.7 pA/rtHz,
+(68 pA/rtHz of tail current at 1 MHz) dominates below about 3 MHz. The
+reference pin's own noise adds 0.5 dB at 1 MHz once it reaches 7.5 pA/rtHz,
 so the transceiver's reference should be filtered to below that at 1 MHz.
 
 A second estimate by the impulse sensitivity function (``make isf CODE=2``,
@@ -867,8 +867,8 @@ this one) gave -81.3, -107.2 and -128.7 dBc/Hz at the three offsets, within
 .. image:: plots/phase_noise_tt.png
    :alt: phase noise estimate and its terms at 100 kHz, 1 MHz and 10 MHz
 
-The plot is made by ``doc/plot_phase_noise.py`` from the pn bench's log at
-tt (the same figures as the CI run). It shows the Leeson terms alone.
+The plot is made by ``doc/plot_phase_noise.py`` from the pn bench's log of
+the CI run at tt. It shows the Leeson terms alone.
 
 Start-up
 --------

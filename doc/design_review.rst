@@ -223,8 +223,8 @@ core.
        filtered gate was drawn and dropped (failure notes).
      - ``pn`` on the version before this one, with the tank lines:
        -102.3 dBc/Hz at 1 MHz (-72.6 and -23.3 kHz/uA, 101.5 pA/rtHz), a
-       miss. This version: -106.82 dBc/Hz at 1 MHz (CI run, pn, tt), with
-       the low-frequency term at -108.73 dBc/Hz. ``make isf`` gave
+       miss. This version: -106.58 dBc/Hz at 1 MHz (CI run, pn, tt), with
+       the low-frequency term at -108.4 dBc/Hz. ``make isf`` gave
        -107.20 dBc/Hz at 1 MHz on the version before the band2 segment
        (phase-noise notes).
    * - R4-2
@@ -337,7 +337,12 @@ core.
        runs, and each version gets a cap in CPU minutes (420 with the
        divider).
      - The landing run's CPU minutes and wall time are in the README and the
-       CI time notes, with each new bench's CPU minutes a corner.
+       CI time notes, with each new bench's CPU minutes a corner. The run of
+       commit b6948bf (CI run) took 46.1 minutes on 8 cores and 336.7 CPU
+       minutes, within the divider's cap of 349 (60 more than the version
+       before). The first run of the divider version took 61.6 minutes and
+       419.9 CPU minutes, before the settled transients were given the
+       settling each corner needs.
    * - R6-1
      - CI cost. 458.5 CPU minutes and 63.5 minutes on 8 cores, before the
        divider and two more drawn cells add about 60 CPU minutes. The long

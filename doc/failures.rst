@@ -706,3 +706,26 @@ build started at the same moment deleted each other's file. The layout
 scripts' shared drawing steps now import the library inside a temporary
 folder of their own. The three layout scripts started together draw the
 same polygons, references and labels as before, one after another.
+The run of commit b6948bf ended SIGNOFF PASS on all four configurations
+with its four faults caught.
+
+CI over the divider version's cap
+---------------------------------
+
+The first CI run of the divider version took 419.9 CPU minutes and 61.6
+minutes on 8 cores, against a cap of 349 CPU minutes (60 more than the
+289.3 of the version before) and 60 minutes. The divider and chain benches
+account for about 33 CPU minutes (0.9 a divider run, 5.0 a chain run, at tt
+alone). The VCO benches cost the same as before on the same machine (tune
+at tt 739 CPU seconds for the version before and 757 for this one, side by
+side), so most of the rest came from a machine that ran the same bench
+about 15 % slower than on the day the version before landed (tune at tt 739
+against 648 CPU seconds). The four chain runs started last and set the end
+of the run. The settled
+transients of the command benches had allowed 10 cycles of settling and a
+deck's first run 10 more at every corner, where only ss_cold needs them:
+every settled transient of that run settled within 4 cycles at tt, ss_hot
+and ff_cold. They now allow 5 there, the osc deck runs 26 cycles at tt and
+ff_cold, and the project's own rows start with the chain and the divider.
+The next run took 336.7 CPU minutes and 46.1 minutes (commit b6948bf, CI
+time notes).

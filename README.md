@@ -44,60 +44,57 @@ the tank and a band-select search in SystemVerilog come with it. The
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a fresh clone of
-commit 40b125a with an empty HOME (labelled CI), in the bench and at the
-corner named. It took 61.6 minutes on eight cores and 419.9 CPU minutes (see
-[CI time](doc/ci_time.md)), over this version's cap of 349 CPU minutes
-(60 more than the version before) and the 60 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on `signoff/vco_core.toml`,
+commit b6948bf with an empty HOME (labelled CI), in the bench and at the
+corner named. It took 46.1 minutes on eight cores and 336.7 CPU minutes (see
+[CI time](doc/ci_time.md)), within this version's cap of 349 CPU minutes
+(60 more than the version before) and 60 minutes on 8 cores. `signoff run`
+ended SIGNOFF PASS on all four configurations: `signoff/vco_core.toml`,
 `signoff/vco_buffer.toml` and `signoff/vco_divider.toml`, each with its own
 row met at its three corners (and the core's and the buffer's planted layout
-faults caught by LVS). On `signoff/boctune.toml` every row passed, but the
-run ended SIGNOFF FAIL on two planted faults whose patches were broken (one
-had lost its opening lines, one shorted the drawn buffer). Both were mended
-afterwards and checked on patched copies with `signoff sim` (the divider
-fault gives divider_fails 5 at ss_cold, the finger fault 9.437 GHz at tt).
-The whole CI run was not repeated on the mended commit. The view is the extracted core
-and buffer (capacitance only) with the tank lines, the floorplan's wire
-loads and the lumped coil, the extracted divider where a bench uses it, or
-the model against them, or the logic. The table is printed by
-`doc/results_table.py` from the runs' `spec/values.csv`.
+faults caught by LVS), and `signoff/boctune.toml` with all 33 rows met and
+its four planted faults caught. The view is the extracted core and buffer
+(capacitance only) with the tank lines, the floorplan's wire loads and the
+lumped coil, the extracted divider where a bench uses it, or the model
+against them, or the logic. The table is printed by `doc/results_table.py`
+from the runs' `spec/values.csv`.
 
 | row | figure | limit | view | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|---|---|
-| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core and buffer | 9.6432 |  |  |  | CI |
-| drives_load | osc.out_v | at least 0.4 V | extracted core and buffer | 0.5953 | 0.6436 | 0.5164 | 0.5075 | CI |
-| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core and buffer | 146.7 | 124.8 | 168 | 176.7 | CI |
-| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core and buffer | 9.0212 | 8.8385 | 8.8958 | 9.1871 | CI |
-| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core and buffer | 10.8659 | 10.7906 | 10.9081 | 10.932 | CI |
-| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core and buffer | 0.9909 | 0.9162 | 0.9623 | 1.0127 | CI |
-| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core and buffer | 1.0429 | 1.0406 | 1.0619 | 1.0664 | CI |
-| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core and buffer | 1.3758 | 1.3807 | 1.3758 | 1.3748 | CI |
+| oscillates_typical | osc.f_ghz | 9.5 to 10.5 GHz | extracted core and buffer | 9.6436 |  |  |  | CI |
+| drives_load | osc.out_v | at least 0.4 V | extracted core and buffer | 0.5957 | 0.6436 | 0.5164 | 0.5084 | CI |
+| band_overlap | tune.overlap_min_mhz | at least 100 MHz | extracted core and buffer | 146.8 | 124.9 | 168 | 176.9 | CI |
+| band_low_edge | tune.f_min_ghz | at most 9.5 GHz | extracted core and buffer | 9.0211 | 8.8386 | 8.8958 | 9.1869 | CI |
+| band_high_edge | tune.f_max_ghz | at least 10.5 GHz | extracted core and buffer | 10.8661 | 10.7903 | 10.9081 | 10.9317 | CI |
+| amplitude_low | tune.amp_min_v | at least 0.6 V | extracted core and buffer | 0.9909 | 0.9162 | 0.9623 | 1.0128 | CI |
+| amplitude_high | tune.amp_max_v | at most 1.2 V | extracted core and buffer | 1.0437 | 1.0423 | 1.0619 | 1.0667 | CI |
+| gate_drain_stress | tune.vgd_max_v | at most 1.6 V | extracted core and buffer | 1.3758 | 1.3807 | 1.3758 | 1.3749 | CI |
 | startup | startup.t90_ns | at most 15 ns | extracted core and buffer | 4.768 | 5.384 | 5.523 | 4.789 | CI |
 | tail_margin | rp.crit_ratio_min | at least 2.5 | extracted core and buffer | 4.071 | 3.049 | 4.349 | 5.606 | CI |
 | rp_agreement | rp.agree_max_pct | at most 15 % | extracted core and buffer | 4.4 |  |  |  | CI |
 | power | power.p_mw | at most 24 mW | extracted core and buffer | 11.551 |  |  |  | CI |
-| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core and buffer | -106.82 |  |  |  | CI |
-| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core and buffer | **-106.82** |  |  |  | CI |
-| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core and buffer | 1.244 | 1.215 | 1.211 | 1.235 | CI |
-| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core and buffer | 0.5938 (worst of 10) |  |  |  | CI |
-| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core and buffer | 144.9 (worst of 5) |  |  |  | CI |
-| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core and buffer | 0.347 | 0.266 | 0.252 | 0.365 | CI |
+| phase_noise | pn.pn_1mhz_dbc | at most -104 dBc/Hz | extracted core and buffer | -106.58 |  |  |  | CI |
+| phase_noise_stretch (stretch) | pn.pn_1mhz_dbc | at most -109 dBc/Hz | extracted core and buffer | **-106.58** |  |  |  | CI |
+| kvco_spread (stretch) | kvco.ratio | at most 1.5 | extracted core and buffer | 1.246 | 1.216 | 1.211 | 1.238 | CI |
+| drives_load_mismatch | osc.out_v | at least 0.4 V | extracted core and buffer | 0.5943 (worst of 10) |  |  |  | CI |
+| band_overlap_mismatch | tune.overlap_min_mhz | at least 100 MHz | extracted core and buffer | 145.1 (worst of 5) |  |  |  | CI |
+| model_agreement | model.f_err_max_pct | at most 1.5 % | model and extracted core and buffer | 0.347 | 0.263 | 0.252 | 0.366 | CI |
 | bandsel_bench | bandsel.failures | at most 0 | logic on the model | 0 |  |  |  | CI |
 | bandsel_reset | bandsel.unknown_outputs | at most 0 | logic on the model | 0 |  |  |  | CI |
 | bandsel_setup_slack | flow.setup_slack_ns | at least 0 ns | routed logic | 0.3045 |  |  |  | CI |
 | bandsel_hold_slack | flow.hold_slack_ns | at least 0 ns | routed logic | 0.1136 |  |  |  | CI |
 | bandsel_route | flow.route_violations | at most 0 | routed logic | 0 |  |  |  | CI |
+| chain_edges | chain.edge_error | at most 0 | extracted core, buffer and divider | 0 | 0 | 0 | 0 | CI |
+| divider_fails | divider.fails | at most 0 | extracted buffer and divider | 0 | 0 | 0 | 0 | CI |
+| divider_swing | divider.swing_v | at least 0.3 V | extracted buffer and divider | 0.5964 | 0.3091 | 0.3482 | 0.806 | CI |
 | iref_disabled | startup.iref_disabled_v | at most 0.2 V | extracted core and buffer | 0.0305 | 0.0517 | 0.0269 | 0.019 | CI |
 | iref_stress | startup.iref_peak_v | at most 1.6 V | extracted core and buffer | 0.602 | 0.8881 | 0.7024 | 0.5305 | CI |
 | startup_gate | startup.gate_error_pct | at most 1 % | extracted core and buffer | 0.012 | 0.02 | 0.006 | 0.008 | CI |
-| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core and buffer | 0.9903 (worst of 10) |  |  |  | CI |
-| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core and buffer | 1.0201 (worst of 10) |  |  |  | CI |
+| tank_amplitude_mismatch_low | osc.tank_min_v | at least 0.6 V | extracted core and buffer | 0.9907 (worst of 10) |  |  |  | CI |
+| tank_amplitude_mismatch_high | osc.tank_max_v | at most 1.2 V | extracted core and buffer | 1.0207 (worst of 10) |  |  |  | CI |
 | band_search_range | model.search_outside | at most 0 | logic on the model | 0 | 0 | 0 | 0 | CI |
 | segment_tracking | track.tau_max_ns | at most 16 ns | extracted core and buffer |  |  | 5.21883 |  | CI |
 | standby | power.standby_ua | at most 5 uA | extracted core and buffer | 0.433 | 1.217 | 0.002 | 0.06 | CI |
-| divider_fails | divider.fails | at most 0 | extracted buffer and divider | 0 | 0 | 0 | 0 | CI |
-| divider_swing | divider.swing_v | at least 0.3 V | extracted buffer and divider | 0.5964 | 0.3091 | 0.3482 | 0.806 | CI |
 | divider_quadrature | divider.quadrature_deg | at most 2 deg | extracted buffer and divider | 1.02 (worst of 10) |  |  |  | CI |
-| chain_edges | chain.edge_error | at most 0 | extracted core, buffer and divider | 0 | 0 | 0 | 0 | CI |
 | core_amplitude | core.tank_v | 0.6 to 1.2 V | extracted core, schematic buffer | 0.9738 | 0.9161 |  | 0.9983 | CI |
 | buffer_swing | buffer.out_v | at least 0.4 V | extracted buffer | 0.5729 | 0.5995 |  | 0.4936 | CI |
 | divider_alone_swing | divider_alone.swing_v | at least 0.3 V | extracted divider | 0.6426 | 0.3731 |  | 0.8281 | CI |
@@ -111,17 +108,17 @@ band's high edge keeps 2.8 % above 10.5 GHz at ss_hot and its low edge 3.3 %
 below 9.5 GHz at ff_cold. The tail ratio at ss_hot is 3.05. With enable low
 the IP draws at most 1.22 uA at the locked corners (ss_hot, code 7). The
 model reads within 0.37 % of the transistors in frequency at every corner
-and within 3.3 % in amplitude. Over the ten samples of `osc` at tt the tank
-amplitude of codes 0, 4 and 7 stays within 0.990 to 1.020 V and the buffered
+and within 3.31 % in amplitude. Over the ten samples of `osc` at tt the tank
+amplitude of codes 0, 4 and 7 stays within 0.990 to 1.021 V and the buffered
 swing at least 0.594 V, and the least overlap over the five samples of
-`tune` is 144.9 MHz. The divider divides at every point and corner with at
+`tune` is 145.1 MHz. The divider divides at every point and corner with at
 least 0.309 V of I/Q amplitude (ss_hot, 11.2 GHz), its I/Q phase error over
 ten mismatch samples is at most 1.02 degrees, and the chain of VCO, buffer
 and divider gives exactly one divided edge for every two VCO edges at codes
 0, 4 and 7 at every corner.
 
 The pair's drains and gates peak at vdd + A/2 against the grounded bulk
-(`tune.pair_drain_peak_v`, 1.83 V at ff_cold), above the kit's 1.6 V
+(`tune.pair_drain_peak_v`, 1.84 V at ff_cold), above the kit's 1.6 V
 drain-bulk and gate-bulk flags. That follows from a centre tap at vdd and is
 a known deviation of the design. Gate-drain stress, which the row holds,
 stays under 1.6 V on every device.
@@ -144,16 +141,15 @@ The plot is made by `doc/plot_tune.py` from the tune log at tt of the CI run
 
 `signoff/pending` is the one list of figures not met yet, and CI prints it.
 No binding row is on it. It holds the phase-noise stretch row, missed after
-three recorded attempts (-106.82 dBc/Hz against -109 at 1 MHz, see the
+three recorded attempts (-106.58 dBc/Hz against -109 at 1 MHz, see the
 failure notes), which gates nothing, and standby at the ff, 85 C, 1.32 V
 crossing. The divider meets its rows at every corner, but its least I/Q
-amplitude, at ss_hot and 11.2 GHz, clears the project's 0.3 V by only a few
-millivolts, and its lock range at 8.5 GHz, ff_cold, is narrow too (failure
+amplitude, at ss_hot and 11.2 GHz, clears the project's 0.3 V by only
+9 mV, and its lock range at 8.5 GHz, ff_cold, is narrow too (failure
 notes). A bias that gives the slow, hot corner more current is the next
-step for the divider. The divider's bench misses at one crossing (ff, 85 C, 1.32 V,
-8.5 GHz, below the VCO's range there), listed as divider_ff_hot_high, and
-CI took 419.9 CPU minutes and 61.6 minutes against this version's cap of 349
-CPU minutes and 60 minutes, listed as ci_cpu_budget.
+step for the divider. The divider's bench misses at one crossing (ff, 85 C,
+1.32 V, 8.5 GHz, below the VCO's range there), listed as
+divider_ff_hot_high.
 
 ## Running it
 

@@ -4,63 +4,82 @@ CI time
 CI runs `make check` on a fresh clone: pytest, the three layouts with their
 LVS and extraction, the kit-rule script on each, then `signoff run` on
 `signoff/vco_core.toml`, `signoff/vco_buffer.toml`, `signoff/vco_divider.toml`
-and `signoff/boctune.toml` with eight jobs. The budget for this version is
-420 CPU minutes and 60 minutes on 8 cores, 60 CPU minutes more than the
-version before the divide-by-two stage.
+and `signoff/boctune.toml` with eight jobs. The plan's budget after the
+divide-by-two stage is 420 CPU minutes and 60 minutes on 8 cores, and the
+stage itself was to add at most 60 CPU minutes to the 289.3 of the version
+before, a cap of 349.
 
 ## Landing run
 
-The run of commit 40b125a (`bash .ci/run` on a fresh clone with an empty
-HOME, run by `/usr/bin/time -v`) took 61.6 minutes on eight cores and 419.9
-CPU minutes (24902.7 s user and 288.4 s system). The version before took
-289.3 CPU minutes, and this version was to add at most 60, so its cap was
-349 CPU minutes within the plan's 420 and 60 minutes on 8 cores. The run is
-70.6 CPU minutes over that cap and 1.6 minutes over the wall time. The
-divider and chain benches account for about 31 of the 130.6 CPU minutes
-added (the table below). The rest was not broken down in this run. The
-VCO benches now simulate the extracted buffer with its wiring, and the fault
-runs redraw and extract the buffer and the divider, and either may hold it.
-The four chain runs started last and ran about 5 minutes each, which sets
-the wall time.
+The run of commit b6948bf (`bash .ci/run` on a fresh clone with an empty
+HOME, run by `/usr/bin/time -v`) took 46.1 minutes on eight cores and 336.7
+CPU minutes (19948.3 s user and 254.0 s system), within this version's cap
+of 349 CPU minutes (289.3 for the version before, plus 60) and 60 minutes.
+All four configurations ended SIGNOFF PASS: 280 tests, the three layouts
+with their DRC, LVS and extraction, the core's, buffer's and divider's own
+configurations, and on `signoff/boctune.toml` all 33 rows in 40.4 minutes of
+sign-off (2421 s) and its four faults in 3.2 minutes (193 s).
 
-`signoff run` ended SIGNOFF PASS on `signoff/vco_core.toml`,
-`signoff/vco_buffer.toml` and `signoff/vco_divider.toml`. On
-`signoff/boctune.toml` all 33 rows passed in 54.7 minutes of sign-off
-(3280 s), but the run ended SIGNOFF FAIL on two of its four faults: the
-divider fault's patch had lost its opening lines, which must say that it is
-a deliberate test bug, and the buffer finger fault (4 um fingers) shorted
-the drawn row, so the extraction failed instead of a row. Both were mended
-after the run (the finger slip is now a doubled length, which moves
-oscillates_typical to 9.437 GHz at tt) and checked on patched copies with
-`signoff sim`: the divider fault gave divider_fails 5 at ss_cold with LVS
-matching, and the finger fault 9.437 GHz at tt against 9.5 to 10.5 GHz. A
-run of the faults alone (`signoff run signoff/boctune.toml --only faults`)
-was started on the mended commit and had not ended when this was written.
-The whole run was not repeated on the mended commit for lack of time.
+The run before it, of commit 40b125a, took 61.6 minutes and 419.9 CPU
+minutes. It met all 33 rows but ended SIGNOFF FAIL on two broken fault
+patches, and the run of the mended commit failed on a third fault whose
+layout build lost the kit's PCell module to a build beside it (failure
+notes). Three changes took the time down:
+
+- Settled transients allow the settling each corner needs. In the run of
+  commit 40b125a every settled transient of tune, kvco, model and osc
+  settled within 4 cycles at tt, ss_hot and ff_cold, the first of each deck
+  too, and within 17 at ss_cold. The command benches now run 25 cycles (20
+  measured) with no extra cycles for a deck's first run, and keep 30 and 10
+  extra cold at low supply; a point that settles late still runs again. On
+  tune at tt that cut the time points of the Vtune-end transients from
+  60458 to 47613 (21 %). The osc deck, which has no rerun, keeps 34 cycles
+  (40 for its first run) at ss_hot and ss_cold, where a buffer slip settles
+  in 10 to 12 cycles, and runs 26 at tt and ff_cold, which took its run at
+  tt from about 123 to 94 CPU seconds.
+- The project's own rows start with the chain and the divider, so the
+  longest of their runs start while the locked rows' runs end, and the run
+  ends on the short divider samples, track and power runs. In the run of
+  commit 40b125a the four chain runs started last and set the end.
+- The faults' osc runs are shorter with the osc deck.
+
+The figures moved by little: oscillates_typical 9.6436 GHz against
+9.6432, kvco_spread 1.246 against 1.244 at tt, and phase_noise -106.58
+against -106.82 dBc/Hz, because the pushing runs that it reads now have the
+same length for all three cases, where the first of them ran 10 cycles
+longer before. model_agreement is 0.347 % at tt in both.
+
+The CPU time of the same bench differs between machines and days. The
+tune bench of the version before the divider (commit 5c7f9ec) took 739 CPU
+seconds at tt on this machine beside a second tune run, against the 10.8
+CPU minutes (648 s) recorded for it when it landed; the same bench of
+commit bd29e0d took 757 CPU seconds beside it.
 
 ## Bench CPU time a corner
 
 Each figure is the user and system time of one `signoff sim` of the bench at
 one corner, on the extracted cells, with other runs sharing the machine, so
 the figures run a little high. They are the runs made while the benches were
-changed, and the notes say where a run used an earlier state. Three of the command benches run their
+changed, and the notes say where a run used an earlier state or shared the
+machine with more runs; the machine ran the same bench up to about 15 %
+slower on one day than on another. Three of the command benches run their
 transients in three ngspice processes side by side, one thread each.
 
 | bench | CPU minutes at tt | CPU minutes at ss_cold | notes |
 |---|---|---|---|
-| osc | 1.8 | 2.6 | codes 4 and 7 ran 30 and 32 cycles in these runs, 34 now; ss_cold with the sparse solver |
-| tune | 10.8 | 19.6 | ss_cold with the sparse solver, beside other runs |
-| kvco | 7.5 | 16.1 | ss_cold with the sparse solver and 2 late points run again |
+| osc | 1.6 | 2.2 | 26 cycles at tt and ff_cold (34, 40 for the first, at ss_hot and ss_cold), this version, alone; 2.0 a run at 34 cycles with its ten samples beside it |
+| tune | 12.6 | 19.6 | 25 cycles at tt, beside kvco and model (9 processes on 8 cores); 12.6 at 30 cycles beside one other tune run; ss_cold (30 cycles) from the version before |
+| kvco | 9.3 | 16.1 | 25 cycles at tt, beside tune and model; ss_cold (30 cycles) from the version before, with 2 late points run again |
 | startup | 5.4 | | codes 0, 4, 5 and 7 |
-| model | 18.5 | 17.0 | tt with the sparse solver and the model before its common-mode terms |
+| model | 16.3 | 17.0 | tt with 25-cycle transistor transients, beside tune and kvco; ss_cold from the version before |
 | rp | 2.3 | | 4.5 at ss_hot with the sparse solver |
 | power | 1.6 | 1.6 | sparse solver |
-| pn | 4.5 | | tt only |
+| pn | 4.9 | | tt only, 25-cycle pushing runs |
 | track | | 0.3 | ss_cold only |
 | bandsel | 3.0 | | tt only |
 | core (vco_core configuration) | | | 0.9 at ff_cold |
-| divider | 0.4 | 0.4 | five short transients of the buffer and divider; 9.3 CPU minutes for tt with its 10 mismatch samples |
-| chain | 5.1 | 5.1 | VCO, buffer and divider at codes 0, 7 and 4, code 4 for 15 ns with div_enable toggled; 4.5 at ss_hot and 4.9 at ff_cold |
+| divider | 0.9 | 0.4 | five short transients of the buffer and divider; 0.9 at tt alone this version; 9.3 CPU minutes for its 10 mismatch samples |
+| chain | 5.0 | 5.1 | VCO, buffer and divider at codes 0, 7 and 4, code 4 for 15 ns with div_enable toggled; tt alone this version; 4.5 at ss_hot and 4.9 at ff_cold |
 | buffer (vco_buffer configuration) | 0.1 | | one 10 GHz transient |
 | divider_alone (vco_divider configuration) | 0.2 | | one 10 GHz transient |
 
@@ -80,8 +99,8 @@ none at the other corners.
 
 | bench | runs | why |
 |---|---|---|
-| osc | codes 0, 4 and 7 at Vtune 0.55 V, 30 cycles (40 for the first, 32 for code 7) | oscillates_typical and drives_load read code 4 and the least buffered swing, and the mismatch rows read the three codes' tank amplitude |
-| tune | every code at both Vtune ends (30 cycles) and at the lossiest Vtune (20 cycles at 2 ps); each of five mismatch samples at the Vtune ends only | band_overlap and both band edges read the ends, the amplitude rows the lossiest Vtune, and band_overlap_mismatch only the ends |
+| osc | codes 0, 4 and 7 at Vtune 0.55 V, 26 cycles at tt and ff_cold, 34 (40 for the first) at ss_hot and ss_cold | oscillates_typical and drives_load read code 4 and the least buffered swing, and the mismatch rows read the three codes' tank amplitude |
+| tune | every code at both Vtune ends (25 cycles, 30 at ss_cold) and at the lossiest Vtune (20 cycles at 2 ps); each of five mismatch samples at the Vtune ends only | band_overlap and both band edges read the ends, the amplitude rows the lossiest Vtune, and band_overlap_mismatch only the ends |
 | kvco | every code at Vtune 0.5 and 0.6 V | kvco_spread |
 | startup | codes 0, 4, 5 and 7 from the enable edge (code 0 for 16 ns, the others 7.5 ns) and settled, 2 ps steps | the binding code changes with the corner, and the segment switches in at code 4; code 0 alone reads the gate and frequency at 15 ns |
 | model | block sweeps, the fit, driven calibration runs, every code at Vtune 0.15, 0.5 and 0.95 V on transistors and on the model, the model's table and the band search | model_agreement at both Vtune ends and at the search Vtune, band_search_range |
@@ -98,9 +117,11 @@ none at the other corners.
 | tail mirror at L 1 um with the tail capacitor, before its benches were split into processes | 140 min | 518 CPU min |
 | every mirror noise path counted, tank lines in every bench | 63.5 min | 458.5 CPU min |
 | KVCO segment, standby and model, before the divider | 40.7 min | 289.3 CPU min |
-| divide-by-two, buffer and divider drawn | 61.6 min | 419.9 CPU min |
+| divide-by-two, buffer and divider drawn, first run | 61.6 min | 419.9 CPU min |
+| divide-by-two, settling allowed by corner (landing run) | 46.1 min | 336.7 CPU min |
 
-The cuts from the version before: start-up at four codes instead of eight
+The cuts that took the version before the divider from 458.5 to 289.3 CPU
+minutes: start-up at four codes instead of eight
 and shorter edge runs, tune's mismatch samples at the Vtune ends only,
 settled transients of 30 cycles instead of 40, started with the supply node
 at its operating level and the tail node at the lift learned from the run

@@ -1,42 +1,45 @@
 # Phase noise
 
 The `pn` bench gives a Leeson estimate, labelled as one, with every noise
-path of the tail mirror counted. At tt the CI run picks code 2 (10.075 GHz at
-Vtune 0.55 V), where the band2 segment is parked, with Rp 282 ohm, a loaded Q
-of 6.25 (the coil and the tank lines' inductance) and a 0.989 V amplitude.
-The noise factor is F = 1 + F_pair + F_tail = 1.84. F_pair (0.81) comes from
-the pair's `.noise`
-at the critical current. F_tail (0.03) comes from the mirror's noise near
-2 w0, of which the tail capacitor leaves 7.2 % to reach the pair (an `.ac`
-of the mirror, the capacitor and the pair at their operating point).
+path of the tail mirror counted. At tt the CI run of commit b6948bf picks
+code 3 (9.919 GHz at Vtune 0.55 V), where the band2 segment is parked, with
+Rp 286 ohm, a loaded Q of 6.43 (the coil and the tank lines' inductance) and
+a 1.012 V amplitude. The noise factor is F = 1 + F_pair + F_tail = 1.85.
+F_pair (0.81) comes from the pair's `.noise` at the critical current. F_tail
+(0.03) comes from the mirror's noise near 2 w0, of which the tail capacitor
+leaves 7.4 % to reach the pair (an `.ac` of the mirror, the capacitor and
+the pair at their operating point).
 
 The mirror's low-frequency noise moves the frequency through the tail
 current. The bench measures that pushing with settled transients of the
-extracted core, with 0.2 mA drawn from the tail node (-60.6 kHz/uA) and from
-the buffer's tail (-20.9 kHz/uA, through the buffer's input capacitance).
-One `.noise` run of the mirror, with the bench's reference noiseless, then
-senses the sum of the two leg currents weighted by those figures, so the
-diode's noise, which reaches every leg, adds coherently and the legs' own
-noise in power. The term is S_f / (2 fm^2).
+extracted core and buffer, with 0.2 mA drawn from the tail node
+(-65.5 kHz/uA) and from the buffer's tail (-16.4 kHz/uA, through the
+buffer's input capacitance). The three pushing transients (none, tail,
+buffer) run the same 25 cycles; before, the first of them ran 10 cycles
+more as the first of its deck, and the run of commit 40b125a read -63.9 and
+-14.6 kHz/uA and -106.82 dBc/Hz at 1 MHz. One `.noise` run of the mirror,
+with the bench's reference noiseless, then senses the sum of the two leg
+currents weighted by those figures, so the diode's noise, which reaches
+every leg, adds coherently and the legs' own noise in power. The term is
+S_f / (2 fm^2).
 
 | offset | tank | tail near 2 w0 | mirror, low frequency | bias resistors (FM) | total (dBc/Hz) |
 |---|---|---|---|---|---|
-| 100 kHz | -92.5 | -110.1 | -80.4 | -95.7 | -80.0 |
-| 1 MHz | -112.5 | -130.1 | -108.7 | -115.7 | -106.6 |
-| 10 MHz | -132.5 | -150.1 | -132.4 | -135.7 | -128.5 |
+| 100 kHz | -93.0 | -110.3 | -80.1 | -96.3 | -79.7 |
+| 1 MHz | -113.0 | -130.3 | -108.4 | -116.3 | -106.6 |
+| 10 MHz | -133.0 | -150.3 | -132.1 | -136.3 | -128.7 |
 
 The version before the band2 segment gave -106.2 dBc/Hz at 1 MHz in the
-same bench, so the parked segment costs nothing here. Its gate resistors
-modulate only the parked capacitance, and the pushing fell from -67.0 to
--60.6 kHz/uA.
+same bench, so the parked segment costs little here. Its gate resistors
+modulate only the parked capacitance.
 
 The estimate meets the specification's -104 dBc/Hz at 1 MHz and misses the
 -109 dBc/Hz stretch row, which gates nothing. The mirror's low-frequency
-term sets it, at 66.1 pA/rtHz of tail current at 1 MHz. With the mirror of
+term sets it, at 68.2 pA/rtHz of tail current at 1 MHz. With the mirror of
 the version before this one (L 0.5 um, no tail capacitor) and the tank lines
 in place the same bench gave -102.3 dBc/Hz, a miss, and the failure notes
 list what was tried for the stretch row. Noise on the iref pin itself adds
-0.5 dB at 1 MHz once it reaches 7.7 pA/rtHz (299 kHz/uA from the pin to the
+0.5 dB at 1 MHz once it reaches 7.5 pA/rtHz (308 kHz/uA from the pin to the
 frequency at 1 MHz).
 
 A second estimate comes from the impulse sensitivity function of Hajimiri
