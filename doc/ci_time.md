@@ -18,7 +18,11 @@ of 349 CPU minutes (289.3 for the version before, plus 60) and 60 minutes.
 All four configurations ended SIGNOFF PASS: 280 tests, the three layouts
 with their DRC, LVS and extraction, the core's, buffer's and divider's own
 configurations, and on `signoff/boctune.toml` all 33 rows in 40.4 minutes of
-sign-off (2421 s) and its four faults in 3.2 minutes (193 s).
+sign-off (2421 s) and its four faults in 3.2 minutes (193 s). A run of
+commit ea5ffb6, which changed only the documents, was green in 41.9 minutes
+and 305.5 CPU minutes with the same figures in every configuration's
+values.csv, so the same runs differ by about 10 % in CPU time from one run
+to the next.
 
 The run before it, of commit 40b125a, took 61.6 minutes and 419.9 CPU
 minutes. It met all 33 rows but ended SIGNOFF FAIL on two broken fault
