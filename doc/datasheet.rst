@@ -30,11 +30,10 @@ Unless another run is named, a figure comes from the CI run of this
 version's circuits whose table is in the README (``bash .ci/run`` on a
 fresh clone of commit b6948bf, every row met and all four configurations
 ending SIGNOFF PASS). We
-write its source as (CI run, bench, corner). Sections on the tank that this
-version did not change (tuning steps, sensitivities, phase-noise terms,
-start-up, stress, crossings) may still quote the run before, whose buffer
-was a schematic with more input capacitance. The results table holds this
-version's figure for every row.
+write its source as (CI run, bench, corner). A figure from a run outside
+CI names its ``make`` target or ``signoff sim`` command; the sensitivity
+table, the impulse-sensitivity estimate, the start-up settling table and the
+crossings come from such runs on earlier versions, as each section says.
 
 Pins
 ----
@@ -122,7 +121,7 @@ its own.
 Vtune must stay at or below 1.1 V, also while a PLL acquires or has lost
 lock. Above it the varactor's gate, which swings with the tank on top of
 Vtune, passes the kit's 1.6 V: at ff_cold it reaches 1.53 V at Vtune 1.1 V
-and 1.75 V at Vtune = vdd = 1.32 V (CI run, tune, ff_cold). A charge pump whose output
+and 1.74 V at Vtune = vdd = 1.32 V (CI run, tune, ff_cold). A charge pump whose output
 can rail at vdd needs a clamp at 1.1 V.
 
 The amplitude and stress figures hold with the temperature law of the
@@ -198,7 +197,8 @@ source that follows absolute temperature, with 1 Mohm in parallel.
 The crossings of the ranges beyond these corners (slow and cold at high
 supply, fast and hot at low supply, hot at high supply, transistors against
 passives, and the reference 10 % off at its worst corners) are run outside CI
-by ``make crossings``. Every row set at every corner holds there but one. The
+by ``make crossings`` (on the version before the drawn buffer, with the
+schematic buffer). Every row set at every corner holds there but one. The
 band's high edge is lowest at ff, -40 C, 1.32 V with the slow passives
 (10.642 GHz, 1.3 % above 10.5 GHz), its low edge highest at ss, 85 C,
 1.08 V with the fast passives (9.268 GHz, 2.4 % below 9.5 GHz), the least
@@ -645,8 +645,8 @@ Verilog-A model below.
 
 The plot is made by ``doc/plot_model.py`` from the model bench of the CI run
 at tt. The lines are the model's table (every code, Vtune 0.15 to 0.95 V in
-0.1 V steps) and the dots the transistors' frequencies at the Vtune
-ends in the same run. The right panel is the model's KVCO, the centred
+0.1 V steps) and the dots the transistors' frequencies at Vtune 0.15,
+0.5 and 0.95 V in the same run. The right panel is the model's KVCO, the centred
 difference of its table.
 
 KVCO against Vtune
@@ -662,9 +662,9 @@ kvco), against the specification's stretch row of 1.5. A PLL's
 loop gain therefore changes by at most this much across the bands.
 
 The model's KVCO (right panel above) peaks near Vtune 0.45 V, where the
-varactors' inversion sets in, at 648 to 793 MHz/V over the codes (793 at
-code 0, 648 at code 3, 790 at code 4 and 666 at code 7), and falls to 157 to
-209 MHz/V at 0.85 V (CI run, model, tt). A PLL that settles near the
+varactors' inversion sets in, at 598 to 742 MHz/V over the codes (731 at
+code 0, 598 at code 3, 742 at code 4 and 626 at code 7), and falls to 133 to
+175 MHz/V at 0.85 V (CI run, model, tt). A PLL that settles near the
 top of the Vtune range therefore sees a loop gain several times lower than
 near mid range.
 
@@ -715,8 +715,8 @@ odd harmonics that go with one. The supply pushing is small because the
 tank's common mode, the varactors' bias and the bank's switch nodes do not
 follow the supply at DC. An earlier estimate of -119 MHz/V for the version
 before this one was not reproduced by this bench. More reference current
-lowers the frequency, by the core leg's -67 kHz/uA and the buffer leg's
--23 kHz/uA.
+lowers the frequency, by the core leg's -65.5 kHz/uA and the buffer leg's
+-16.4 kHz/uA (CI run, pn, tt).
 
 The search's hold comes from the tuning table at Vtune 0.15, 0.46 and
 0.95 V for every code (same run). A target midway between two codes'
@@ -734,13 +734,13 @@ Amplitude
 The plot is made by ``doc/plot_amplitude.py`` from the tune logs of the CI
 run at its four corners. It shows the differential peak tank amplitude at
 both Vtune ends and at the Vtune where the varactors lose most (0.45 V, or
-0.35 V at ff_cold). The least is 0.895 V at ss_hot, code 7, Vtune 0.45 V,
-and the largest 1.047 V at ff_cold, code 7, Vtune 0.95 V, inside the
+0.35 V at ff_cold). The least is 0.916 V at ss_hot, code 7, Vtune 0.45 V,
+and the largest 1.067 V at ff_cold, code 7, Vtune 0.95 V, inside the
 specification's 0.6 to 1.2 V. At the slow corners the amplitude falls with
 the code, because there the tank's loss grows faster over the band than the
 0.15 mA a code that the band legs add, and the tuned segment adds its loss
 from code 4. Over ten mismatch samples at tt the tank amplitude of codes 0,
-4 and 7 stays within 0.990 to 1.020 V and the buffered swing at least 0.594 V.
+4 and 7 stays within 0.990 to 1.021 V and the buffered swing at least 0.594 V.
 
 Parallel-resistance budget
 --------------------------
@@ -791,10 +791,10 @@ within 0.9 %. At the design current the sum is 226 ohm. The coil dominates
 the loss. The tuned segment lowers the varactor's term to 2119 ohm at this
 code, from 2705 ohm in the version before it. The tank lines' own term is 8.2 kohm, about 3 % of the tank's
 loss, against 7.4 kohm from (w0 L)^2 / r with their 0.19 ohm differential.
-Over every code at tt the sum and 2/gm agree within 4.09 %
+Over every code at tt the sum and 2/gm agree within 4.40 %
 (``rp_agreement``, CI run, rp, tt).
 
-The least ratio of the tail current to the critical current is 3.102 at
+The least ratio of the tail current to the critical current is 3.049 at
 ss_hot (``tail_margin``, CI run, rp), against the specification's 2.5.
 
 Tank lines
@@ -874,11 +874,11 @@ Start-up
 --------
 
 After enable rises, the tank reaches and holds 90 % of its settled amplitude
-within 5.601 ns at worst (``startup``, CI run, ss_cold, code 7, worst of codes 0, 4,
+within 5.523 ns at worst (``startup``, CI run, ss_cold, code 7, worst of codes 0, 4,
 5 and 7 at Vtune 0.55 V), against the specification's 15 ns. At tt it takes
-4.39 to 4.84 ns. The settled amplitude comes from a second run of each code
+4.33 to 4.77 ns. The settled amplitude comes from a second run of each code
 started from the operating point. The mirror legs' gate covers 90 % of its
-step within 2.91 ns at worst (ss_hot), and at 15 ns its mean sits within 0.026 %
+step within 2.92 ns at worst (ss_hot), and at 15 ns its mean sits within 0.020 %
 of the tail current's operating point (``startup_gate``, CI run). The bench
 starts every code from the enable edge with a seeded noise current across
 the tank sized from the disabled tank's own noise.
@@ -918,8 +918,8 @@ Power
 The supply power is 11.55 mW at tt and 1.2 V (CI run, power), against the
 specification's 24 mW. It is taken at code 7, which draws the most, and
 counts the 1 mA reference as if drawn from vdd, because the transceiver makes
-it from the same supply. The IP alone draws 8.627 mA from vdd. The same
-bench gives 11.42 mW at ss_hot, 7.80 mW at ss_cold and 10.63 mW at ff_cold,
+it from the same supply. The IP alone draws 8.626 mA from vdd. The same
+bench gives 11.42 mW at ss_hot, 7.81 mW at ss_cold and 10.63 mW at ff_cold,
 each at its own supply, and 16.85 mW at ff, 85 C, 1.32 V with the reference
 10 % high (make crossings).
 
@@ -1012,19 +1012,19 @@ Device stress
      - Kit rating
      - Status
    * - largest gate-drain voltage on any core device (``gate_drain_stress``)
-     - 1.369 V at ss_hot, on a varactor cell
+     - 1.381 V at ss_hot, on a varactor cell
      - 1.6 V
      - met
    * - varactor gate at Vtune 1.1 V, the absolute maximum
-     - 1.515 V at ff_cold
+     - 1.525 V at ff_cold
      - 1.6 V
      - met
    * - varactor gate at Vtune = vdd (1.32 V)
-     - 1.734 V at ff_cold
+     - 1.745 V at ff_cold
      - 1.6 V
      - outside the absolute maximum
    * - pair drain and gate against the bulk (``tune.pair_drain_peak_v``)
-     - 1.827 V at ff_cold, 1.685 V at tt
+     - 1.841 V at ff_cold, 1.700 V at tt
      - 1.6 V
      - known deviation
    * - reference pin (``iref_stress``)
@@ -1036,8 +1036,8 @@ All of them are from the CI run (tune and startup), the Vtune points from
 the tune bench's stress points at ff_cold, codes 0 and 7. The pair's drains
 and gates swing about vdd, because the coil's centre tap is the supply, so
 they peak at vdd + A/2 against the grounded bulk. At tt and ff_cold that
-exceeds the kit's 1.6 V drain-bulk and gate-bulk flags (1.557 V at ss_hot
-and 1.574 V at ss_cold stay under them), and it is a known deviation of the
+exceeds the kit's 1.6 V drain-bulk and gate-bulk flags (1.572 V at ss_hot
+and 1.589 V at ss_cold stay under them), and it is a known deviation of the
 design. The gate-drain voltage, which the row holds, stays under 1.6 V on
 every device inside the Vtune range and up to 1.1 V.
 
@@ -1098,12 +1098,13 @@ model carries no noise, and its start-up from a small kick was not compared
 with the transistors.
 
 The model bench compares the model with the transistors at every code at
-Vtune 0.15, 0.5 and 0.95 V, with the same 1 ps step and cycle count, and
-calibrates its large-signal terms at Vtune 0.3 and 0.8 V, which it does not
-compare. The largest frequency error is 0.347 % at tt, 0.266 % at ss_hot,
-0.252 % at ss_cold and 0.365 % at ff_cold, and the largest amplitude error
-2.82 to 3.31 %, every time at code 7 and Vtune 0.15 V, where the model reads
-low (CI run, model). A PLL model can take the model's frequency within
+Vtune 0.15, 0.5 and 0.95 V, with the same 1 ps step (the transistors over 25
+cycles, 30 at ss_cold, the model over 30), and calibrates its large-signal
+terms at Vtune 0.3 and 0.8 V, which it does not compare. The largest
+frequency error is 0.347 % at tt, 0.263 % at ss_hot, 0.252 % at ss_cold and
+0.366 % at ff_cold, and the largest amplitude error 2.80 to 3.31 %: at code 7
+and Vtune 0.15 V, where the model reads low, at tt, ss_hot and ss_cold, and at
+code 3 and Vtune 0.95 V, where it reads high, at ff_cold (CI run, model). A PLL model can take the model's frequency within
 0.4 % of the transistors'.
 
 Band selection
@@ -1112,7 +1113,7 @@ Band selection
 ``rtl/band_select.sv`` picks the band code for a PLL. While it searches it
 raises ``hold``, and the PLL must then hold Vtune at the search value of
 0.46 V, close to the Vtune that halves each code's range in the model's
-table at tt (0.466 V at code 7 to 0.471 V at code 0, CI run, model bench).
+table at tt (0.465 V at code 7 to 0.471 V at code 0, CI run, model bench).
 The logic counts the VCO divided by
 32 (``clk_div``) over a window of reference cycles and compares the count with
 ``target``, which the PLL sets to the count of the wanted frequency,

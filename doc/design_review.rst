@@ -32,8 +32,8 @@ core.
        ``gate_drain_stress``. The pair's drain-bulk and gate-bulk voltage of
        vdd + A/2 is a known deviation, printed as ``pair_drain_peak_v``.
      - ``tune`` at every corner prints ``vgd_max_v`` over every device and
-       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.369 V at
-       ss_hot, on a varactor cell. The pair's drains peak at 1.83 V at
+       ``pair_drain_peak_v``. The largest gate-drain voltage is 1.381 V at
+       ss_hot, on a varactor cell. The pair's drains peak at 1.84 V at
        ff_cold.
    * - DR-2
      - Overlap sized at the top of the band, but codes 6/7 bind because the
@@ -42,7 +42,7 @@ core.
      - Varactor range at least 34 fF small-signal, LSB about 14 fF.
      - ``tune`` prints every adjacent overlap. The bank step is 17.0 fF (block
        .ac at tt), raised from 14.7 fF by the crossings (failure notes). The
-       least overlap is 128.1 MHz at ss_hot and 148.1 MHz over five mismatch
+       least overlap is 124.9 MHz at ss_hot and 145.1 MHz over five mismatch
        samples at tt (``band_overlap_mismatch``), and 124.1 MHz at the worst
        crossing.
    * - DR-3
@@ -71,7 +71,7 @@ core.
      - high
      - 1 mA reference, ratios of 4 or less, gm/ID of 7 in the mirror.
      - ``startup`` prints ``gate_t90_ns`` and ``t90_ns`` for every code. The
-       worst is 2.91 ns (ss_hot) and 5.60 ns (ss_cold), and t90 is 6.19 ns
+       worst is 2.92 ns (ss_hot) and 5.52 ns (ss_cold), and t90 is 6.19 ns
        at ss_cold with the reference 10 % low (crossings table).
    * - DR-6
      - A .noise run at the DC point counts the pair as gamma gm Rp / 2 and the
@@ -90,8 +90,8 @@ core.
      - high
      - Buffer at 4 mA, I R_L of 0.6 V, R_L C_out under 10 ps, ``out_v`` as half
        the settled peak-to-peak.
-     - ``osc`` at every corner gives 0.52 V at ss_cold and ff_cold and
-       0.65 V at ss_hot, and at least 0.60 V over ten mismatch samples at
+     - ``osc`` at every corner gives 0.52 V at ss_cold, 0.51 V at ff_cold
+       and 0.64 V at ss_hot, and at least 0.59 V over ten mismatch samples at
        tt. Known-answer test of ``half_pp`` passes.
    * - DR-8
      - The model held only the varactor's charge and the frequency measurement
@@ -103,14 +103,14 @@ core.
        low on the ideal tank, 0.08 % below 0.5 ps on the core). The model
        holds the pair's charge against the instantaneous differential
        voltage and runs at the same 1 ps step, and the ``model`` bench reads
-       within 0.22 % of the transistors at every corner.
+       within 0.37 % of the transistors at every corner.
    * - DR-9
      - ``rp_agreement`` compared a sum at the design bias with 2/gm at the
        critical current.
      - high
      - Every bias-dependent term taken at the critical point of one sweep.
      - ``rp`` prints the sum at both biases and the pair's gm/gds. On the
-       extracted core the sum and 2/gm agree within 4.09 % at tt and 6.44 %
+       extracted core the sum and 2/gm agree within 4.40 % at tt and 6.79 %
        at worst (ss_cold), because the drawn wiring's capacitance moves the
        core's w0 while the block terms come from the schematics.
    * - DR-10
@@ -128,7 +128,7 @@ core.
      - ``rp`` sweeps Vtune in 0.1 V steps, ``tune`` adds the lossiest Vtune.
      - ``tune`` finds the lossiest Vtune itself (0.45 V at typical) and runs
        every code there. ``rp`` takes its least tail ratio over the Vtune
-       sweep, 2.95 at ss_hot in the CI run, with its minimum inside the
+       sweep, 3.05 at ss_hot in the CI run, with its minimum inside the
        range (3.41 at 0.15 V down to 3.05 from 0.75 V on at code 5,
        ``make rp CORNER=ss BAND=5``).
    * - R2-1
@@ -197,8 +197,9 @@ core.
      - One 1 ps step chosen by a convergence run, amplitude-only points at
        2 ps, rp by a bracketed search, start-up at 2 ps, one extracted
        transient timed before the shares were fixed.
-     - The README records the convergence run, each bench's CPU time a
-       corner on the extracted core and the CI time of the landing run.
+     - The bench notes record the convergence run, and the CI time notes
+       each bench's CPU time a corner on the extracted core and the CI time
+       of the landing run.
    * - R3-5
      - A tune transient from a 0.1 V kick over a fixed 3.4 ns stopped at
        ss, -40 C, 1.32 V with 19 measured cycles of the 20 it needs.
@@ -239,7 +240,7 @@ core.
        between the coil and the core in the top level and in the model's
        deck, and the fixed MIM was cut from 28 to 15 fF.
      - ``tune`` at every corner (CI run): the high edge is at least
-       10.745 GHz and the low edge at most 9.152 GHz. ``make crossings``:
+       10.790 GHz and the low edge at most 9.187 GHz. ``make crossings``:
        at least 10.642 GHz and at most 9.268 GHz (crossings table).
        Known-answer tests of the bar and parallel-bar expressions.
    * - R4-3
@@ -250,15 +251,15 @@ core.
      - The tune bench adds stress points at Vtune 1.1 V and at vdd at
        ff_cold, codes 0 and 7. The datasheet states 1.1 V as vtune's absolute
        maximum.
-     - ``tune`` at ff_cold (CI run): 1.515 V at Vtune 1.1 V and
-       1.734 V at vdd (1.32 V), on a varactor cell.
+     - ``tune`` at ff_cold (CI run): 1.525 V at Vtune 1.1 V and
+       1.745 V at vdd (1.32 V), on a varactor cell.
    * - R4-4
      - The model's agreement was measured at the Vtune ends only, where its
        capacitance correction was fitted.
      - medium
      - The model bench also compares at Vtune 0.5 V at every code, and its
        driven runs calibrate at Vtune 0.3 and 0.8 V, which it never compares.
-     - ``model`` at every corner (CI run): at most 0.218 % over the 24
+     - ``model`` at every corner (CI run): at most 0.366 % over the 24
        points.
    * - R4-5
      - The datasheet lacked the sensitivities a PLL designer needs.
@@ -292,7 +293,7 @@ core.
      - ``startup`` on the filtered core (failure notes): 8 % of the tail
        current short at 15 ns at tt and no oscillation by 15.5 ns at ss,
        -40 C with the reference 10 % low. This version: ``startup`` at every
-       corner, t90 at most 5.60 ns (CI run), and 6.19 ns at ss_cold
+       corner, t90 at most 5.52 ns (CI run), and 6.19 ns at ss_cold
        with the reference 10 % low (crossings table).
    * - R5-2
      - The start-up bench took the settled amplitude from the end of its own
@@ -303,7 +304,7 @@ core.
        at 15 ns is held by the project's row ``startup_gate`` (at most 1 %
        of the tail current, the gate's step for 1 % more reference).
      - ``startup`` at every corner (CI run): gate error at most
-       0.026 %. The crossings add ss_cold with the reference 10 % low.
+       0.020 %. The crossings add ss_cold with the reference 10 % low.
    * - R5-3
      - Tank-line elements only in the top level would leave the model's deck
        without them, about 1.4 % apart from the transistors.
@@ -355,7 +356,7 @@ core.
        the Vtune ends only. Settled transients start with the supply node at
        its operating level and the tail at its learned lift, and run 30
        cycles. kvco runs its 16 points in three processes.
-     - The landing run (CI run): 40.7 minutes on 8 cores and 289.3 CPU
+     - The landing run of the version before the divider: 40.7 minutes on 8 cores and 289.3 CPU
        minutes, against 360 CPU minutes and 50 minutes. Each bench's CPU
        minutes a corner are in the CI time notes.
    * - R6-2
@@ -365,10 +366,10 @@ core.
        coupling MIMs of its own, biased from vtune through a transmission
        gate at codes 4 to 7 and parked at vss otherwise. Its parked
        capacitance came out of the fixed MIM (15.2 to 5.5 fF).
-     - ``kvco`` at every corner (CI run): 1.250 at tt, 1.218 at ss_hot,
-       1.216 at ss_cold and 1.238 at ff_cold, against 1.589 before. ``tune``
+     - ``kvco`` at every corner (CI run): 1.246 at tt, 1.216 at ss_hot,
+       1.211 at ss_cold and 1.238 at ff_cold, against 1.589 before. ``tune``
        at every corner holds the band, the overlap and the amplitude rows, and
-       ``pn`` gives -106.59 dBc/Hz at tt, 0.4 dB better than before.
+       ``pn`` gives -106.58 dBc/Hz at tt, against -106.2 before the segment.
    * - R6-3
      - Standby of 82 to 100 uA with every band bit high, measured at tt only.
      - medium
@@ -383,8 +384,8 @@ core.
        its own biased by band2 and vtune, both fitted on points the
        comparison does not use.
      - ``model`` at every corner (CI run): the largest frequency error is
-       0.135 % at tt, 0.218 % at ss_hot, 0.205 % at ss_cold and 0.186 % at
-       ff_cold, and the largest amplitude error 2.87 to 3.26 %. The rest of
+       0.347 % at tt, 0.263 % at ss_hot, 0.252 % at ss_cold and 0.366 % at
+       ff_cold, and the largest amplitude error 2.80 to 3.31 %. The rest of
        the error came from the model's tank lines being free in common mode
        (failure notes).
    * - R6-5
@@ -429,9 +430,9 @@ core.
      - The parked capacitance came out of the fixed MIM, and band2's MIM
        kept its size.
      - ``tune`` at every corner (CI run) and ``make crossings``: the high edge
-       is least at 10.745 GHz (ss_hot) among the locked corners and 10.642 GHz at ff,
-       -40 C, 1.32 V with the slow passives, 1.3 % above 10.5 GHz. The code
-       3 to 4 overlap is 150.0 MHz at tt.
+       is least at 10.790 GHz (ss_hot) among the locked corners and 10.642 GHz at ff,
+       -40 C, 1.32 V with the slow passives (crossings table), 1.3 % above
+       10.5 GHz. The code 3 to 4 overlap is 146.8 MHz at tt.
    * - R7-3
      - An NMOS pass switch cannot pass Vtune above about 0.6 V at ss_cold,
        and every bench's operating point would hide it.
@@ -447,7 +448,7 @@ core.
      - medium
      - A budget of 360 CPU minutes and 50 minutes on 8 cores before the
        divider, with the benches' names kept.
-     - The landing run (CI run): 40.7 minutes on 8 cores and 289.3 CPU
+     - The landing run of the version before the divider: 40.7 minutes on 8 cores and 289.3 CPU
        minutes, against 360 CPU minutes and 50 minutes. Each bench's CPU
        minutes a corner are in the CI time notes.
    * - R7-5

@@ -333,7 +333,7 @@ with every mirror term counted.
    capacitor): -108.5 dBc/Hz on the schematic (``pn``, tt, outside CI), and
    its start-up failed once drawn, as described above.
 2. The mirror at L 1 um with the tail capacitor and no filter, the version
-   that landed: -106.18 dBc/Hz (CI run, pn, tt). The tail capacitor takes
+   that landed: -106.18 dBc/Hz (CI run of that version, pn, tt). The tail capacitor takes
    F_tail from 1.7 to 0.03 and the tank term to -112.7 dBc/Hz, but the
    mirror's low-frequency term, -107.90 dBc/Hz, now dominates. Its
    64 pA/rtHz at 1 MHz is the legs' own flicker noise (about 31 pA/rtHz) and
@@ -349,6 +349,11 @@ below the landed figure. Both ways to that are blocked here: the filter by
 the diode's settling and the legs' gate leakage, and longer devices by the
 start-up time. A thick-oxide mirror, whose gate leaks far less and so takes a
 filter resistor of tens of megohms, was not tried.
+
+With the band2 segment, the drawn buffer and the divider beside it, the
+estimate reads -106.58 dBc/Hz (CI run of commit b6948bf, pn, tt); the run of
+commit 40b125a read -106.82, when the first of the three pushing runs was
+10 cycles longer than the other two (phase-noise notes).
 
 KVCO spread
 -----------

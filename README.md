@@ -124,8 +124,9 @@ a known deviation of the design. Gate-drain stress, which the row holds,
 stays under 1.6 V on every device.
 
 The crossings of the specification's ranges beyond the locked corners are run
-by `make crossings` outside CI, and [their table](doc/crossings.rst) gives
-every figure with its run. The band's high edge is lowest at ff, -40 C,
+by `make crossings` outside CI, last on the version before the drawn buffer
+(extracted core, schematic buffer), and [their table](doc/crossings.rst)
+gives every figure with its run. The band's high edge is lowest at ff, -40 C,
 1.32 V with the slow passives (10.642 GHz, 1.3 % above 10.5 GHz) and its
 low edge highest at ss, 85 C, 1.08 V with the fast passives (9.268 GHz),
 and start-up takes at most 6.19 ns. Standby at ff, 85 C, 1.32 V with the

@@ -6,7 +6,7 @@ one bit a step, most significant first. A search that ends on code c has not
 always counted the slower code c + 1, so the logic then compares the two and
 keeps the nearer. While it searches it holds `hold` high, and the PLL holds
 Vtune at 0.46 V, close to the Vtune that halves the codes' ranges in the
-model's table at tt (0.466 V at code 7 to 0.471 V at code 0, CI run, model
+model's table at tt (0.465 V at code 7 to 0.471 V at code 0, CI run of commit b6948bf, model
 bench). Each step waits 32
 reference cycles for the bank's switch nodes to settle, so a search takes
 17.6 to 23.5 us. The datasheet gives its ports and timing.
@@ -36,7 +36,7 @@ four cases of that after the normal targets: the VCO stopped before the
 search, stopped three quarters into its first window, running at a third of
 its frequency, and running again.
 
-In the CI run every target of the bandsel bench chose its expected code
+In the CI run of commit b6948bf every target of the bandsel bench chose its expected code
 (failures 0), every clock case raised or cleared `no_clock` as it should,
 and the reset test left no output bit unknown. The flow routed 1,176 cells
 with no violation, with a setup slack of 0.305 ns (slow corner) and a hold

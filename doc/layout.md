@@ -16,10 +16,10 @@ the vtune strap.
 The coil's feed is labelled `tank_p` and `tank_n` on TopMetal1 in the middle
 of the tank lines, and every other port is labelled on metal in the top cell
 too. The core covers 82.8 by 218.5 um (18095 um^2) and extraction adds
-462 wiring capacitances, 1012 fF in all (CI run). `make kit-rules` runs the
+462 wiring capacitances, 1012 fF in all (CI run of commit b6948bf). `make kit-rules` runs the
 project's own measurement of LU.b (every N+ area outside a well within 20 um
 of a substrate tie) and of the wide-metal spacing rules on the GDS. In the
-CI run every one of its 1581 um^2 of N+ lies within 10.9 um of one of 20
+CI run of commit b6948bf every one of its 1581 um^2 of N+ lies within 10.9 um of one of 20
 ties, and no wide-metal space is short. The plot is made by `doc/plot_layout.py`.
 
 The extraction writes every finger as a device of its own, so the bank

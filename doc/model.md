@@ -81,24 +81,25 @@ points. At tt the slope is about -220 uS/V at code 0 and -310 uS/V at code 7
 
 The `model` bench (`benches/model.py`) fits the model, runs the transistors
 and the model at every code at Vtune 0.15, 0.5 and 0.95 V with the same 1 ps
-step and cycle count, and prints the frequency and amplitude errors. The
+step (the transistors over 25 cycles, 30 at ss_cold, the model over 30), and prints the frequency and amplitude errors. The
 driven runs that calibrate the large-signal terms sit at Vtune 0.3 and 0.8 V,
 so no compared point is a calibrated one. The bench then tabulates the model
 at every code and Vtune from 0.15 to 0.95 V in 0.1 V steps
 (`model_table.csv` in its run folder) and runs the band search in Icarus on
-that table (`band_search_range`).
+that table (`band_search_range`). The CI run is the fresh-clone run of
+commit b6948bf whose table is in the README.
 
 | run | f_err_max_pct | worst frequency point | amp_err_max_pct | worst amplitude point |
 |---|---|---|---|---|
-| CI run, tt | 0.135 | code 4, 0.15 V | 2.87 | code 7, 0.15 V |
-| CI run, ss_hot | 0.218 | code 3, 0.95 V | 2.90 | code 7, 0.15 V |
-| CI run, ss_cold | 0.205 | code 7, 0.15 V | 3.26 | code 7, 0.15 V |
-| CI run, ff_cold | 0.186 | code 3, 0.95 V | 3.00 | code 7, 0.15 V |
+| CI run, tt | 0.347 | code 2, 0.95 V | 3.04 | code 7, 0.15 V |
+| CI run, ss_hot | 0.263 | code 0, 0.15 V | 2.93 | code 7, 0.15 V |
+| CI run, ss_cold | 0.252 | code 7, 0.15 V | 3.31 | code 7, 0.15 V |
+| CI run, ff_cold | 0.366 | code 3, 0.95 V | 2.80 | code 3, 0.95 V |
 
-Every frequency error at tt is within 0.14 %, and the amplitude errors are
--1.4 to -2.9 % at Vtune 0.15 V, -0.7 to +0.2 % at 0.5 V and +0.1 to +1.2 %
+Every frequency error at tt is within 0.35 %, and the amplitude errors are
+-3.0 to -1.5 % at Vtune 0.15 V, -0.6 to +0.4 % at 0.5 V and +0.6 to +1.8 %
 at 0.95 V (CI run, tt). The other corners show the same pattern, with the amplitude low
-at 0.15 V and high at 0.95 V (up to +2.2 % at ff_cold). The Vtune ends lie
+at 0.15 V and high at 0.95 V (up to +2.8 % at ff_cold). The Vtune ends lie
 outside the calibration's two Vtunes, and the loss slope found between them
 over-corrects a little when carried out to the ends. At every corner run the
 band search on the model's table ends without failures and leaves no target
@@ -106,11 +107,11 @@ outside its code's range. The fit's own figures are in
 the bench's log of the CI run at tt: the varactor's gate capacitance fits within 1.0 fF rms, the
 tank circuit's capacitance over code and Vtune within 1.0 fF rms, its loss
 within 7.8 uS rms and the pair's charge within 1.5 fF rms, and the driven
-runs scale the pair's current by 1.23 (core leg) and 0.93 (band legs).
+runs scale the pair's current by 1.20 (core leg) and 0.97 (band legs).
 
 At ss_cold the transistors' settled transients needed the learned tail lift
 and a rerun of late points (see the bench notes) before the comparison could
-be made there. The amplitude error is largest at ss_cold, 3.26 % against the
+be made there. The amplitude error is largest at ss_cold, 3.31 % against the
 aim of 3 %, at code 7 and Vtune 0.15 V, where the loss slope carried out from
 the calibration Vtunes over-corrects most.
 
