@@ -14,7 +14,7 @@ tail current code by code as the bank's loss grows. A differential
 common-source buffer drives the divide-by-two that follows, which gives I and
 Q at half the VCO frequency and can be turned off on its own pin, so the
 10 GHz output can be used alone. With enable low the IP draws under 5 uA at
-every band code.
+every band code at the four signed-off corners.
 
 Three cells are drawn. ``vco_core`` holds the pair, the tail mirror, the bank
 and the varactors with their wiring, ``vco_buffer`` the output buffer and
@@ -66,14 +66,19 @@ Pins
      - vss or vdd
      - high to run. Low parts the mirror legs' gate from iref and pulls it
        to vss, steers the reference to vss and turns off the bank's bias
-       divider, so the IP draws under 5 uA
+       divider, so the IP draws under 5 uA at the four signed-off corners
+       (see Standby)
    * - iref
      - input
      - current sunk by the IP, 1 mA at 27 C proportional to absolute
        temperature (0.78 mA at -40 C, 1.19 mA at 85 C), within 10 %
-     - reference from the transceiver, the pin reaches at most 0.89 V
-       (``iref_stress``, CI run, startup, ss_hot) and at most 52 mV while
-       disabled (``iref_disabled``, CI run, startup, ss_hot)
+     - reference from the transceiver. While enabled and at the enabling
+       edge the pin reaches at most 0.89 V (``iref_stress``, CI run,
+       startup, ss_hot), and while disabled it stays under 52 mV
+       (``iref_disabled``, CI run, startup, ss_hot). For several
+       nanoseconds after enable falls, a reference that keeps driving takes
+       the pin toward the supply, before the steering device pulls it to
+       vss. No bench measures that edge
    * - tank_p, tank_n
      - coil
      - each swings about vdd by half the tank amplitude
@@ -204,9 +209,10 @@ band's high edge is lowest at ff, -40 C, 1.32 V with the slow passives
 1.08 V with the fast passives (9.268 GHz, 2.4 % below 9.5 GHz), the least
 overlap is 124.1 MHz at tt, 85 C, 1.32 V, the amplitude stays within 0.821
 and 1.135 V, and start-up takes at most 6.19 ns (ss_cold with the reference
-10 % low). The one miss is standby at ff, 85 C, 1.32 V with the reference
-10 % high, 13.5 uA against the 5 uA that every locked corner holds (see
-Standby). The crossings table gives every figure with its run. The divider bench
+10 % low). The one miss is standby at ff, 85 C, which exceeds 5 uA at both
+1.08 V and 1.32 V, with the reference nominal as well as 10 % high (12.2 and
+13.5 uA, see Standby), while the four signed-off corners hold 5 uA. The
+crossings table gives every figure with its run. The divider bench
 was run at the six crossings without the reference's tolerance too
 (``signoff sim crossings/crossings.toml divider``, extracted buffer and
 divider). Every point divides at five of them, with at least 0.328 V (ss,
@@ -951,10 +957,10 @@ its feed follows the supply. The modes are:
 Standby
 ~~~~~~~
 
-With enable low the IP draws at most 5 uA from vdd at every band code and
-every corner (the project's row ``standby``). The power bench takes the
-average supply current over the second half of a 20 ns transient with enable
-low, at codes 0 and 7, while the reference is still driven.
+With enable low the IP draws at most 5 uA from vdd at every band code at the
+four signed-off corners (the project's row ``standby``). The power bench takes
+the average supply current over the second half of a 20 ns transient with
+enable low, at codes 0 and 7, while the reference is still driven.
 
 .. list-table::
    :header-rows: 1
@@ -979,19 +985,32 @@ low, at codes 0 and 7, while the reference is still driven.
      - 0.056
      - 0.060
      - CI run
+   * - ff, 85 C, 1.08 V, reference nominal
+     - **11.058**
+     - **12.178**
+     - crossings power, commit bf10ee7
+   * - ff, 85 C, 1.32 V, reference nominal
+     - **12.265**
+     - **13.515**
+     - crossings power, commit bf10ee7
    * - ff, 85 C, 1.32 V, reference 10 % high
-     - 12.265
+     - **12.265**
      - **13.515**
      - make crossings
 
 Enable low turns off both legs of the bank's vdd/2 divider, so a high band
 bit draws nothing through its bias feeds, and it parts the mirror legs'
 shared gate from the iref pin and pulls it to vss, so the 684 um of legs
-stop leaking. At ff, 85 C and 1.32 V those legs still leak about 12 uA with
-their gate at vss, more than the 5 uA of the row, which only a switch in the
-tail path would stop, at the cost of the tail's headroom. That crossing is
-listed as not met. The steering device sinks the live reference to vss, so none of
-it comes from vdd. If the transceiver turns its reference off in standby, it
+stop leaking. At ff, 85 C those legs still leak more than the 5 uA of the
+row with their gate at vss, at both 1.08 V and 1.32 V. The leakage does not
+depend on the reference, so standby there is the same with the reference
+nominal as with it 10 % high. Only a switch in the tail path would stop it,
+at the cost of the tail's headroom. Standby at ff, 85 C is listed as not
+met. The ff, 85 C rows come from the power bench of the crossings
+configuration (``signoff sim crossings/crossings.toml power``).
+
+The steering device sinks the live reference to vss, so none of it comes
+from vdd. If the transceiver turns its reference off in standby, it
 saves that 1 mA from its own supply as well. The enable inverter's 24 kohm
 pull-up draws 50 uA while enabled and nothing in standby.
 
@@ -1027,7 +1046,7 @@ Device stress
      - 1.841 V at ff_cold, 1.700 V at tt
      - 1.6 V
      - known deviation
-   * - reference pin (``iref_stress``)
+   * - reference pin, enabled and at the enabling edge (``iref_stress``)
      - 0.888 V at ss_hot
      - 1.6 V
      - met
@@ -1040,6 +1059,11 @@ exceeds the kit's 1.6 V drain-bulk and gate-bulk flags (1.572 V at ss_hot
 and 1.589 V at ss_cold stay under them), and it is a known deviation of the
 design. The gate-drain voltage, which the row holds, stays under 1.6 V on
 every device inside the Vtune range and up to 1.1 V.
+
+The reference pin's figure covers the enabled state and the enabling edge,
+which the startup bench sees. For several nanoseconds after enable falls, a
+reference that keeps driving takes the pin toward the supply, before the
+steering device pulls it to vss. No bench measures that edge.
 
 Coil
 ----

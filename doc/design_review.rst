@@ -158,7 +158,10 @@ core.
      - A steering NMOS sized for 1 mA pulls iref to vss while disabled.
      - ``startup`` prints ``iref_disabled_v`` and ``iref_peak_v``, held by the
        rows ``iref_disabled`` and ``iref_stress``. The pin sits at 19 to 52 mV
-       while disabled and peaks at 0.89 V (ss_hot).
+       while disabled and peaks at 0.89 V (ss_hot) while enabled and at the
+       enabling edge. For several nanoseconds after enable falls, a
+       reference that keeps driving takes the pin toward the supply, before
+       the steering device pulls it to vss. No bench measures that edge.
    * - R3-1
      - Band select at the code 3/4 boundary: a search that ends on code 3 has
        tried code 4 only in its first step, and the nearer of the last two

@@ -562,8 +562,8 @@ ngspice has no noise analysis with KLU. The decks with a noise analysis (the
 start-up decks and the pn bench's) now switch to the sparse solver for it and
 back to KLU after it.
 
-Standby over 5 uA at ff, 85 C, 1.32 V
--------------------------------------
+Standby over 5 uA at ff, 85 C
+-----------------------------
 
 With the legs' gate at vss and the bank's divider gated, standby is well
 under 5 uA at every locked corner (0.43 uA at tt, 0.002 uA at ss_cold, power
@@ -571,8 +571,12 @@ bench, extracted core), but the crossing at ff, 85 C, 1.32 V with the
 reference 10 % high gave 13.5 uA at code 7 and 12.3 uA at code 0 (make
 crossings, power, extracted core). It is the subthreshold leakage of the
 684 um of mirror legs with their gate at vss, which the tail node's voltage
-and the fast, hot devices set. Only a switch in series with the tail path
-would stop it, and that would take the tail's headroom at the slow corners.
+and the fast, hot devices set. It does not depend on the reference, so
+standby at ff, 85 C exceeds 5 uA at both ends of the supply range with the
+reference nominal too (12.2 uA at 1.08 V and 13.5 uA at 1.32 V, power bench
+of the crossings configuration, commit bf10ee7). Only a
+switch in series with the tail path would stop it, and that would take the
+tail's headroom at the slow corners.
 The case is listed as not met.
 
 Buffer fault not measured at ss_hot

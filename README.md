@@ -129,9 +129,13 @@ by `make crossings` outside CI, last on the version before the drawn buffer
 gives every figure with its run. The band's high edge is lowest at ff, -40 C,
 1.32 V with the slow passives (10.642 GHz, 1.3 % above 10.5 GHz) and its
 low edge highest at ss, 85 C, 1.08 V with the fast passives (9.268 GHz),
-and start-up takes at most 6.19 ns. Standby at ff, 85 C, 1.32 V with the
-reference 10 % high is 13.5 uA, over the 5 uA that every locked corner
-holds, and stays on the pending list.
+and start-up takes at most 6.19 ns. Standby at ff, 85 C exceeds the 5 uA
+that every locked corner holds, at both 1.08 V and 1.32 V and with the
+reference nominal as well as 10 % high, because the mirror legs' leakage does
+not depend on the reference. It is 13.5 uA at 1.32 V with the reference
+nominal or 10 % high, and 12.2 uA at 1.08 V with it nominal (power bench of
+the crossings configuration, commit bf10ee7, and `make crossings`). The case
+stays on the pending list.
 
 ![tuning curves](doc/plots/tune_tt.png)
 
@@ -143,8 +147,9 @@ The plot is made by `doc/plot_tune.py` from the tune log at tt of the CI run
 `signoff/pending` is the one list of figures not met yet, and CI prints it.
 No binding row is on it. It holds the phase-noise stretch row, missed after
 three recorded attempts (-106.58 dBc/Hz against -109 at 1 MHz, see the
-failure notes), which gates nothing, and standby at the ff, 85 C, 1.32 V
-crossing. The divider meets its rows at every corner, but its least I/Q
+failure notes), which gates nothing, and standby at ff, 85 C, which exceeds
+5 uA at both ends of the supply range with the reference nominal or 10 %
+high. The divider meets its rows at every corner, but its least I/Q
 amplitude, at ss_hot and 11.2 GHz, clears the project's 0.3 V by only
 9 mV, and its lock range at 8.5 GHz, ff_cold, is narrow too (failure
 notes). A bias that gives the slow, hot corner more current is the next
