@@ -988,11 +988,11 @@ enable low, at codes 0 and 7, while the reference is still driven.
    * - ff, 85 C, 1.08 V, reference nominal
      - **11.058**
      - **12.178**
-     - crossings power, commit bf10ee7
+     - crossings power, commit bf10ee7, extracted core and buffer
    * - ff, 85 C, 1.32 V, reference nominal
      - **12.265**
      - **13.515**
-     - crossings power, commit bf10ee7
+     - crossings power, commit bf10ee7, extracted core and buffer
    * - ff, 85 C, 1.32 V, reference 10 % high
      - **12.265**
      - **13.515**

@@ -574,10 +574,26 @@ crossings, power, extracted core). It is the subthreshold leakage of the
 and the fast, hot devices set. It does not depend on the reference, so
 standby at ff, 85 C exceeds 5 uA at both ends of the supply range with the
 reference nominal too (12.2 uA at 1.08 V and 13.5 uA at 1.32 V, power bench
-of the crossings configuration, commit bf10ee7). Only a
+of the crossings configuration, extracted core and buffer, commit bf10ee7).
+Only a
 switch in series with the tail path would stop it, and that would take the
 tail's headroom at the slow corners.
 The case is listed as not met.
+
+Reference pin toward the supply after enable falls
+--------------------------------------------------
+
+The iref_stress row holds the reference pin while enabled and at the
+enabling edge, the only edge that the startup bench sees. When enable
+falls, enable_n rises through its 24 kohm pull-up over a few nanoseconds,
+and the gate switch parts the mirror legs' gate from the pin before the
+steering device conducts. A reference that keeps driving then charges the
+pin toward the supply, above it at the slow corners, for several
+nanoseconds until the steering device pulls it to vss. It stays under the
+kit's 1.6 V, so no row is missed. The circuit is unchanged, and the
+datasheet now limits the iref_stress figure to the enabled state and the
+enabling edge. A steering device that conducts before the gate switch opens
+would shorten the excursion. No bench measures the disabling edge.
 
 Buffer fault not measured at ss_hot
 -----------------------------------

@@ -134,8 +134,8 @@ that every locked corner holds, at both 1.08 V and 1.32 V and with the
 reference nominal as well as 10 % high, because the mirror legs' leakage does
 not depend on the reference. It is 13.5 uA at 1.32 V with the reference
 nominal or 10 % high, and 12.2 uA at 1.08 V with it nominal (power bench of
-the crossings configuration, commit bf10ee7, and `make crossings`). The case
-stays on the pending list.
+the crossings configuration on the extracted core and buffer, commit bf10ee7,
+and `make crossings`). The case stays on the pending list.
 
 ![tuning curves](doc/plots/tune_tt.png)
 
