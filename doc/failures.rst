@@ -754,3 +754,12 @@ and ff_cold. They now allow 5 there, the osc deck runs 26 cycles at tt and
 ff_cold, and the project's own rows start with the chain and the divider.
 The next run took 336.7 CPU minutes and 46.1 minutes (commit b6948bf, CI
 time notes).
+
+The same circuits and benches then took 379.4 and 420.5 CPU minutes (51.8
+and 57.5 minutes) in fresh-clone runs of commits e6fbfe6 and f0e1b7b, which
+changed only the documents and gave the same figures. Nothing else ran on
+the machine, and the sign-off of ``signoff/boctune.toml`` alone took 26 %
+longer than in the landing run, so the machine's speed varies that much
+from run to run. The cap holds only on the quicker runs. Holding it on the
+slowest run seen needs about 17 % less CPU time from the benches, which
+has not been done, so the cap is on the pending list.

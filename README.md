@@ -149,12 +149,14 @@ No binding row is on it. It holds the phase-noise stretch row, missed after
 three recorded attempts (-106.58 dBc/Hz against -109 at 1 MHz, see the
 failure notes), which gates nothing, and standby at ff, 85 C, which exceeds
 5 uA at both ends of the supply range with the reference nominal or 10 %
-high. The divider meets its rows at every corner, but its least I/Q
-amplitude, at ss_hot and 11.2 GHz, clears the project's 0.3 V by only
-9 mV, and its lock range at 8.5 GHz, ff_cold, is narrow too (failure
-notes). A bias that gives the slow, hot corner more current is the next
-step for the divider. The divider's bench misses at one crossing (ff, 85 C,
-1.32 V, 8.5 GHz, below the VCO's range there), listed as
+high. It also holds the CI time, which kept within this version's cap of 349
+CPU minutes in the landing run but took 379.4 and 420.5 CPU minutes in two
+later runs of the same benches (CI time notes). The divider meets its rows
+at every corner, but its least I/Q amplitude, at ss_hot and 11.2 GHz, clears
+the project's 0.3 V by only 9 mV, and its lock range at 8.5 GHz, ff_cold, is
+narrow too (failure notes). A bias that gives the slow, hot corner more
+current is the next step for the divider. The divider's bench misses at one
+crossing (ff, 85 C, 1.32 V, 8.5 GHz, below the VCO's range there), listed as
 divider_ff_hot_high.
 
 ## Running it

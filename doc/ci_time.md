@@ -21,13 +21,24 @@ configurations, and on `signoff/boctune.toml` all 33 rows in 40.4 minutes of
 sign-off (2421 s) and its four faults in 3.2 minutes (193 s). A run of
 commit ea5ffb6, which changed only the documents, was green in 41.9 minutes
 and 305.5 CPU minutes with the same figures in every configuration's
-values.csv, so the same runs differ by about 10 % in CPU time from one run
-to the next.
+values.csv, and one of commit bf10ee7 in 41.2 minutes and 302.8 CPU minutes.
 
-The run before it, of commit 40b125a, took 61.6 minutes and 419.9 CPU
-minutes. It met all 33 rows but ended SIGNOFF FAIL on two broken fault
-patches, and the run of the mended commit failed on a third fault whose
-layout build lost the kit's PCell module to a build beside it (failure
+Two later runs of the same circuits and benches, on commits e6fbfe6 and
+f0e1b7b, which changed only the documents (`bash .ci/run` on a fresh clone
+with an empty HOME, timed by the shell's `time`, nothing else running), took
+51.8 minutes and 379.4 CPU minutes, and 57.5 minutes and 420.5 CPU minutes.
+Both ended SIGNOFF PASS on all four configurations, the second with the lock
+compared, and the README's table printed from the second run's values.csv is
+the same as the landing run's. The sign-off of `signoff/boctune.toml` took
+2734 s and 3044 s of wall time there, against 2421 s in the landing run. The
+same runs thus range from 302.8 to 420.5 CPU minutes, about 40 %, and the
+cap of 349 CPU minutes holds only in the quicker runs, so it is on the
+pending list.
+
+The run before the landing run, of commit 40b125a, took 61.6 minutes and
+419.9 CPU minutes. It met all 33 rows but ended SIGNOFF FAIL on two broken
+fault patches, and the run of the mended commit failed on a third fault
+whose layout build lost the kit's PCell module to a build beside it (failure
 notes). Three changes took the time down:
 
 - Settled transients allow the settling each corner needs. In the run of
